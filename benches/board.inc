@@ -1,0 +1,24 @@
+* LINTU board and tester: 50 ohm source, DC block, pads, chokes, mixer load, IREF
+* Nodes: src (source EMF), INN, INP, OUT. lch is the choke inductance.
+.param lch=120n vtone=0 srcac=1
+.param rch={2*3.14159265*170e6*lch/30}
+
+* source and DC block; rs is at 290 K for noise figure
+VSRC src VSS dc 0 ac {srcac} sin(0 {vtone} 500e6)
+RS src sdc 50 temp=16.85
+CDC sdc INN 1n
+
+* pads (pad and ESD), coupling capacitor between the two
+CPADN INN VSS 0.5p
+CPADP INP VSS 0.5p
+CC INN INP 1n
+
+* chokes, Q of 30 at 170 MHz
+LCHN INN lchn {lch}
+RCHN lchn VSS {rch}
+LCHP INP lchp {lch}
+RCHP lchp VDD {rch}
+
+* mixer load and bias reference
+CMIX OUT VSS 1p
+IREF VSS IREF 20u

@@ -1,0 +1,47 @@
+* lintu_opl: operating-point loop, OUTD held at VREF through MP1's gate
+.subckt lintu_opl OUTD VREF VGP VGPP EN IBO VDD VSS
+
+* enable
+XMEI enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEJ enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEK en enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEL en enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* equal sense low-passes, 50 kohm and 0.19 pF: 17 MHz, seven times the loop UGF
+XRSP OUTD sp VSS sky130_fd_pr__res_high_po w=0.35 l=52
+XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+XRSN VREF sn VSS sky130_fd_pr__res_high_po w=0.35 l=52
+XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+
+* OTA: lvt pMOS pair, so that it works with OUTD anywhere from VSS to 1.2 V
+* the diode side takes OUTD: OUTD high raises VGP and turns MP1 down
+XMTD IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail 2.5 uA, half of IBO: 25 uS against CGP gives a 2.3 MHz UGF at tt
+XMT tl IBO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1 dl sp tl VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI2 VGP sn tl VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML1 dl dl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2 VGP dl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTO IBO en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CGP: dominant pole and MP1's RF ground, 8.4 pF to VDD
+XCGP VDD VGP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=4 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+
+* park at VDD while disabled
+XMPK VGP en VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preset one-shot: VGP joins VGPP for about 220 ns after enable (180 kohm, 1.8 pF)
+XRDL en dly VSS sky130_fd_pr__res_high_po w=0.35 l=194
+XCDL VSS dly VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* long-channel inverter: the slow ramp on dly draws little crowbar current
+XMD1 dlb dly VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2 dlb dly VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA1 preb en na VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA2 na dlb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA3 preb en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA4 preb dlb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPI1 pre preb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPI2 pre preb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPSN VGP pre VGPP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPSP VGP preb VGPP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends lintu_opl
