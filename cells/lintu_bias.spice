@@ -4,39 +4,39 @@
 * enable
 XMEI enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEJ enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMEK en enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEL en enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEK enbuf enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEL enbuf enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * constant-gm core
-* MNA is a 1:100 replica of MN1 at its 25 uA/um, so gm(MN1)*RL follows RB/RL
-XMNA vgc vgc VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMNB vpc vgc rb VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34
+* MNA is a 1:133 replica of MN1 at its density, so gm(MN1)*RL follows RL/RB
+XMNA vgc vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNB vpc vgc rb VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
 XMPA vgc vpc VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMPB vpc vpc VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* RB: seven units of RL's strip in series, so that the two track
-XRB1 rb rb1 VSS sky130_fd_pr__res_high_po w=5.73 l=2.94
-XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.94
-XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=5.73 l=2.94
-XRB4 rb3 rb4 VSS sky130_fd_pr__res_high_po w=5.73 l=2.94
-XRB5 rb4 rb5 VSS sky130_fd_pr__res_high_po w=5.73 l=2.94
-XRB6 rb5 rb6 VSS sky130_fd_pr__res_high_po w=5.73 l=2.94
-XRB7 rb6 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.94
-XMEA vpc en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RB: two units of RL's strip in series (RL is five in parallel), so that the two track
+XRB1 rb rb1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
+XRB2 rb1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
+XMEA vpc enbuf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEB vgc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up: an IREF-fed pull-up on st turns the core on while vgc is low
+* start-up: an IREF-fed pull-up on st turns the core on while vgc is low;
+* MSN must win clearly once vgc is up, or MSU keeps injecting and the core loses its constant gm
 XMSP st vpi VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSN st vgc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN st vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSU vpc st VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEC st enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VGN: 5 kohm and 10 pF, 3 MHz; the cap is MN1's RF ground
-XRGN vgc VGN VSS sky130_fd_pr__res_high_po w=1 l=15
+* VGN: a 4x copy of MNA drives 5 kohm and 10 pF (3 MHz), which would slow the core if hung on vgc;
+* the cap is MN1's RF ground
+XMPA2 vgr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=74.32 ps=83.61
+XMNA2 vgr vgr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+XMEB2 vgr enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRGN vgr VGN VSS sky130_fd_pr__res_high_po w=1 l=15
 XCGN VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
 * VBF: 1:10 replica of MF at 60 uA
 XMPF vbfr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMFR vbfr vbfr VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMFR vbfr vbfr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XRVB vbfr VBF VSS sky130_fd_pr__res_high_po w=1 l=15
 XCBF VSS VBF VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
@@ -49,30 +49,30 @@ XRVN vcnr VCN VSS sky130_fd_pr__res_high_po w=1 l=15
 XCCN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * VCP: MP2 replica under 0.65 V of resistor from VDD
-XMNP vcpr vgc VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMNP vcpr vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMPR vcpr vcpr pcr VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRCP VDD pcr VSS sky130_fd_pr__res_high_po w=1 l=110
 XRVP vcpr VCP VSS sky130_fd_pr__res_high_po w=1 l=15
 XCCP VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * VGPP: MP1 replica at its 20 uA/um; 100 uA so that the preset slews CGP in about 100 ns
-XMNG VGPP vgc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMNG VGPP vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMPG VGPP VGPP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * IREF mirrors
 XMIR IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIP virf en IREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIP virf enbuf IREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIQ virf enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN vpi virf VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPI vpi vpi VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMPIQ vpi en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPIQ vpi enbuf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * IBB 20 uA and IBD 5 uA sourced, IBO 5 uA sunk
 XMOB IBB vpi VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMOD IBD vpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOO IBO virf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VREF: unloaded divider, 2 x 45 kohm
-XMSW1 dt1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VREF: unloaded divider, 2 x 45 kohm; a wide switch, since its drop moves VREF from VDD/2 and the tester sets VTH from VDD/2
+XMSW1 dt1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRR1 dt1 VREF VSS sky130_fd_pr__res_high_po w=1 l=138
 XRR2 VREF VSS VSS sky130_fd_pr__res_high_po w=1 l=138
 XCRF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
@@ -86,8 +86,9 @@ XMVN gn vpi VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 XMVND gn gn m0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMVP gp virf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMVPD gp gp m0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10x the level shifters: 0.1 mA quiescent, near 500 ohm out
-XMVNO VDD gn VMID VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMVPO VSS gp VMID VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 20x the level shifters: 0.2 mA quiescent, near 250 ohm out; a higher VMID impedance
+* puts a pole-zero pair under the loop UGF (PM 36 deg at ss_cold with 0.1 mA)
+XMVNO VDD gn VMID VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMVPO VSS gp VMID VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XCMID VSS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=2400 l=2 nf=240 ad=348 as=350.9 pd=2470 ps=2490
 .ends lintu_bias
