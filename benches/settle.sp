@@ -57,7 +57,10 @@ let stack_ratio = istack_end/istack_op
 if abs(stack_ratio - 1) > 0.2
   let settle_ns = 5000
 end
+let vref_end = v(xlna.vref)
+let outd_error_mv = (outd[length(outd)-1] - vref_end[length(outd)-1])*1000
 print stack_ratio
+print outd_error_mv
 print settle_ns
 .endc
 .end

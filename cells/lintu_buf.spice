@@ -12,10 +12,11 @@ XMSK OUT IBB VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 p
 XCSK VSS IBB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMDQ IBB enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate bias at 0.75 VDD, so that OUT rests near 0.6 V at ss_cold with room for the sink
+* gate bias at 0.84 VDD: at ss_cold OUT rests 0.55 V up, the sink Vdsat plus the 0.3 V swing
+* of a 0.35 V OUTD peak; the gate still stays under VDD on the positive peak
 XMSW dt enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRB1 dt VBB VSS sky130_fd_pr__res_high_po w=0.35 l=53
-XRB2 VBB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=160
+XRB1 dt VBB VSS sky130_fd_pr__res_high_po w=0.35 l=34
+XRB2 VBB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XCBB VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * gate coupling: 2 pF against about 60 fF of gate, 200 kohm feed (0.4 MHz high-pass)

@@ -1,0 +1,252 @@
+// Self-checking testbench for lintu_seq against a cycle model
+`timescale 1ns / 1ps
+
+module tb_lintu_seq;
+
+    localparam int PERIOD = 100;
+    localparam int DRIVE  = 30;
+    localparam int SAMPLE = 60;
+    localparam int RUN    = 60;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       test = 1'b0;
+    logic       en_req = 1'b0;
+    logic       cmp_q = 1'b0;
+    logic       amp_en, fb_en, rsta, rstb, trkb, cmp_clk, done;
+    logic [2:0] result;
+
+    lintu_seq dut (
+        .clk, .rst_n, .test, .en_req, .cmp_q,
+        .amp_en, .fb_en, .rsta, .rstb, .trkb, .cmp_clk, .result, .done
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Reference model
+    // step is -1 outside a run and counts 0 to 59 through the three states.
+    int         step;
+    logic       model_meta, model_sync, model_last, model_amp, model_done;
+    logic [2:0] model_result;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step         = -1;
+            model_meta   = 1'b0;
+            model_sync   = 1'b0;
+            model_last   = 1'b0;
+            model_amp    = 1'b0;
+            model_done   = 1'b0;
+            model_result = 3'b000;
+        end else begin
+            if (step >= 0) begin
+                if (step % 20 == 15) model_result[step / 20] = cmp_q;
+                if (step == RUN - 1) begin
+                    step       = -1;
+                    model_done = 1'b1;
+                end else begin
+                    step = step + 1;
+                end
+            end else if (model_sync && !model_last) begin
+                step         = 0;
+                model_result = 3'b000;
+                model_done   = 1'b0;
+            end
+            model_last = model_sync;
+            model_sync = model_meta;
+            model_meta = test;
+            if (step < 0) model_amp = en_req;
+        end
+    end
+
+    // Output check
+    int failures = 0;
+    int reset_x_outputs = 0;
+    bit checking = 1'b0;
+
+    task automatic expect_bit(input string name, input logic actual, input logic wanted);
+        if ($isunknown(actual)) reset_x_outputs++;
+        if (actual !== wanted) begin
+            failures++;
+            if (failures <= 20)
+                $display("%0t ns: %s is %b, expected %b (step %0d)", $time, name, actual, wanted, step);
+        end
+    endtask
+
+    task automatic check_outputs;
+        int   state, cycle;
+        logic want_amp, want_fb, want_rsta, want_rstb, want_trkb, want_strobe;
+        if (!rst_n || step < 0) begin
+            want_amp    = rst_n ? model_amp : 1'b0;
+            want_fb     = 1'b1;
+            want_rsta   = 1'b1;
+            want_rstb   = 1'b1;
+            want_trkb   = 1'b0;
+            want_strobe = 1'b0;
+        end else begin
+            state       = step / 20;
+            cycle       = step % 20;
+            want_amp    = state != 0;
+            want_fb     = state == 2;
+            want_rsta   = cycle < 10;
+            want_rstb   = state == 0 && cycle < 4;
+            want_trkb   = (state == 0 && cycle >= 4 && cycle < 10) || (state == 1 && cycle >= 16);
+            want_strobe = cycle == 14;
+        end
+        expect_bit("amp_en", amp_en, want_amp);
+        expect_bit("fb_en", fb_en, want_fb);
+        expect_bit("rsta", rsta, want_rsta);
+        expect_bit("rstb", rstb, want_rstb);
+        expect_bit("trkb", trkb, want_trkb);
+        expect_bit("cmp_clk", cmp_clk, want_strobe);
+        expect_bit("result[0]", result[0], model_result[0]);
+        expect_bit("result[1]", result[1], model_result[1]);
+        expect_bit("result[2]", result[2], model_result[2]);
+        expect_bit("done", done, model_done);
+    endtask
+
+    always @(posedge clk) begin
+        #(SAMPLE);
+        if (checking) check_outputs();
+    end
+
+    // Outputs may move only on a clock edge or on reset
+    time last_reset = 0;
+
+    always @(amp_en, fb_en, rsta, rstb, trkb, cmp_clk, result, done) begin
+        if (checking && $time % PERIOD != PERIOD / 2 && $time != last_reset) begin
+            failures++;
+            $display("%0t ns: output changed away from a clock edge", $time);
+        end
+    end
+
+    // Comparator stand-in
+    // In pattern mode cmp_q takes the state's bit just after the strobe. In
+    // noise mode it changes every cycle, so a capture on the wrong edge shows.
+    logic [2:0] pattern = 3'b000;
+    bit         noise = 1'b0;
+    int         seed = 7;
+
+    always @(posedge clk) begin
+        #(DRIVE);
+        if (noise) cmp_q = $random(seed) & 1;
+        else if (cmp_clk === 1'b1 && step >= 0) cmp_q = pattern[step / 20];
+    end
+
+    // Stimulus helpers
+    task automatic at_drive;
+        @(posedge clk);
+        #(DRIVE);
+    endtask
+
+    task automatic pulse_test(input int cycles);
+        at_drive();
+        test = 1'b1;
+        repeat (cycles) @(posedge clk);
+        #(DRIVE);
+        test = 1'b0;
+    endtask
+
+    task automatic wait_done;
+        int count = 0;
+        while (step < 0 && count < 10) begin
+            @(posedge clk);
+            count++;
+        end
+        while (step >= 0 && count < 2 * RUN) begin
+            @(posedge clk);
+            count++;
+        end
+        repeat (2) @(posedge clk);
+        #(SAMPLE + 5);
+    endtask
+
+    task automatic expect_word(input logic [2:0] word);
+        if (result !== word || done !== 1'b1) begin
+            failures++;
+            $display("%0t ns: result %b done %b, expected %b done 1", $time, result, done, word);
+        end
+    endtask
+
+    initial begin
+        // Reset
+        #5 rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #45;
+        check_outputs();
+        rst_n = 1'b1;
+        checking = 1'b1;
+
+        // Mission mode
+        repeat (12) begin
+            at_drive();
+            en_req = $random(seed) & 1;
+        end
+        at_drive();
+        en_req = 1'b1;
+
+        // Every result word, each run straight after the last
+        for (int word = 0; word < 8; word++) begin
+            pattern = word[2:0];
+            pulse_test(4);
+            if (word == 3) begin
+                repeat (8) begin
+                    at_drive();
+                    en_req = ~en_req;
+                end
+            end
+            if (word == 5) begin
+                repeat (25) @(posedge clk);
+                pulse_test(3);
+            end
+            wait_done();
+            expect_word(word[2:0]);
+        end
+
+        // Test held past the end of a run
+        pattern = 3'b101;
+        pulse_test(RUN + 10);
+        wait_done();
+        expect_word(3'b101);
+
+        // Capture edge, with cmp_q changing every cycle
+        noise = 1'b1;
+        pulse_test(2);
+        wait_done();
+        noise = 1'b0;
+
+        // Reset in the middle of NOFB
+        pattern = 3'b111;
+        pulse_test(2);
+        repeat (28) @(posedge clk);
+        #45;
+        last_reset = $time;
+        rst_n = 1'b0;
+        #1;
+        check_outputs();
+        repeat (2) @(posedge clk);
+        #45;
+        check_outputs();
+        rst_n = 1'b1;
+
+        // Recovery run
+        pattern = 3'b110;
+        pulse_test(2);
+        wait_done();
+        expect_word(3'b110);
+
+        // Mission mode after the runs
+        repeat (6) begin
+            at_drive();
+            en_req = $random(seed) & 1;
+        end
+        repeat (2) @(posedge clk);
+        #(SAMPLE + 5);
+
+        $display("failures = %0d", failures);
+        $display("reset_x_outputs = %0d", reset_x_outputs);
+        if (failures != 0 || reset_x_outputs != 0) $fatal(1, "lintu_seq testbench failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,31 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import record  # noqa: E402
+
+LOG = """kick_high tt: outd_start=1.8, stack_ratio=1, recover_ns=964.06
+kick_low ss_cold mismatch: outd_start=0, recover_ns=2748.5
+row kick, met on the schematic
+Not a sign-off. Schematic of lintu_cg
+"""
+
+
+def test_rows_in_order():
+    rows = record.parse(LOG)
+    assert [(bench, corner) for bench, corner, _ in rows] == [("kick_high", "tt"), ("kick_low", "ss_cold")]
+    assert rows[0][2]["recover_ns"] == "964.06"
+    assert rows[1][2] == {"outd_start": "0", "recover_ns": "2748.5"}
+
+
+def test_table_keeps_missing_cells_empty():
+    text = record.table(record.parse(LOG))
+    assert "| kick_low | ss_cold | 0 |  | 2748.5 |" in text
+
+
+@pytest.mark.parametrize("bad", ["", "kick_high tt outd_start=1.8", "kick_high tt: outd_start 1.8", "garbage\n"])
+def test_garbled_log_fails(bad):
+    with pytest.raises(ValueError):
+        record.parse(bad)
