@@ -4,10 +4,11 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/lintu.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold
+PTEST_FIGURES := out_nofb_pp out_fb_pp window_off_mv window_nofb_mv window_fb_mv result_word bit_errors
 
 include mk/seq.mk
 
-.PHONY: all setup bench test signoff pending kick ptest-nofb clean
+.PHONY: all setup bench test signoff kick ptest ptest-nofb clean
 
 all: seq
 
@@ -31,7 +32,20 @@ signoff: seq
 # start-up with OUTD kicked to each rail, every corner (results in doc/kick.md)
 kick: seq
 	$(SIGNOFF) sim $(CONFIG) kick_high kick_low --corner $(CORNERS) --samples 0 --out build/kick | tee build/kick.log
-	$(PYTHON) tools/record.py kick build/kick.log doc/kick.md
+	$(PYTHON) tools/record.py kick build/kick.log doc/kick.md stack_ratio recover_ns
 
 clean:
 	rm -rf build
+
+# self-test of a die whose feedback transistor is ineffective: expected word 3'b010 (doc/ptest-nofb.md)
+ptest-nofb: seq
+	rm -rf build/nofb && mkdir -p build/nofb
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/nofb
+	patch -d build/nofb -p1 < tests/faults/mf_gate_grounded.patch
+	cd build/nofb && $(MAKE) -s seq && $(SIGNOFF) sim $(CONFIG) ptest --corner tt --out build/sim | tee ../ptest-nofb.log
+	$(PYTHON) tools/record.py ptest-nofb build/ptest-nofb.log doc/ptest-nofb.md $(PTEST_FIGURES)
+
+# the self-test's comparison windows at every corner (doc/ptest.md)
+ptest: seq
+	$(SIGNOFF) sim $(CONFIG) ptest --corner $(CORNERS) --out build/ptest | tee build/ptest.log
+	$(PYTHON) tools/record.py ptest build/ptest.log doc/ptest.md $(PTEST_FIGURES)

@@ -29,3 +29,14 @@ def test_table_keeps_missing_cells_empty():
 def test_garbled_log_fails(bad):
     with pytest.raises(ValueError):
         record.parse(bad)
+
+
+def test_table_with_chosen_figures():
+    text = record.table(record.parse(LOG), ["recover_ns"])
+    assert text.splitlines()[0] == "| bench | corner | recover_ns |"
+    assert "| kick_high | tt | 964.06 |" in text
+
+
+def test_table_with_a_figure_no_run_printed_fails():
+    with pytest.raises(ValueError):
+        record.table(record.parse(LOG), ["settle_ns"])
