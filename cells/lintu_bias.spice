@@ -96,6 +96,9 @@ XMVN gn vpi VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 XMVND gn gn m0 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMVP gp virf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMVPD gp gp m0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* gate bypass: the level shifters' noise would otherwise reach VMID, which is RL's RF ground
+XCGNV VSS gn VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+XCGPV VDD gp VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 * 20x the level shifters: 0.2 mA quiescent, near 250 ohm out; a higher VMID impedance
 * puts a pole-zero pair under the loop UGF (PM 36 deg at ss_cold with 0.1 mA)
 XMVNO VDD gn VMID VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
