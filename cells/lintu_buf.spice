@@ -9,7 +9,7 @@ XMEJ enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMD IBB IBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSK OUT IBB VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
 * IBB bypass: the diode's noise would otherwise reach OUT through the 140:1 sink
-XCSK VSS IBB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XCSK VSS IBB VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 XMDQ IBB enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate bias at 0.84 VDD: at ss_cold OUT rests 0.55 V up, the sink Vdsat plus the 0.3 V swing
