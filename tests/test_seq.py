@@ -32,11 +32,9 @@ def run(command, timeout):
 
 
 def make(target):
-    # Without the top Makefile, the fragment holds the same recipe.
     need_tool("make")
-    need_file(ROOT / "mk" / "seq.mk")
-    command = ["make", target] if (ROOT / "Makefile").is_file() else ["make", "-f", "mk/seq.mk", target]
-    done = run(command, 300)
+    need_file(ROOT / "Makefile")
+    done = run(["make", target], 300)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout + done.stderr
 
