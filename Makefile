@@ -8,7 +8,7 @@ PTEST_FIGURES := out_nofb_pp out_fb_pp window_off_mv window_nofb_mv window_fb_mv
 
 include mk/seq.mk
 
-.PHONY: all setup bench test signoff kick ptest ptest-nofb clean
+.PHONY: all setup bench test signoff kick ptest ptest-nofb crossings clean
 
 all: seq
 
@@ -49,3 +49,11 @@ ptest-nofb: seq
 ptest: seq
 	$(SIGNOFF) sim $(CONFIG) ptest --corner $(CORNERS) --out build/ptest | tee build/ptest.log
 	$(PYTHON) tools/record.py ptest build/ptest.log doc/ptest.md $(PTEST_FIGURES)
+
+# crossings outside the sign-off corners, each block's shortest bench once (doc/crossings.md):
+# fast and hot at low supply, and slow transistors with high passives at 85 C
+CROSS_BENCHES := ac noise loop settle swing offset ptest
+crossings: seq
+	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0 --out build/cross-ff | tee build/crossings.log
+	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/cross-ss | tee -a build/crossings.log
+	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db vos_mv result_word

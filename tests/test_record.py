@@ -8,6 +8,7 @@ import record  # noqa: E402
 
 LOG = """kick_high tt: outd_start=1.8, stack_ratio=1, recover_ns=964.06
 kick_low ss_cold mismatch: outd_start=0, recover_ns=2748.5
+ac ff_cold temp=85.0 vdd=1.62: gain_min_db=17.142
 row kick, met on the schematic
 Not a sign-off. Schematic of lintu_cg
 """
@@ -15,7 +16,7 @@ Not a sign-off. Schematic of lintu_cg
 
 def test_rows_in_order():
     rows = record.parse(LOG)
-    assert [(bench, corner) for bench, corner, _ in rows] == [("kick_high", "tt"), ("kick_low", "ss_cold")]
+    assert [(bench, corner) for bench, corner, _ in rows] == [("kick_high", "tt"), ("kick_low", "ss_cold"), ("ac", "ff_cold temp=85.0 vdd=1.62")]
     assert rows[0][2]["recover_ns"] == "964.06"
     assert rows[1][2] == {"outd_start": "0", "recover_ns": "2748.5"}
 

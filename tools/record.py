@@ -6,12 +6,12 @@ import re
 import subprocess
 import sys
 
-LINE = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
+LINE = re.compile(r"^(\w+) (\w+((?: [\w.]+=[-+\w.]+)*))(?: mismatch)?: (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
 
 
 def parse(text):
-    """[(bench, corner, {figure: value})] from the lines 'bench corner: a=1, b=2'."""
+    """[(bench, corner, {figure: value})] from the lines 'bench corner [x=1 ...]: a=1, b=2'."""
     rows = []
     for line in text.splitlines():
         if not line.strip() or line.startswith(("row ", "Not a sign-off", "note:")):
@@ -20,7 +20,7 @@ def parse(text):
         if not match:
             raise ValueError(f"unparsed line: {line!r}")
         figures = {}
-        for part in match[3].split(", "):
+        for part in match[4].split(", "):
             pair = PAIR.match(part.strip())
             if not pair:
                 raise ValueError(f"unparsed figure {part!r} in: {line!r}")
