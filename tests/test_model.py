@@ -1,0 +1,357 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import lintu_model as m  # noqa: E402
+
+
+# gain, input impedance, noise factor
+
+def test_gain_of_a_resistive_load():
+    zout = m.output_impedance(200.0, math.inf, 0.0, 600e6)
+    assert zout == pytest.approx(200.0)
+    assert abs(m.pad_gain(0.05, zout, 1.0)) == pytest.approx(10.0)
+    assert abs(m.pad_gain(0.05, zout, 0.5)) == pytest.approx(5.0)
+
+
+def test_output_pole_and_rout():
+    rl, cout = 200.0, 1 / (2 * math.pi * 1e9 * 200.0)
+    zout = m.output_impedance(rl, math.inf, cout, 1e9)
+    assert abs(zout) == pytest.approx(200 / math.sqrt(2))
+    assert math.degrees(np.angle(zout)) == pytest.approx(-45.0)
+    assert m.output_impedance(200.0, 200.0, 0.0, 1e6) == pytest.approx(100.0)
+    assert m.output_impedance(150.0, math.inf, 0.0, 1e6, z_vmid=50.0) == pytest.approx(200.0)
+
+
+def test_input_impedance_and_loop_gain():
+    # 40 mS + 10 mS - 40 mS * 10 mS * 100 ohm = 10 mS
+    assert m.input_impedance(0.04, 0.01, 100.0) == pytest.approx(100.0)
+    assert m.input_impedance(0.04, 0.0, 100.0) == pytest.approx(25.0)
+    # 0.04 * 0.01 * 50 * 100 / (1 + 0.05 * 50)
+    assert m.loop_gain(0.04, 0.01, 50.0, 100.0) == pytest.approx(2.0 / 3.5)
+
+
+def test_noise_factor_of_the_specification():
+    # 1 + 1/(0.05*50) + 4/(50*0.05^2*200) + 1*0.005*50 = 1 + 0.4 + 0.16 + 0.25
+    assert m.noise_factor_spec(0.05, 0.005, 200.0, 50.0, 1.0, 1.0) == pytest.approx(1.81)
+    assert m.noise_factor_spec(0.05, 0.005, 200.0, 50.0, 2.0, 0.0) == pytest.approx(1.96)
+    assert m.noise_factor_spec(0.05, 0.005, 200.0, 50.0, 1.0, 1.0, temp_ratio=2.0) == pytest.approx(2.62)
+
+
+def test_full_noise_factor():
+    # 1 + 1.25^2/2.5 + 3.75^2/(50*0.05^2*200) + 0.25 = 1 + 0.625 + 0.5625 + 0.25
+    assert m.noise_factor_full(0.05, 0.005, 200.0, 50.0, 1.0, 1.0) == pytest.approx(2.4375)
+    # without feedback it is the common-gate result with its load term
+    assert m.noise_factor_full(0.02, 0.0, 1e12, 50.0, 1.0, 1.0) == pytest.approx(2.0)
+
+
+# intercepts
+
+def test_available_power():
+    assert m.available_power_dbm(1.0, 50.0) == pytest.approx(10 * math.log10(2.5))
+    assert m.available_power_dbm(m.emf_for_power(-37.0, 50.0), 50.0) == pytest.approx(-37.0)
+
+
+def test_intercept_orders():
+    # IM3 60 dB below the tones at -40 dBm: IIP3 = -10 dBm; IM2 60 dB below: IIP2 = +20 dBm
+    assert m.intercept_dbm(-40.0, 1.0, 1e-3, 3) == pytest.approx(-10.0)
+    assert m.intercept_dbm(-40.0, 1.0, 1e-3, 2) == pytest.approx(20.0)
+    with pytest.raises(m.ModelError):
+        m.intercept_dbm(-40.0, 1.0, 0.0, 3)
+
+
+def test_cascade():
+    assert m.cascade_ip3_dbm(0.0, 0.0) == pytest.approx(-10 * math.log10(2))
+    assert m.cascade_ip3_dbm(-5.0, 40.0) == pytest.approx(-5.0, abs=1e-3)
+    assert m.cascade_ip3_dbm(40.0, -5.0) == pytest.approx(-5.0, abs=1e-3)
+    assert m.cascade_ip2_dbm(0.0, 0.0) == pytest.approx(-20 * math.log10(2))
+    assert m.cascade_ip2_dbm(3.0, 60.0) == pytest.approx(3.0, abs=0.02)
+
+
+@pytest.mark.parametrize("values", [(-3.0, -8.0), (-8.0, -3.0)])
+def test_worst_is_the_lowest_either_way(values):
+    assert m.worst(values) == -8.0
+
+
+@pytest.mark.parametrize("values", [(), (-3.0, None), (math.nan, -3.0)])
+def test_worst_of_a_missing_value_fails(values):
+    with pytest.raises(m.ModelError):
+        m.worst(values)
+
+
+def synthetic_outputs(levels, im3_low, im3_high, bins=251):
+    outputs = []
+    for level in levels:
+        a = 10 ** (level / 20)
+        v = np.zeros(bins, complex)
+        v[60] = v[61] = a
+        v[59], v[62] = im3_low * a**3, im3_high * a**3
+        v[1], v[121] = 0.1 * a**2, 0.01 * a**2
+        outputs.append(v)
+    return outputs
+
+
+def test_two_tone_intercepts_read_each_side():
+    levels = (-50.0, -45.0, -40.0)
+    result = m.two_tone_intercepts(levels, synthetic_outputs(levels, 1e-2, 1e-3), np.ones(251))
+    # tone a, IM3 c a^3 with a in sqrt(mW) units: IIP3 = -10 log c
+    assert result["im3_low"] == pytest.approx(20.0)
+    assert result["im3_high"] == pytest.approx(30.0)
+    assert result["im2_diff"] == pytest.approx(20.0)
+    assert result["im2_sum"] == pytest.approx(40.0)
+    swapped = m.two_tone_intercepts(levels, synthetic_outputs(levels, 1e-3, 1e-2), np.ones(251))
+    assert (swapped["im3_low"], swapped["im3_high"]) == pytest.approx((30.0, 20.0))
+
+
+def test_two_tone_intercepts_reject_a_wrong_slope():
+    levels = (-50.0, -45.0, -40.0)
+    outputs = synthetic_outputs(levels, 1e-2, 1e-2)
+    for v, level in zip(outputs, levels):
+        v[59] = 1e-2 * (10 ** (level / 20)) ** 2
+    with pytest.raises(m.ModelError):
+        m.two_tone_intercepts(levels, outputs, np.ones(251))
+
+
+# harmonic balance against a closed form
+
+def open_front_end(g1, g3, rl, rs=1e-9):
+    """Only MN1's branch: the pad is forced by a stiff source, the load is RL alone."""
+    board = {"rs": rs, "cdc": 1.0, "lch": 1e6, "rch": 0.0, "cpadn": 0.0, "cpadp": 0.0, "cc": 0.0}
+    zero2 = {(i, j): 0.0 for i in range(4) for j in range(4) if i + j <= 3}
+    gn = dict(zero2)
+    gn[(1, 0)], gn[(3, 0)] = -g1, -g3
+    gp = dict(zero2)
+    gp[(1, 0)] = 1e-9
+    p = {"gn": gn, "gp": gp, "gf": dict(zero2), "rl": rl, "cout": 0.0, "cinn": 0.0, "cinp": 0.0}
+    bins = m.HB_MAX_BIN + 1
+    return m.FrontEnd(p, board, np.ones(bins), np.zeros(bins))
+
+
+def test_harmonic_balance_of_a_pure_cubic():
+    g1, g3, rl, a = 0.05, 0.4, 200.0, 0.02
+    v_out = open_front_end(g1, g3, rl).solve(a)[2]
+    assert abs(v_out[60]) == pytest.approx(rl * (g1 * a + 9 / 4 * g3 * a**3), rel=1e-6)
+    assert abs(v_out[59]) == pytest.approx(rl * 3 / 4 * g3 * a**3, rel=1e-6)
+    assert abs(v_out[62]) == pytest.approx(abs(v_out[59]), rel=1e-9)
+    assert abs(v_out[1]) < 1e-12 * abs(v_out[60])
+    # the intercept amplitude of a cubic is sqrt(4 g1 / (3 g3))
+    a = 0.001
+    v_out = open_front_end(g1, g3, rl).solve(a)[2]
+    assert a * math.sqrt(abs(v_out[60]) / abs(v_out[59])) == pytest.approx(math.sqrt(4 * g1 / (3 * g3)), rel=1e-4)
+
+
+def test_harmonic_balance_sign_of_the_gain():
+    v_out = open_front_end(0.05, 0.0, 200.0).solve(0.01)[2]
+    # the common-gate stage does not invert: OUTD follows the pad
+    assert v_out[60] == pytest.approx(10 * 0.01)
+
+
+def test_harmonic_balance_without_convergence_fails():
+    with pytest.raises(m.ModelError):
+        open_front_end(0.05, 50.0, 200.0, rs=50.0).solve(0.5)
+
+
+# buffer two-tone fit
+
+def buffer_records(b1, b2, b3, amplitudes, samples=8192):
+    time = np.arange(samples) / (samples * m.BASE)
+    records = []
+    for a in amplitudes:
+        x = a * (np.sin(2 * np.pi * m.F1 * time) + np.sin(2 * np.pi * m.F2 * time))
+        records.append((time, b1 * x + b2 * x**2 + b3 * x**3))
+    return records
+
+
+def test_buffer_intercepts_of_a_polynomial():
+    b1, b2, b3 = 0.8, 0.05, -0.2
+    result = m.buffer_intercepts((0.03, 0.06), buffer_records(b1, b2, b3, (0.03, 0.06)))
+    assert result["ip3_low_v"] == pytest.approx(math.sqrt(4 * b1 / (3 * abs(b3))), rel=0.01)
+    assert result["ip3_high_v"] == pytest.approx(result["ip3_low_v"], rel=1e-6)
+    assert result["ip2_diff_v"] == pytest.approx(b1 / b2, rel=0.01)
+    assert result["ip2_sum_v"] == pytest.approx(b1 / b2, rel=0.01)
+    assert result["gain"] == pytest.approx(b1, rel=0.01)
+
+
+def test_buffer_fit_rejects_a_clipped_record():
+    records = buffer_records(0.8, 0.05, -0.2, (0.03, 0.06))
+    time, out = records[1]
+    records[1] = (time, np.clip(out, -0.01, 0.01))
+    with pytest.raises(m.ModelError):
+        m.buffer_intercepts((0.03, 0.06), records)
+
+
+# fits
+
+def test_taylor_of_a_cubic():
+    x = np.linspace(0.4, 0.6, 41)
+    u = x - 0.5
+    coefficients = m.taylor(x, 1 + 2 * u - 3 * u**2 + 40 * u**3, 0.5)
+    assert coefficients == pytest.approx([1, 2, -3, 40], rel=1e-6)
+
+
+def test_taylor_2d_keeps_cross_terms():
+    x, y = np.meshgrid(np.linspace(-0.1, 0.1, 13), np.linspace(0.5, 0.9, 13))
+    u, w = x.ravel(), y.ravel() - 0.7
+    z = 0.05 * u - 0.002 * w + 0.3 * u * w - 0.7 * u**2 * w + 2.0 * u**3
+    c = m.taylor_2d(u, y.ravel(), z, 0.0, 0.7)
+    assert c[(1, 0)] == pytest.approx(0.05)
+    assert c[(0, 1)] == pytest.approx(-0.002)
+    assert c[(1, 1)] == pytest.approx(0.3)
+    assert c[(2, 1)] == pytest.approx(-0.7)
+    assert c[(1, 2)] == pytest.approx(0.0, abs=1e-9)
+    assert c[(3, 0)] == pytest.approx(2.0)
+
+
+def test_taylor_of_a_broken_sweep_fails():
+    with pytest.raises(m.ModelError):
+        m.taylor(np.linspace(0, 1, 5), np.ones(5), 0.5)
+    with pytest.raises(m.ModelError):
+        m.taylor(np.linspace(0, 1, 41), np.full(41, np.nan), 0.5)
+
+
+# simulation output
+
+def test_read_vectors():
+    log = "op_inn = 1.9e-02\nop_outd = 9.0e-01\nNote: something\n"
+    assert m.read_vectors(log, ["op_inn", "op_outd"]) == {"op_inn": 0.019, "op_outd": 0.9}
+
+
+@pytest.mark.parametrize("log", ["", "op_inn = 1.9e-02\n", "op_inn = 1.9e-02\nop_outd = nan\n",
+                                 "op_inn = 1.9e-02\nop_outd = \n"])
+def test_missing_or_garbled_print_fails(log):
+    with pytest.raises(m.ModelError):
+        m.read_vectors(log, ["op_inn", "op_outd"])
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" v-sweep v(inn) i(vinn)\n 0 0.1 -1e-3\n 1 0.2 -2e-3\n")
+    assert m.read_table(path, 3)[1, 2] == pytest.approx(-2e-3)
+
+
+@pytest.mark.parametrize("text", [None, "", " a b\n", " a b\n 1 2 3\n", " a b\n 1 x\n", " a b\n 1 nan\n"])
+def test_missing_or_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "t.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(m.ModelError):
+        m.read_table(path, 2)
+
+
+@pytest.mark.parametrize("log, code", [("Error: unknown subckt: lintu_cg\n", 0), ("ok\n", 1),
+                                       ("doAnalyses: TRAN:  Timestep too small\n", 0),
+                                       ("run simulation(s) aborted\n", 0)])
+def test_failed_simulation_fails(log, code):
+    with pytest.raises(m.ModelError):
+        m.check_log(log, code, "deck.sp")
+
+
+def test_clean_log_passes():
+    m.check_log("Note: Simulation executed from .control section\n", 0, "deck.sp")
+
+
+# netlist text
+
+def test_spice_numbers():
+    assert m.spice_number("120n") == pytest.approx(120e-9)
+    assert m.spice_number("1meg") == pytest.approx(1e6)
+    assert m.spice_number("0.5p") == pytest.approx(0.5e-12)
+    assert m.spice_number("20f") == pytest.approx(20e-15)
+    assert m.spice_number("1n") == pytest.approx(1e-9)
+    with pytest.raises(m.ModelError):
+        m.spice_number("{lch}")
+
+
+BOARD = """.param lch=150n vtone=0 srcac=1
+.param rch={2*3.14159265*170e6*lch/30}
+VSRC src VSS dc 0 ac {srcac} sin(0 {vtone} 500e6)
+RS src sdc 50 temp=16.85
+CDC sdc INN 1n
+CPADN INN VSS 0.5p
+CPADP INP VSS 0.6p
+CC INN INP 1n
+CMIX OUT VSS 1p
+"""
+
+
+def test_board_values():
+    board = m.board_values(BOARD)
+    assert board["lch"] == pytest.approx(150e-9)
+    assert board["rch"] == pytest.approx(2 * math.pi * 170e6 * 150e-9 / 30)
+    assert (board["cpadn"], board["cpadp"]) == pytest.approx((0.5e-12, 0.6e-12))
+    assert board["rs"] == 50.0
+
+
+def test_board_without_an_element_fails():
+    with pytest.raises(m.ModelError):
+        m.board_values(BOARD.replace("CDC sdc INN 1n\n", ""))
+
+
+ANA = """* top
+.subckt lintu_ana INN INP OUT VDD VSS
+XCG INN INP OUTD VMID VDD VSS lintu_cg
+XBUF OUTD OUT VDD VSS lintu_buf
+CWINN INN VSS 20f
+CWINP2 VSS INP 5f
+CWOUTD OUTD VSS 15f
+.ends lintu_ana
+"""
+
+
+def test_wire_capacitance():
+    assert m.wire_capacitance(ANA, "INN") == pytest.approx(20e-15)
+    assert m.wire_capacitance(ANA, "INP") == pytest.approx(5e-15)
+    assert m.wire_capacitance(ANA, "VMID") == 0.0
+
+
+def test_open_analog_top():
+    text = m.open_analog_top(ANA)
+    assert ".subckt lintu_ana_open INN INP OUT VDD VSS OUTD VMID" in text
+    assert "lintu_cg" not in text.replace("without lintu_cg", "")
+    assert "XBUF OUTD OUT VDD VSS lintu_buf" in text
+    assert text.rstrip().endswith(".ends lintu_ana_open")
+    with pytest.raises(m.ModelError):
+        m.open_analog_top("* nothing\n")
+
+
+AC_BENCH = """LINTU ac: title
+.include ../cells/lintu_ana.spice
+.include board.inc
+VDD VDD VSS {vdd}
+XLNA INN INP OUT VDD VSS lintu_ana
+.control
+ac dec 50 100e6 2e9
+.endc
+.end
+"""
+
+
+def test_ac_bench_circuit(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/ac.sp").write_text(AC_BENCH)
+    text = m.ac_bench_circuit(tmp_path)
+    assert f".include {(tmp_path / 'cells/lintu_ana.spice').resolve()}" in text
+    assert "XLNA INN INP OUT VDD VSS lintu_ana" in text
+    assert "title" not in text and ".control" not in text and "ac dec" not in text
+    opened = m.ac_bench_circuit(tmp_path, open_top=True)
+    assert "XLNA INN INP OUT VDD VSS outd vmid lintu_ana_open" in opened
+    (tmp_path / "benches/ac.sp").write_text(AC_BENCH.replace("XLNA INN INP OUT VDD VSS lintu_ana\n", ""))
+    with pytest.raises(m.ModelError):
+        m.ac_bench_circuit(tmp_path, open_top=True)
+
+
+def test_subckt_ports():
+    assert m.subckt_ports(ANA, "lintu_ana") == ["INN", "INP", "OUT", "VDD", "VSS"]
+    with pytest.raises(m.ModelError):
+        m.subckt_ports(ANA, "lintu_cg")
+
+
+def test_without_signoff_environment(monkeypatch, capsys):
+    for key in ("HEADER", "NETLIST", "DIR", "TEMP", "CORNER"):
+        monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
+    assert m.main() == 2
+    assert "signoff" in capsys.readouterr().err

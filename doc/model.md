@@ -1,0 +1,111 @@
+# Model
+
+LINTU's model (model/lintu_model.py) is the small-signal and weakly nonlinear circuit of the
+complementary common-gate stage with positive feedback, as analysed in "A Noise Reduction
+Technique for Wideband LNAs in Low-Power Digital TV applications" (sections 2.2 to 2.4). It takes
+every parameter from ngspice at the corner that signoff sets, so it follows the cells. It is the
+command bench `model` and prints `gain_600_db`, `gain_error_db`, `nf_spec_db`, `nf_full_db`,
+`iip3_dbm` and `iip2_dbm`.
+
+## Equations
+
+The pad voltage drives both sources (Cc is 1 nF), so the two branches add their
+transconductances and the pad-to-OUT gain is
+
+    A = gmT * Zout * Abuf,   gmT = gmN + gmP,   Zout = (RL + Zvmid) || rout || 1/(jw Cout)
+
+where Abuf is the buffer's gain into its real load. The feedback transistor does not appear in
+the pad-referred gain; it sets the input impedance, Zin = 1/(gmT + gmF - gmT gmF Zout), and the
+loop gain Gloop = gmT gmF Rs Zout / (1 + (gmT + gmF) Rs) (equations 1 and 2 of the reference).
+
+Two noise factors are printed, both with the circuit at the corner temperature and the source at
+290 K. `nf_spec_db` is the specification's form (equation 7 of the reference):
+
+    F = 1 + (g/a)/(gmT Rs) + 4/(Rs gmT^2 RL) + (g/a) gmF Rs
+
+`nf_full_db` keeps the terms that the matched-input shortcut drops:
+
+    F = 1 + (g/a)(1 + gmF Rs)^2/(gmT Rs) + (1 + (gmT + gmF) Rs)^2/(Rs gmT^2 RL) + (g/a) gmF Rs
+
+We do not assume g/a. It is measured at 600 MHz as the excess noise of each device, g/a =
+Sid / (4kT gm), from the noise current that the cell delivers into its held ports.
+
+IIP3 and IIP2 come from a two-tone harmonic balance of the front end at 600 and 610 MHz on a
+10 MHz grid (1024 samples a period, products up to 2.5 GHz kept). Its nodes are INN, INP and OUTD
+with the board's source, DC block, pads, chokes and Cc. The three devices are current sources
+with polynomial currents about the operating point:
+
+| current | depends on | from |
+|---|---|---|
+| iN, MN1/MN2 branch, OUTD to INN | v(INN), v(OUTD) | 2-D DC sweep of INN and OUTD |
+| iP, MP1/MP2 branch, INP to OUTD | v(INP), v(OUTD) | 2-D DC sweep of INP and OUTD |
+| iF, MF, VDD to INN | v(gate), v(INN) | 2-D DC sweep of VBF and INN |
+
+The gate of MF is kF(f) v(OUTD), where kF is CF's coupling measured by AC on every grid frequency.
+Each polynomial is a fifth-degree least-squares fit over the sweep, of which the terms up to third
+order are kept. The dependence on v(OUTD) matters: OUTD swings twelve times the pad voltage, so
+the cascodes' output conductance (rout near 1 kohm at tt) adds as much second-order distortion as
+MN1 does. The harmonic balance runs at -50, -45 and -40 dBm of available power per tone, checks
+slopes of 1, 2 and 3 against input power (within 0.02, 0.1 and 0.1), and extrapolates from -50 dBm.
+IIP3 is the lower of the two sides (590 and 620 MHz). IIP2 is the lower of the difference
+(10 MHz) and sum (1210 MHz) products, both read at OUT through the buffer's AC gain.
+
+The buffer's own distortion is measured separately and cascaded in phase, which is the worst case:
+1/IIP3^2 = 1/IIP3fe^2 + 1/IIP3buf^2 in amplitude, and 1/IIP2 = 1/IIP2fe + 1/IIP2buf. The buffer
+intercepts are referred from OUTD to the source through the model's linear gain.
+
+## What is simulated
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and is written to $SIGNOFF_DIR with its
+log. A corner takes about 50 s on one core.
+
+| deck | circuit | gives |
+|---|---|---|
+| amplifier | the ac bench's circuit (analog top, board, tester levels in mission mode) | operating point of every lintu_cg port, transistor gain at 600 MHz |
+| cg | lintu_cg alone, every port held by a source at that operating point, 0.1 ohm noiseless senses on OUTD, VMID and VDD | gm polynomials, RL (from the VMID current), Cout, Cinn, Cinp, kF, g/a |
+| buffer_ac | the ac bench with lintu_cg removed and OUTD driven | Abuf and the buffer's input admittance (added to Cout), Zvmid from a current into VMID |
+| buffer_0.03, buffer_0.06 | the same, two tones of 30 and 60 mV on OUTD, 300 ns transient | buffer intercepts, slopes checked within 0.3 |
+
+The model stops with a message and a non-zero exit when ngspice reports an error, an output file is
+missing or garbled, a fit has no range, the harmonic balance does not converge, or a slope is off.
+model.json in the run folder keeps the operating point, the parameters and the figures.
+
+## Results
+
+Schematic netlists, bench `model` run by `signoff sim` at each corner. The tree was commit 5e9136b
+with the model added and with uncommitted edits to lintu_pkdet and lintu_cmp, and the bench entry
+was in a copy of signoff/lintu.toml, since the configuration did not list it yet.
+
+| corner | gain_600_db | transistors, dB | gain_error_db | nf_spec_db | nf_full_db | iip3_dbm | iip2_dbm |
+|---|---|---|---|---|---|---|---|
+| tt | 20.65 | 20.04 | 0.60 | 2.16 | 3.25 | -5.73 | -0.38 |
+| ss_hot | 18.40 | 17.74 | 0.66 | 2.50 | 3.80 | -2.89 | -5.97 |
+| ss_cold | 21.10 | 20.58 | 0.52 | 1.78 | 2.67 | -9.06 | -5.55 |
+| ff_cold | 21.44 | 20.81 | 0.63 | 1.73 | 2.62 | -10.11 | -7.60 |
+
+The parts of the intercepts:
+
+| corner | IIP3 front end | IIP3 buffer | IIP2 difference | IIP2 sum | gmT, mS | gmF, mS | RL, ohm | rout, ohm | Cout, fF | g/a CG, MF |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -5.57 | 8.52 | -0.38 | 2.10 | 79.9 | 2.71 | 192 | 1143 | 337 | 1.26, 1.77 |
+| ss_hot | -2.39 | 6.72 | -5.97 | 9.01 | 80.3 | 2.63 | 168 | 535 | 402 | 1.25, 1.86 |
+| ss_cold | -8.91 | 5.69 | 1.65 | -5.55 | 70.5 | 2.65 | 212 | 2955 | 293 | 1.15, 1.70 |
+| ff_cold | -10.05 | 8.22 | 2.99 | -7.60 | 78.4 | 2.90 | 215 | 1276 | 278 | 1.19, 1.67 |
+
+IIP3 meets the specification's -14 dBm at every corner, worst at ff_cold. IIP2 misses the stretch
+row's +5 dBm at every corner.
+
+## Where the model and the transistors differ
+
+The model's gain is 0.5 to 0.7 dB above the transistors' at every corner. Most of it is the bias
+lines: the model holds VGN, VGP, VCN and VCP as ideal RF grounds, while in the amplifier at
+600 MHz VCP moves by 0.69 of the pad voltage, VCN by 0.24, and VGN and VGP by 0.03 to 0.04.
+With those four nets tied to ground by 1 uF in the ac bench's circuit at tt, the transistors give
+20.53 dB, 0.11 dB from the model.
+
+The noise factors leave out the buffer, the bias lines, VMID's driver and flicker noise, so they
+read lower than the noise bench.
+
+The IM2 difference product at 10 MHz includes VMID's impedance but not the operating-point loop,
+whose gain there is still about 0.2. The polynomials are quasi-static; the cascode nodes' poles
+are far above 1.8 GHz.
