@@ -8,7 +8,7 @@ PTEST_FIGURES := out_nofb_pp out_fb_pp window_off_mv window_nofb_mv window_fb_mv
 
 include mk/seq.mk
 
-.PHONY: all setup bench test signoff kick ptest ptest-nofb crossings clean
+.PHONY: all setup bench test signoff kick ptest ptest-nofb ptest-mc crossings clean
 
 all: seq
 
@@ -57,3 +57,13 @@ crossings: seq
 	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0 --out build/cross-ff | tee build/crossings.log
 	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/cross-ss | tee -a build/crossings.log
 	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db vos_mv result_word
+
+# self-test with 10 mismatch samples at ss_hot (doc/ptest-mc.md); the extra row lives in a
+# configuration under build/, so that CI's sign-off run does not take it
+ptest-mc: seq
+	mkdir -p build/ptest-mc
+	printf '%s\n' 'include = "signoff/lintu.toml"' '' '[[spec]]' 'name = "function_mc"' \
+	  'figure = "ptest.bit_errors"' 'max = 0' 'corners = ["ss_hot"]' 'samples = 10' \
+	  'about = "self-test word with mismatch at ss_hot"' > build/ptest-mc/lintu_mc.toml
+	$(SIGNOFF) sim build/ptest-mc/lintu_mc.toml ptest --corner ss_hot --out build/ptest-mc/out | tee build/ptest-mc.log
+	$(PYTHON) tools/record.py ptest-mc build/ptest-mc.log doc/ptest-mc.md

@@ -8,7 +8,7 @@ SEQ_RTL   := rtl/lintu_seq.sv
 SEQ_TOP   := benches/lintu_seq_cosim.sv
 SEQ_TB    := tests/seq/tb_lintu_seq.sv
 
-.PHONY: seq seq-test
+.PHONY: seq seq-test seq-bench
 
 seq: $(SEQ_BUILD)/lintu_seq.vvp
 
@@ -23,3 +23,7 @@ $(SEQ_BUILD)/tb_lintu_seq.vvp: $(SEQ_TB) $(SEQ_RTL)
 
 seq-test: $(SEQ_BUILD)/tb_lintu_seq.vvp
 	$(VVP) -n $<
+
+# the same run for signoff's seq_rtl bench, which judges the printed figures itself
+seq-bench: $(SEQ_BUILD)/tb_lintu_seq.vvp
+	$(VVP) -n $< +figures_only

@@ -41,3 +41,8 @@ def test_table_with_chosen_figures():
 def test_table_with_a_figure_no_run_printed_fails():
     with pytest.raises(ValueError):
         record.table(record.parse(LOG), ["settle_ns"])
+
+
+def test_mismatch_ranges_are_kept_whole():
+    rows = record.parse("ptest ss_hot mismatch: bit_errors=0..1(sigma 0.3), result_word=2..6(sigma 1.2)\n")
+    assert rows == [("ptest", "ss_hot", {"bit_errors": "0..1(sigma 0.3)", "result_word": "2..6(sigma 1.2)"})]

@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 LINE = re.compile(r"^(\w+) (\w+((?: [\w.]+=[-+\w.]+)*))(?: mismatch)?: (.*)$")
-PAIR = re.compile(r"^(\w+)=(\S+)$")
+PAIR = re.compile(r"^(\w+)=(\S+?(?:\(sigma [^)\s]+\))?)$")
 
 
 def parse(text):

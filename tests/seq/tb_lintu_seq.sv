@@ -245,7 +245,10 @@ module tb_lintu_seq;
 
         $display("failures = %0d", failures);
         $display("reset_x_outputs = %0d", reset_x_outputs);
-        if (failures != 0 || reset_x_outputs != 0) $fatal(1, "lintu_seq testbench failed");
+        // signoff's seq_rtl bench passes +figures_only: it judges the two figures itself,
+        // and a non-zero exit would read as a crash rather than as failed checks.
+        if ((failures != 0 || reset_x_outputs != 0) && !$test$plusargs("figures_only"))
+            $fatal(1, "lintu_seq testbench failed");
         $finish;
     end
 
