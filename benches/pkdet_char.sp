@@ -4,9 +4,9 @@ LINTU peak detectors and comparator through the three test states
 .include ../cells/lintu_cmp.spice
 
 * tone and threshold
-.param nofb=100m
-.param fb=170m
-.param dth=25m
+.param nofb=115m
+.param fb=158m
+.param dth=15m
 .param level_off=0.5
 .param level_on=0.75
 .param ibd=5u
@@ -43,7 +43,7 @@ CQ outp 0 10f
 CQB outn 0 10f
 
 .tran 20p 6u 0 20p
-.save v(vdet) v(vrefd) v(outp) v(xdut.na) v(xdut.nb) v(out)
+.save v(vdet) v(vrefd) v(outp) v(xdut.ng) v(xdut.src) v(out)
 
 * detector levels just before each strobe
 .meas tran a_off find v(vdet) at=1.398u
@@ -62,9 +62,9 @@ CQB outn 0 10f
 .meas tran q_fb find v(outp) at=5.6u
 .meas tran word param='(q_off>vdd/2)+2*(q_nofb>vdd/2)+4*(q_fb>vdd/2)'
 
-* gain of each detector: output step over the peak at its own follower gate
-.meas tran pp_na pp v(xdut.na) from=3.7u to=3.99u
-.meas tran pp_nb pp v(xdut.nb) from=3.7u to=3.99u
+* gain of each detector: output step over the peak at the follower gate
+.meas tran pp_na pp v(xdut.ng) from=3.1u to=3.39u
+.meas tran pp_nb pp v(xdut.ng) from=3.7u to=3.99u
 .meas tran b_held find v(vrefd) at=4.02u
 .meas tran gain_a param='(a_nofb-a_off)/(0.5*pp_na)'
 .meas tran gain_b param='(b_held-b_nofb)/(0.5*pp_nb)'

@@ -15,12 +15,13 @@ XINP dp INP tail VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=
 XINN dn INN tail VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * cross-coupled latch
-* W*L = 2 um2 each. The nMOS pair is lvt because at ss_cold a standard-Vt pair
-* regenerates too slowly for a 5 ns decision.
-XLPP xp xn dp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XLPN xn xp dn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XLNP xp xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XLNN xn xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* W*L = 4 um2 each, so the latch adds about 2.4 mV to the input pair's 2.6 mV.
+* The nMOS pair is lvt because at ss_cold a standard-Vt pair regenerates too
+* slowly for a 5 ns decision.
+XLPP xp xn dp VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XLPN xn xp dn VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XLNP xp xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XLNN xn xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * reset to VSS while CLK is low
 XRDP dp clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,25 +1,27 @@
-LINTU peak detectors: coupling ratios and load on IN at 500 MHz
+LINTU peak detectors: gain from IN to the follower gate and load on IN at 500 MHz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/lintu_pkdet.spice
 
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd/2}
-VTH vth 0 {vdd/2+25m}
-IBD vdd ibd 5u
+VTH vth 0 {vdd/2+15m}
 
-* tracking (TRKB = 1) and holding (TRKB = 0), each fed by its own ideal source
-VINT int 0 dc 0.75 ac 1
-XTRACK int vref vth 0 0 vdd ibd vdett vrefdt vdd 0 lintu_pkdet
-VINH inh 0 dc 0.75 ac 1
-XHOLD inh vref vth 0 0 0 ibd vdeth vrefdh vdd 0 lintu_pkdet
+* B tracking (TRKB = 1) and A charging (TRKB = 0), each fed by its own ideal source
+VINB inb 0 dc 0.75 ac 1
+IBDB vdd ibdb 5u
+XBMODE inb vref vth 0 0 vdd ibdb vdetb vrefdb vdd 0 lintu_pkdet
+VINA ina 0 dc 0.75 ac 1
+IBDA vdd ibda 5u
+XAMODE ina vref vth 0 0 0 ibda vdeta vrefda vdd 0 lintu_pkdet
 
 .control
 ac lin 1 500meg 500meg
-let ratio_a = mag(v(xtrack.na))
-let ratio_b = mag(v(xtrack.nb))
-let load_track_ff = -imag(i(vint))/(2*pi*500e6)*1e15
-let load_hold_ff = -imag(i(vinh))/(2*pi*500e6)*1e15
-print ratio_a ratio_b load_track_ff load_hold_ff
+let gain_a = mag(v(xamode.ng))
+let gain_b = mag(v(xbmode.ng))
+let a_over_b = gain_a/gain_b
+let load_a_ff = -imag(i(vina))/(2*pi*500e6)*1e15
+let load_b_ff = -imag(i(vinb))/(2*pi*500e6)*1e15
+print gain_a gain_b a_over_b load_a_ff load_b_ff
 .endc
 
 .end

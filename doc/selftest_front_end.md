@@ -4,19 +4,34 @@ The production test compares two peak detectors in lintu_pkdet with the StrongAR
 
 ## Peak detectors
 
-Each detector is an nMOS source follower (nfet_01v8, W/L = 1/0.5) acting as the diode, a 0.1 uA bleed on its source, and a 0.25 pF MIM hold capacitor behind an nMOS switch. The bleed sits on the follower side of the switch, so a detector that holds has nothing discharging its capacitor. The two bleeds are mirrored 50:1 from the 5 uA that the bias block sources into IBD (0.067 uA at ss_cold, where the narrow bleed devices sit at a higher threshold than the wide diode).
+Detectors A and B share one signal chain: an input coupling capacitor, a pMOS preamplifier, a coupling capacitor to the follower gate, one nMOS source follower (nfet_01v8, W/L = 1/0.5) and one 0.1 uA bleed. The chain ends in two 0.25 pF MIM hold capacitors, VDET for A and VREFD for B, each behind its own nMOS switch. This works because A and B never charge at the same time. A charges after RSTA falls and B charges while TRKB is high, and the sequencer never asserts TRKB while A is being read. The chain is set to A or B by TRKB alone:
 
-Detector A sees OUT through a MIM attenuator (80 fF in series, 9.6 fF to VSS, with the follower gate making up the rest), which gives k = 0.86. Its gate node is biased at VREF through a 50 kohm res_high_po resistor, so it draws no DC current from VREF. Detector B sees OUT through a 160 fF coupling capacitor, which gives a coupling ratio of 0.975 to 0.979, and its gate node is biased at VTH through an equal resistor. While TRKB is low, an lvt transmission gate also shunts B's gate node to VTH and B's hold switch is open. A's hold switch has its gate tied to VDD, so the two detectors see the same switch resistance. VTH is decoupled inside the cell with 2 pF, because it arrives through about 1 kohm on the board.
+| TRKB | follower gate biased at | shunt capacitor at the preamplifier input | follower drives |
+|---|---|---|---|
+| low (A) | VREF | switched in | VDET, once RSTA is low |
+| high (B) | VTH | open | VREFD |
 
-RSTA and RSTB clear the hold capacitors to VSS through long nMOS switches. After release, the follower charges the capacitor back up to its rest level, or to the level set by the tone. Every logic input passes through two inverters inside the cell.
+Both rest levels therefore come from the same follower and bleed, so their threshold and current mismatch cancel. The gate is biased through a 50 kohm res_high_po resistor that carries no DC current, and the two rest levels differ by the follower's DC gain times dTH (0.80 to 0.88 of dTH in the characterisation deck). Neither VREF nor VTH supplies DC current. The bias switches are lvt transmission gates. VTH is decoupled inside the cell with 2 pF because it arrives through about 1 kohm on the board.
 
-The follower is small because its gate capacitance sets B's coupling ratio (the 0.97 bound leaves about 5 fF for the whole gate node). The bleed is small because a follower in weak inversion loses the least of the tone. At 0.1 uA and 0.25 pF, the ripple at 500 MHz is under 1 mV and the recharge time constant is near 70 ns, which leaves five to six time constants in A's 400 ns charging window.
+OUT reaches the preamplifier through 160 fF. A 22 fF MIM capacitor is switched from the preamplifier input to VSS while A is selected, which sets A's gain to 0.88 of B's (the ratio of the earlier attenuator's k = 0.86 to B's coupling ratio of 0.975). Because A and B pass through the same preamplifier, the ratio depends only on the capacitors and holds at every corner (0.876 to 0.886). The load on OUT is 26 to 32 fF while A is selected and about 11 fF while B is.
 
-Note that the detector's conversion gain is only about 0.28 to 0.36 at these amplitudes, against the 0.8 gain that a DC step at the gate sees (the rest levels differ by about 0.83 dTH). A tone of peak A at the gate raises the output by roughly Vt ln I0(A/(n Vt)), not by A. So the NOFB window at the comparator is much smaller than k A_NOFB - dTH suggests. With 100 mV NOFB and dTH = 25 mV it is 2.3 mV at ss_hot, and the detector pair's own offset (the followers' pair sigma is about 6.7 mV from the kit's matching constant) is larger than that. The window budget in the architecture needs to be redone with the real conversion gain before the ptest row is relied on.
+The preamplifier is a pMOS common-source stage (pfet_01v8, W/L = 10/0.15) with about 1.5 kohm of source degeneration and a 28 um res_high_po load. IBD's mirror sinks 4 uA from a 1/10 replica of the input device, so the stage draws about 40 uA whenever IBD is on. Its gain from OUT to the follower gate at 500 MHz is 1.9 to 2.4 for A and 2.2 to 2.7 for B. It is there to raise the detector's conversion. A follower in weak inversion turns a gate tone of peak amplitude V into an output step of roughly Vt ln I0(V/(n Vt)), which is only about 0.3 of V at the 100 mV level that the attenuator used to deliver. With twice the amplitude at the gate the step is about 0.55 to 0.65 of the gate amplitude, which is more than one times OUT's amplitude, while dTH still reaches the gate at unity gain. The stage is pMOS because the follower detects the positive peak at the preamplifier output. That peak comes from a rise in the pMOS current, which cannot clip at cutoff.
+
+RSTA and RSTB clear the hold capacitors to VSS through long nMOS switches. A's switch opens while RSTA or TRKB is high, so the clear switch never fights the follower. After release, the follower charges the capacitor back up to its rest level, or to the level set by the tone. Every logic input passes through two inverters inside the cell. At 0.1 uA and 0.25 pF, the ripple at 500 MHz is under 1 mV and the recharge time constant is near 70 ns, which leaves five to six time constants in A's 400 ns charging window.
+
+With the sequencer's schedule the three comparisons are as follows, with G the gain to the follower gate and f the follower's conversion:
+
+| strobe | VDET | VREFD | VDET - VREFD |
+|---|---|---|---|
+| OFF | VREF rest | VTH rest | about -0.85 dTH |
+| NOFB | f(G_A A_NOFB) above VREF rest | VTH rest | positive once the tone is present |
+| FB | f(G_A A_FB) above VREF rest | f(G_B A_NOFB) above VTH rest | positive only if A_FB exceeds about 1.13 A_NOFB |
+
+Note that with equal NOFB and FB tones the FB difference is negative for any monotonic chain, because G_A is below G_B and dTH adds to B. A die whose feedback is ineffective therefore reads 3'b010.
 
 ## Comparator
 
-The detectors rest between 0.15 V (ss_cold) and 0.37 V (ff_cold), so the comparator has a pMOS input pair (pfet_01v8, W/L = 20/0.5, about 2.6 mV pair sigma). CLK passes through the cell's own inverter; CLK high turns on the pMOS tail and releases the nMOS resets on both the pair drains and the latch outputs. A cross-coupled pMOS pair (W/L = 4/0.5) sits on the pair drains, and a cross-coupled lvt nMOS pair (W/L = 4/0.5) completes the latch. A standard-Vt nMOS pair took 5.2 ns to decide at ss_cold, so the lvt pair was chosen. Both latch outputs rest low during reset and feed a NOR SR latch, so OUTP is set when INP is above INN and holds until the next strobe.
+The detectors sit between 0.16 V (ss_cold, at rest) and about 0.7 V (ff_cold, FB tone), so the comparator has a pMOS input pair (pfet_01v8, W/L = 20/0.5, about 2.6 mV pair sigma). CLK passes through the cell's own inverter. CLK high turns on the pMOS tail and releases the nMOS resets on both the pair drains and the latch outputs. A cross-coupled pMOS pair (W/L = 8/0.5) sits on the pair drains, and a cross-coupled lvt nMOS pair (W/L = 8/0.5) completes the latch. Both latch pairs are twice the width of the first cut, which took the latch's share of the offset from about 3.4 mV to about 2.4 mV. A standard-Vt nMOS pair took 5.2 ns to decide at ss_cold, so the lvt pair was chosen. Both latch outputs rest low during reset and feed a NOR SR latch, so OUTP is set when INP is above INN and holds until the next strobe.
 
 ## Offset bench
 
@@ -24,27 +39,39 @@ benches/offset.sp ramps INP - INN from -20 mV to +20 mV by 0.1 mV per strobe (on
 
 ## Measured figures
 
+The whole-circuit figures come from the ptest bench (-20 dBm tone, dTH = 15 mV), with the windows read 1 ns before each strobe:
+
+| corner | OFF window | NOFB window | FB window | OUT pp, NOFB and FB | word |
+|---|---|---|---|---|---|
+| tt | -13.8 mV | 124.7 mV | 90.0 mV | 278 and 410 mV | 6 |
+| ss_hot | -15.0 mV | 101.1 mV | 44.8 mV | 231 and 315 mV | 6 |
+| ss_cold | -15.0 mV | 181.2 mV | 116.4 mV | 305 and 458 mV | 6 |
+| ff_cold | -13.0 mV | 129.1 mV | 135.2 mV | 308 and 492 mV | 6 |
+
 | figure | value | deck | corner |
 |---|---|---|---|
-| offset sigma, 30 samples | 4.32 mV (mean -0.95 mV, range -10.35 to 8.95 mV) | benches/offset.sp through signoff | tt |
-| vos_mv without mismatch | -0.05 mV at each corner | benches/offset.sp | tt, ss_hot, ss_cold, ff_cold |
-| result word (100 mV NOFB, 170 mV FB, dTH 25 mV) | 6 at each corner | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
-| result word with the FB tone equal to the NOFB tone | 2 | benches/pkdet_char.sp with fb = 100m | tt, ss_hot |
-| VDET - VREFD at the OFF strobe | -20.8, -21.4, -21.0, -20.4 mV | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
-| VDET - VREFD at the NOFB strobe | 5.7, 2.3, 7.2, 8.7 mV | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
-| VDET - VREFD at the FB strobe | 12.4, 10.4, 11.8, 13.1 mV | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
-| rest level of A | 0.30, 0.24, 0.16, 0.34 V | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
-| detector gain, A and B (step over gate peak) | 0.31 and 0.32, 0.28 and 0.28, 0.34 and 0.35, 0.35 and 0.36 | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
-| B droop, hold to FB strobe (1.38 us) | 0.69, 0.61, 0.60, 0.57 mV | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
-| decision time at the NOFB strobe, CLK to OUTP | 1.56, 2.57, 3.88, 1.05 ns | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
-| k and B's coupling ratio at 500 MHz | 0.861 and 0.977, 0.862 and 0.975, 0.858 and 0.978, 0.858 and 0.979 | tests/cases/pkdet_ac.sp | tt, ss_hot, ss_cold, ff_cold |
-| load on IN at 500 MHz, tracking and holding | 15 and 24 fF, 14 and 15 fF, 17 and 18 fF, 17 and 53 fF | tests/cases/pkdet_ac.sp | tt, ss_hot, ss_cold, ff_cold |
+| comparator offset sigma, 30 samples | 3.44 mV (range -7.95 to 7.55 mV) | benches/offset.sp through signoff | tt |
+| windows with mismatch, 10 samples (mean and sigma) | OFF -15.4 and 1.0 mV, NOFB 103.7 and 4.9 mV, FB 45.1 and 4.1 mV, word 6 in every sample | ptest with the kit's mismatch switched on, seeds 1 to 10 | ss_hot |
+| VTH - VREF on the die, same samples | 16.5 mV mean, 1.15 mV sigma (16.1 mV without mismatch) | as above | ss_hot |
+| detector pair offset sigma | 0.31 mV | as above, OFF window less 0.936 times VTH - VREF | ss_hot |
+| word with the feedback capacitor of MF tied to VSS | 2 (FB window -49.9 and -41.5 mV) | ptest with that fault | tt, ss_hot |
+| VDET - VREFD at OFF, NOFB and FB strobes (115 mV NOFB, 158 mV FB) | -12.5, 111.2, 32.3 mV / -13.2, 111.1, 35.9 mV / -12.8, 161.9, 45.5 mV / -12.0, 112.8, 32.2 mV | benches/pkdet_char.sp | tt / ss_hot / ss_cold / ff_cold |
+| word, and FB difference, with the FB tone equal to the NOFB tone (115 mV) | 2, with -32.4, -31.5, -35.5, -31.6 mV | benches/pkdet_char.sp with fb = 115m | tt, ss_hot, ss_cold, ff_cold |
+| rest levels of A and B | 0.299 and 0.312, 0.245 and 0.258, 0.160 and 0.172, 0.345 and 0.357 V | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
+| conversion, A and B (step over gate peak) | 0.55 and 0.57, 0.55 and 0.56, 0.66 and 0.66, 0.57 and 0.58 | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
+| B droop, hold to FB strobe (1.38 us) | 0.59, 0.52, 0.56, 0.51 mV | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
+| decision time at the NOFB strobe, CLK to OUTP | 1.28, 1.84, 2.27, 0.91 ns | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
+| gain from IN to the follower gate at 500 MHz, A and B | 1.98 and 2.24, 1.99 and 2.25, 2.37 and 2.69, 1.92 and 2.19 | tests/cases/pkdet_ac.sp | tt, ss_hot, ss_cold, ff_cold |
+| load on IN at 500 MHz, A and B selected | 29 and 11, 26 and 11, 32 and 11, 32 and 11 fF | tests/cases/pkdet_ac.sp | tt, ss_hot, ss_cold, ff_cold |
+| supply current of lintu_pkdet from VDD, IBD apart | 36.6, 38.3, 30.5, 35.4 uA | operating point of the cell alone | tt, ss_hot, ss_cold, ff_cold |
 
-In the characterisation deck, OUT is a 40 ohm source into 1 pF that moves from 0.5 V (off) to 0.75 V (on) at the start of NOFB, and the sequencer's schedule is played from PWL sources through 100 ohm. The differences are read 2 ns before each strobe. B's droop is measured from 20 ns after it starts holding. After the FB strobe, B moves by about 1.5 mV from the comparator's kickback, which does not matter because B is not read again.
+In the characterisation deck, OUT is a 40 ohm source into 1 pF that moves from 0.5 V (off) to 0.75 V (on) at the start of NOFB, and the sequencer's schedule is played from PWL sources through 100 ohm. Its tones are those of ptest at ss_hot, and VREF is exactly VDD/2. The differences are read 2 ns before each strobe. B's droop is measured from 20 ns after it starts holding. After the FB strobe, B moves by about 2 mV from the comparator's kickback, which does not matter because B is not read again.
+
+The mismatch samples were run on a copy of the ptest deck with the kit's mismatch switch on, because no row asks for ptest samples. Most of the spread of the OFF window comes from VREF, whose distance from VDD/2 varies by about 1.15 mV (sigma) with the bias block's mismatch. The detector pair's own share is what remains once that is taken out. With 3.44 mV for the comparator and 0.31 mV for the pair, three sigma is about 10.4 mV, which the OFF window (13.0 mV at ff_cold) and the other two windows clear at every corner.
 
 ## Not run
 
-- Detector mismatch. The pair's offset from follower and bleed mismatch has not been simulated.
-- The offset bench at corners other than tt with mismatch.
+- The comparator's offset with mismatch at corners other than tt.
+- Mismatch samples of ptest at corners other than ss_hot.
 - IN's DC level at the ends of its range (0.4 V and 1.1 V), and IBD off in the OFF state.
-- The whole ptest bench with the amplifier, bias block and sequencer.
+- A tone other than 500 MHz.
