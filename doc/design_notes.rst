@@ -73,6 +73,20 @@ VREF and IBD off with EN, but the self-test's OFF state disables the amplifier
 while the detectors still need their rest level and bleeds. VREF's divider and
 IBD now follow IREF instead of EN; power-down removes IREF.
 
+Self-test windows smaller than the offsets
+------------------------------------------
+
+``ptest`` at commit 9f9a156 gave the right word at every corner, but with
+windows of 3.6 mV (FB) and 14 mV (NOFB) at ss_hot (the recorded run then in
+doc/ptest.md), against a comparator offset sigma of 4.32 mV and a detector pair
+estimated at 6.7 mV. The weak-inversion follower detectors converted only about
+0.3 of the tone into output step, and the two followers' mismatch added straight
+to the comparator's. A and B now share one follower and one bleed behind a
+degenerated pMOS preamplifier (gain 2 to 2.7), switched between A's and B's
+inputs by TRKB, and the comparator's latch pairs are twice as wide. The smallest
+window is now 13 mV (OFF at ff_cold) and the comparator's sigma 3.44 mV
+(doc/ptest.md and doc/selftest_front_end.md).
+
 Buffer bias out of headroom at ss_hot
 -------------------------------------
 

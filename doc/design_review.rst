@@ -80,10 +80,12 @@ with its figure.
      - high
      - The NOFB-to-FB step at ss_hot was smaller than the comparator's 3 sigma.
      - FB bit as a ratio test against B's held NOFB peak through the
-       attenuator k; equal bleeds; tone at -20 dBm.
-     - Rows function_tt and function; windows at every corner in doc/ptest.md.
-       The windows are still small at ss_hot; ptest with mismatch at ss_hot is
-       not run yet (signoff/pending).
+       attenuator k; tone at -20 dBm and dTH of 15 mV.
+     - Rows function_tt and function; windows at every corner in doc/ptest.md
+       (make ptest), and ten mismatch samples at ss_hot in doc/ptest-mc.md
+       (make ptest-mc). One shared detector with a preamplifier replaced the
+       matched pair, so the FB bit now needs FB to raise OUT by about 13%
+       rather than 1/k (doc/selftest_front_end.md).
    * - DR-9
      - medium
      - Gain at 900 MHz at ss_hot fell below 14 dB with a 20 mS follower.
