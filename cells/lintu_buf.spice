@@ -12,7 +12,7 @@ XMSK OUT IBB VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 p
 XCSK VSS IBB VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 XMDQ IBB enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate bias at 0.84 VDD: at ss_cold OUT rests 0.55 V up, the sink Vdsat plus the 0.3 V swing
+* gate bias at 0.84 VDD: at ss_cold OUT rests 0.51 V up, the sink Vdsat plus the 0.3 V swing
 * of a 0.35 V OUTD peak; the gate still stays under VDD on the positive peak
 XMSW dt enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRB1 dt VBB VSS sky130_fd_pr__res_high_po w=0.35 l=34
@@ -23,6 +23,6 @@ XCBB VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.1
 XCB OUTD gb sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XRGB VBB gb VSS sky130_fd_pr__res_high_po w=0.35 l=215
 
-* follower: lvt at 23 uA/um for gm/Id near 11, 2.8 mA
+* follower: lvt at 27 uA/um, 3.3 mA at tt
 XMSF VDD gb OUT VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 .ends lintu_buf

@@ -2,16 +2,16 @@
 .subckt lintu_cg INN INP OUTD VMID VGN VGP VCN VCP VBF FBEN VDD VSS
 
 * nMOS branch
-* MN1: lvt at 25 uA/um (5 mA); lvt has half the flicker noise of the standard device at 200 MHz
+* MN1: lvt at 20 uA/um (4 mA at tt); lvt has half the flicker noise of the standard device at 200 MHz
 * the inner diffusions are the source, to keep INN light
 XMN1 n1 VGN INN VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=31.9 as=29 pd=226.4 ps=205.8
 * cascode at twice the density: less drain capacitance on OUTD
 XMN2 OUTD VCN n1 VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * pMOS branch, same current
-* MP1 at 20 uA/um: gm/Id near 5, the most that its source capacitance allows
+* MP1 at 16 uA/um (gm 24 mS at tt): wider would load INP with more source capacitance
 XMP1 p1 VGP INP VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=25 ad=37.7 as=36.25 pd=267.5 ps=257.25
-* lvt cascode keeps VCP above 0.2 V at ss_cold
+* lvt cascode keeps VCP near 0.37 V at ss_cold, clear of VSS
 XMP2 OUTD VCP p1 VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * load to the driven mid-supply node
@@ -23,7 +23,7 @@ XRL4 OUTD VMID VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
 XRL5 OUTD VMID VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
 
 * positive-feedback transistor
-* 0.4 mA at L=0.5: high overdrive for linearity, and a quarter of the flicker noise of L=0.25
+* 0.5 mA at L=0.5: high overdrive for linearity, and a quarter of the flicker noise of L=0.25
 XMF VDD gf INN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * CF against MF's 50 fF gate keeps the gate path at 0.95
 XCF OUTD gf sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -7,7 +7,7 @@ XMEJ enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMEK enbuf enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEL enbuf enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* equal sense low-passes, 50 kohm into 60 fF plus the pair's gate: about 17 MHz, seven times the loop UGF
+* equal sense low-passes, 15 kohm into 60 fF plus the pair's 0.4 pF gate: about 25 MHz, ten times the loop UGF
 XRSP OUTD sp VSS sky130_fd_pr__res_high_po w=0.35 l=15
 XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XRSN VREF sn VSS sky130_fd_pr__res_high_po w=0.35 l=15
@@ -15,13 +15,13 @@ XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * OTA: lvt pMOS pair, so that it works with OUTD anywhere from VSS to 1.2 V
 * the diode side takes OUTD: OUTD high raises VGP and turns MP1 down
-* a 16 um2 pair at L=1 for about 1.5 mV of offset sigma against the 10 mV settling band; the mirror
-* stays small, since its pole sits just above the loop UGF at ss_cold; at L=2 the pair's
-* Vsg left the tail in triode at ss_cold. A standard-Vt mirror puts dl near 0.65 V, the middle
-* of VGP's range, so the pair's drain voltages stay close: the pair's DIBL turns a drain
-* imbalance into input offset (13 mV at ff_cold with an lvt mirror)
+* a 64 um2 pair at L=2 for about 1 mV of offset sigma against the 10 mV settling band, wide
+* enough that its Vsg leaves the tail in saturation at ss_cold. The mirror stays small, since
+* its pole sits just above the loop UGF at ss_cold. A standard-Vt mirror puts dl near 0.65 V,
+* the middle of VGP's range, so the pair's drain voltages stay close: the pair's DIBL turns a
+* drain imbalance into input offset (13 mV at ff_cold with an lvt mirror)
 XMTD IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* tail 2.5 uA, half of IBO: 25 uS against CGP gives a 2.3 MHz UGF at tt
+* tail 2.5 uA, half of IBO: about 2.5 MHz loop UGF at tt against CGP
 XMT tl IBO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI1 dl sp tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMI2 VGP sn tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
