@@ -66,4 +66,4 @@ ptest-mc: seq
 	  'figure = "ptest.bit_errors"' 'max = 0' 'corners = ["ss_hot"]' 'samples = 10' \
 	  'about = "self-test word with mismatch at ss_hot"' > build/ptest-mc/lintu_mc.toml
 	$(SIGNOFF) sim build/ptest-mc/lintu_mc.toml ptest --corner ss_hot --out build/ptest-mc/out | tee build/ptest-mc.log
-	$(PYTHON) tools/record.py ptest-mc build/ptest-mc.log doc/ptest-mc.md
+	$(PYTHON) tools/record.py ptest-mc build/ptest-mc.log doc/ptest-mc.md $(PTEST_FIGURES)

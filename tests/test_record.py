@@ -16,14 +16,14 @@ Not a sign-off. Schematic of lintu_cg
 
 def test_rows_in_order():
     rows = record.parse(LOG)
-    assert [(bench, corner) for bench, corner, _ in rows] == [("kick_high", "tt"), ("kick_low", "ss_cold"), ("ac", "ff_cold temp=85.0 vdd=1.62")]
+    assert [(bench, corner) for bench, corner, _ in rows] == [("kick_high", "tt"), ("kick_low", "ss_cold mismatch"), ("ac", "ff_cold temp=85.0 vdd=1.62")]
     assert rows[0][2]["recover_ns"] == "964.06"
     assert rows[1][2] == {"outd_start": "0", "recover_ns": "2748.5"}
 
 
 def test_table_keeps_missing_cells_empty():
     text = record.table(record.parse(LOG))
-    assert "| kick_low | ss_cold | 0 |  | 2748.5 |" in text
+    assert "| kick_low | ss_cold mismatch | 0 |  | 2748.5 |" in text
 
 
 @pytest.mark.parametrize("bad", ["", "kick_high tt outd_start=1.8", "kick_high tt: outd_start 1.8", "garbage\n"])
@@ -45,4 +45,4 @@ def test_table_with_a_figure_no_run_printed_fails():
 
 def test_mismatch_ranges_are_kept_whole():
     rows = record.parse("ptest ss_hot mismatch: bit_errors=0..1(sigma 0.3), result_word=2..6(sigma 1.2)\n")
-    assert rows == [("ptest", "ss_hot", {"bit_errors": "0..1(sigma 0.3)", "result_word": "2..6(sigma 1.2)"})]
+    assert rows == [("ptest", "ss_hot mismatch", {"bit_errors": "0..1(sigma 0.3)", "result_word": "2..6(sigma 1.2)"})]

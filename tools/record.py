@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-LINE = re.compile(r"^(\w+) (\w+((?: [\w.]+=[-+\w.]+)*))(?: mismatch)?: (.*)$")
+LINE = re.compile(r"^(\w+) (\w+((?: [\w.]+=[-+\w.]+)*)(?: mismatch)?): (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+?(?:\(sigma [^)\s]+\))?)$")
 
 
