@@ -27,8 +27,9 @@ with its figure.
        are lvt devices, since the standard device's flicker noise is still half
        of MN1's noise at 200 MHz.
      - Rows nf (every corner) and nf_typ (tt). Still missed at tt and ss_hot;
-       see doc/design_notes.rst. The model's NF against .noise waits for the
-       model.
+       see doc/design_notes.rst. The model prints both forms of F
+       (doc/model.md); it leaves out the buffer, bias and flicker noise, so it
+       reads below .noise.
    * - DR-2
      - high
      - The feedback term adds an input capacitance of about gmT*gmF*RL^2*Cout,
@@ -105,6 +106,6 @@ with its figure.
        budgeted swing.
      - Follower gate AC-coupled from OUTD and biased at 0.84 VDD, so OUT rests
        near 0.55 V at ss_cold.
-     - Project row buf_swing (bench swing, every corner). The model's IIP3 is
-       to take the buffer's measured nonlinearity; the model is not built yet
-       (signoff/pending).
+     - Project row buf_swing (bench swing, every corner); the model's IIP3
+       (row iip3) includes the buffer's two-tone products from a buffer-alone
+       simulation at the same corner (doc/model.md).
