@@ -16,8 +16,8 @@ XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * OTA: lvt pMOS pair, so that it works with OUTD anywhere from VSS to 1.2 V
 * the diode side takes OUTD: OUTD high raises VGP and turns MP1 down
 * a 64 um2 pair at L=2 for about 1 mV of offset sigma against the 10 mV settling band, wide
-* enough that its Vsg leaves the tail in saturation at ss_cold. The mirror stays small, since
-* its pole sits just above the loop UGF at ss_cold. A standard-Vt mirror puts dl near 0.65 V,
+* enough that its Vsg leaves the tail in saturation at ss_cold. The mirror is kept moderate, since
+* its pole sits above the loop UGF at ss_cold (16 um2 at L=4). A standard-Vt mirror puts dl near 0.65 V,
 * the middle of VGP's range, so the pair's drain voltages stay close: the pair's DIBL turns a
 * drain imbalance into input offset (13 mV at ff_cold with an lvt mirror)
 XMTD IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -25,8 +25,8 @@ XMTD IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.5
 XMT tl IBO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI1 dl sp tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMI2 VGP sn tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XML1 dl dl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML2 VGP dl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML1 dl dl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML2 VGP dl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTO IBO enbuf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CGP: dominant pole and MP1's RF ground, 8.4 pF to VDD
