@@ -15,7 +15,7 @@ XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * OTA: lvt pMOS pair, so that it works with OUTD anywhere from VSS to 1.2 V
 * the diode side takes OUTD: OUTD high raises VGP and turns MP1 down
-* a 64 um2 pair at L=2 for about 1 mV of offset sigma against the 10 mV settling band, wide
+* a 64 um2 pair at L=2 (loop offset sigma about 2 mV) against the 10 mV settling band, wide
 * enough that its Vsg leaves the tail in saturation at ss_cold. The mirror is kept moderate, since
 * its pole sits above the loop UGF at ss_cold (16 um2 at L=4). A standard-Vt mirror puts dl near 0.65 V,
 * the middle of VGP's range, so the pair's drain voltages stay close: the pair's DIBL turns a

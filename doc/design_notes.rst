@@ -63,7 +63,9 @@ between the diode's and VGP's drain voltages into input offset, 13 mV at
 ff_cold once an lvt mirror had pulled the diode down to 0.3 V. The pair is now
 64 um2 at L = 2 with a standard-Vt mirror whose diode sits mid-range of VGP, and
 the sense resistors fell to 15 kohm to keep the sense pole above 15 MHz with the
-larger gates. The loop error is within -9.4 to +6.3 mV over 40 samples.
+larger gates; the mirror grew to 16 um2 at commit f9acadf. The loop error is
+within -7.8 to +5.3 mV over 40 samples (``settle`` with mismatch), and the worst
+settling time is 0.94 us at ss_cold.
 
 Detectors without bias in the test's OFF state
 ----------------------------------------------
