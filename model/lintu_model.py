@@ -427,18 +427,26 @@ OP_NODES = ["inn", "inp", "outd", "vmid", "vgn", "vgp", "vcn", "vcp", "vbf", "fb
 def ac_bench_circuit(root, open_top=False):
     """The ac bench's circuit (analog top, board, tester levels in mission mode), without its analyses.
 
+    The bench's own include files (mission.inc) are read in; the cells and the board stay includes.
     With open_top, the analog top is the copy without lintu_cg, with OUTD and VMID as its last ports.
     """
-    lines = []
-    for line in (root / "benches/ac.sp").read_text().splitlines()[1:]:
-        if line.strip().lower().startswith(".control"):
-            break
-        fields = line.split()
-        if fields and fields[0].lower() == ".include":
-            line = f".include {(root / 'benches' / fields[1]).resolve()}"
-        elif open_top and fields and fields[0][0] in "xX" and fields[-1].lower() == "lintu_ana":
-            line = " ".join(fields[:-1] + ["outd", "vmid", "lintu_ana_open"])
-        lines.append(line)
+
+    def bench_lines(path, skip_title):
+        for line in path.read_text().splitlines()[skip_title:]:
+            if line.strip().lower().startswith(".control"):
+                return
+            fields = line.split()
+            if fields and fields[0].lower() == ".include":
+                target = (path.parent / fields[1]).resolve()
+                if target.parent == (root / "benches").resolve() and target.name != "board.inc":
+                    yield from bench_lines(target, 0)
+                    continue
+                line = f".include {target}"
+            elif open_top and fields and fields[0][0] in "xX" and fields[-1].lower() == "lintu_ana":
+                line = " ".join(fields[:-1] + ["outd", "vmid", "lintu_ana_open"])
+            yield line
+
+    lines = list(bench_lines(root / "benches/ac.sp", 1))
     if open_top and not any(line.endswith("lintu_ana_open") for line in lines):
         raise ModelError("the ac bench has no lintu_ana instance")
     return "\n".join(lines)

@@ -355,3 +355,23 @@ def test_without_signoff_environment(monkeypatch, capsys):
         monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
     assert m.main() == 2
     assert "signoff" in capsys.readouterr().err
+
+
+def test_ac_bench_circuit_reads_the_bench_includes(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "ac.sp").write_text("title\nVEN en_t VSS 1\n.include mission.inc\n.control\nac dec 1 1 2\n.endc\n")
+    (benches / "mission.inc").write_text(".include board.inc\nXLNA INN INP OUT lintu_ana\n")
+    (benches / "board.inc").write_text("")
+    text = m.ac_bench_circuit(tmp_path, open_top=True)
+    assert "XLNA INN INP OUT outd vmid lintu_ana_open" in text
+    assert f".include {(benches / 'board.inc').resolve()}" in text
+    assert "ac dec" not in text
+
+
+def test_ac_bench_circuit_without_the_top_fails(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "ac.sp").write_text("title\nVEN en_t VSS 1\n.control\n.endc\n")
+    with pytest.raises(m.ModelError):
+        m.ac_bench_circuit(tmp_path, open_top=True)
