@@ -8,7 +8,7 @@ PTEST_FIGURES := out_nofb_pp out_fb_pp window_off_mv window_nofb_mv window_fb_mv
 
 include mk/seq.mk
 
-.PHONY: all setup bench test signoff kick ptest ptest-nofb ptest-mc crossings clean
+.PHONY: all setup bench test signoff kick ptest ptest-nofb ptest-mc crossings plots clean
 
 all: seq
 
@@ -67,3 +67,8 @@ ptest-mc: seq
 	  'about = "self-test word with mismatch at ss_hot"' > build/ptest-mc/lintu_mc.toml
 	$(SIGNOFF) sim build/ptest-mc/lintu_mc.toml ptest --corner ss_hot --out build/ptest-mc/out | tee build/ptest-mc.log
 	$(PYTHON) tools/record.py ptest-mc build/ptest-mc.log doc/ptest-mc.md $(PTEST_FIGURES)
+
+# datasheet curves at three corners (doc/curves.png)
+plots: seq
+	$(SIGNOFF) sim $(CONFIG) curves --corner tt,ss_hot,ff_cold --samples 0 --out build/plots
+	$(PYTHON) tools/plot_curves.py build/plots/spec/curves doc/curves.png tt ss_hot ff_cold

@@ -70,7 +70,7 @@ From `signoff run signoff/lintu.toml` (spec/table.md) at commit a9758a7, 2026-12
 | buffer gain compression at 0.35 V peak on OUTD, 600 MHz, against a 20 mV peak | at most 0.2 | 0.12649 | dB | ss_hot | 0.0059282 | 0.12649 | met on the schematic |
 <!-- end of results -->
 
-The open items, with the best figure so far and the reason for each, are in
+doc/datasheet.md has the pins, operating conditions and curves. The open items, with the best figure so far and the reason for each, are in
 signoff/pending, which CI prints after every run.
 
 ## Sign-off
@@ -103,6 +103,7 @@ Longer runs are make targets whose results are committed in doc/:
 | make ptest | self-test at every corner with its comparison windows | doc/ptest.md |
 | make ptest-nofb | self-test of a copy whose MF gets no signal (expected 3'b010) | doc/ptest-nofb.md |
 | make ptest-mc | self-test with 10 mismatch samples at ss_hot | doc/ptest-mc.md |
+| make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |
 | make crossings | each block's shortest bench at fast and hot with low supply, and at slow with high passives and 85 C | doc/crossings.md |
 
 ## Layout of the repository
