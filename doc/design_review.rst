@@ -1,10 +1,10 @@
 LINTU design review
 ===================
 
-The plan was reviewed before any design work by reviewers who saw only the
-requirements and the plan, and again later by reading the plan against the
-specification. Each finding below is a failing case worked through by hand, the
-fix that went into the design, and the test or run that now covers it. Rows are
+The plan was reviewed before any design work against the requirements alone, and
+again later by reading it against the specification. Each finding below is a
+failing case worked through in arithmetic from the plan, with no simulation, then
+the fix that went into the design and the test or run that now covers it. Rows are
 the sign-off rows of signoff/lintu.toml, run by ``signoff run`` in CI at every
 corner they name. Where a row is still missed, it is listed in signoff/pending
 with its figure.
