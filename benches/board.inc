@@ -3,9 +3,11 @@
 .param lch=120n vtone=0 srcac=1
 .param rch={2*3.14159265*170e6*lch/30}
 
-* source and DC block; rs is at 290 K for noise figure
+* source and DC block
+* RS is noiseless. The noise benches count the source's 4kT0Rs at 290 K in
+* their NF formula, whatever the corner temperature.
 VSRC src VSS dc 0 ac {srcac} sin(0 {vtone} 500e6)
-RS src sdc 50 temp=16.85
+RS src sdc 50 noisy=0
 CDC sdc INN 1n
 
 * pads (pad and ESD), coupling capacitor between the two

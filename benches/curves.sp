@@ -13,7 +13,7 @@ wrdata curves_ac.txt gain s11
 meas ac gain_600_db find gain at=600e6
 noise v(out) vsrc dec 50 100e6 2e9
 setplot noise1
-let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 wrdata curves_noise.txt nf
 .endc
 .end

@@ -5,11 +5,11 @@ REN en_t EN 100
 .include mission.inc
 
 
-* the source resistor sits at 290 K (board.inc); k*T0*Rs below matches it
+* RS is noiseless (board.inc), so F = 1 + inoise^2/(4 k T0 Rs) with T0 = 290 K.
 .control
 noise v(out) vsrc dec 40 200e6 900e6
 setplot noise1
-let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max_db = vecmax(nf)
 print nf_max_db
 .endc
