@@ -5,7 +5,7 @@ REN en_t EN 100
 .include mission.inc
 
 .control
-ac dec 50 100e6 2e9
+ac lin 74 170e6 900e6
 let zin = v(inn)/(-i(vsrc))
 let s11 = db((zin-50)/(zin+50))
 let gain = db(v(out)/v(inn))
