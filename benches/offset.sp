@@ -1,5 +1,4 @@
 LINTU comparator offset: slow differential ramp, clocked decisions
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/lintu_cmp.spice
 
 * ramp and strobe timing

@@ -1,5 +1,4 @@
 LINTU peak detectors and comparator through the three test states
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/lintu_pkdet.spice
 .include ../cells/lintu_cmp.spice
 

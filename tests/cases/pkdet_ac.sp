@@ -1,5 +1,4 @@
 LINTU peak detectors: gain from IN to the follower gate and load on IN at 500 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/lintu_pkdet.spice
 
 VDD vdd 0 {vdd}
