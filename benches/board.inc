@@ -1,6 +1,6 @@
 * LINTU board and tester: 50 ohm source, DC block, pads, chokes, mixer load, IREF
 * Nodes: src (source EMF), INN, INP, OUT. lch is the choke inductance.
-.param lch=120n vtone=0 srcac=1
+.param lch=135n vtone=0 srcac=1
 .param rch={2*3.14159265*170e6*lch/30}
 
 * source and DC block

@@ -20,11 +20,11 @@ RVTH vth_t VTH 1k
 * lintu_ana's netlist, with OUTD broken between the stage and the loop's sense input.
 * The sense input is 50 kohm into 0.19 pF against OUTD's 240 ohm, so the DC path
 * through VINJ keeps the operating point and both injections see the true loads.
-XCG INN INP OUTD VMID VGN VGP VCN VCP VBF FBEN VDD VSS lintu_cg
+XCG INN INP OUTD VMID VGN VGP VCN VBF FBEN VDD VSS lintu_cg
 XOPL OUTDS VREF VGP VGPP EN IBO VDD VSS lintu_opl
 XBUF OUTD OUT EN IBB VDD VSS lintu_buf
-XBIAS IREF EN VGN VCN VCP VBF VGPP VMID VREF IBO IBB IBD VDD VSS lintu_bias
-XPKD OUT VREF VTH RSTA RSTB TRKB IBD VDET VREFD VDD VSS lintu_pkdet
+XBIAS IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
+XPKD OUT VRD VTH RSTA RSTB TRKB IBD VDET VREFD VDD VSS lintu_pkdet
 XCMP VDET VREFD CMPCLK CMPQ CMPQB VDD VSS lintu_cmp
 CQ CMPQ VSS 10f
 CQB CMPQB VSS 10f
@@ -35,10 +35,10 @@ CWOUT OUT VSS 20f
 CWVGP VGP VSS 10f
 CWVGN VGN VSS 10f
 CWVCN VCN VSS 5f
-CWVCP VCP VSS 5f
 CWVBF VBF VSS 5f
 CWVMID VMID VSS 10f
 CWVREF VREF VSS 10f
+CWVRD VRD VSS 10f
 CWVGPP VGPP VSS 5f
 CWVDET VDET VSS 3f
 CWVREFD VREFD VSS 3f

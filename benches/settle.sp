@@ -6,7 +6,7 @@ REN en_t EN 100
 
 .control
 op
-save v(xlna.outd) v(xlna.vref) v(xlna.vgn) v(xlna.vcn) v(xlna.vcp) v(xlna.vbf) v(xlna.vgp) v(xlna.vmid) lchp#branch
+save v(xlna.outd) v(xlna.vref) v(xlna.vgn) v(xlna.vcn) v(xlna.vbf) v(xlna.vgp) v(xlna.vmid) lchp#branch
 tran 0.5n 5u 0 2n
 let t0 = 100e-9
 let outd = v(xlna.outd)
@@ -16,8 +16,6 @@ let bad = abs(outd - v(xlna.vref)) gt 0.01
 let node = v(xlna.vgn)
 let bad = bad + (abs(node - node[length(node)-1]) gt 0.01*abs(node[length(node)-1]))
 let node = v(xlna.vcn)
-let bad = bad + (abs(node - node[length(node)-1]) gt 0.01*abs(node[length(node)-1]))
-let node = v(xlna.vcp)
 let bad = bad + (abs(node - node[length(node)-1]) gt 0.01*abs(node[length(node)-1]))
 let node = v(xlna.vbf)
 let bad = bad + (abs(node - node[length(node)-1]) gt 0.01*abs(node[length(node)-1]))

@@ -3,10 +3,10 @@ LINTU swing: buffer compression at the budgeted OUTD swing of 0.35 V peak
 VVSS VSS 0 0
 VDD VDD VSS {vdd}
 
-* OUTD as the stage drives it: mid-supply through RL, 600 MHz tone of amplitude {aout}
+* OUTD as the stage drives it: 0.4 VDD through RL, 600 MHz tone of amplitude {aout}
 .param aout=0.35
-VOD od_t VSS dc {vdd/2} sin({vdd/2} {aout} 600e6)
-ROD od_t OUTD 192
+VOD od_t VSS dc {0.4*vdd} sin({0.4*vdd} {aout} 600e6)
+ROD od_t OUTD 320
 CWOUTD OUTD VSS 15f
 VEN en_t VSS {vdd}
 REN en_t EN 100

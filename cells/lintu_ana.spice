@@ -1,11 +1,11 @@
 * lintu_ana: LINTU analog top with pre-layout wire loads
 .subckt lintu_ana INN INP OUT IREF EN FBEN VTH RSTA RSTB TRKB CMPCLK CMPQ CMPQB VDD VSS
 
-XCG INN INP OUTD VMID VGN VGP VCN VCP VBF FBEN VDD VSS lintu_cg
+XCG INN INP OUTD VMID VGN VGP VCN VBF FBEN VDD VSS lintu_cg
 XOPL OUTD VREF VGP VGPP EN IBO VDD VSS lintu_opl
 XBUF OUTD OUT EN IBB VDD VSS lintu_buf
-XBIAS IREF EN VGN VCN VCP VBF VGPP VMID VREF IBO IBB IBD VDD VSS lintu_bias
-XPKD OUT VREF VTH RSTA RSTB TRKB IBD VDET VREFD VDD VSS lintu_pkdet
+XBIAS IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
+XPKD OUT VRD VTH RSTA RSTB TRKB IBD VDET VREFD VDD VSS lintu_pkdet
 XCMP VDET VREFD CMPCLK CMPQ CMPQB VDD VSS lintu_cmp
 
 * pre-layout wire loads (estimates); each goes when the block at its end is drawn
@@ -16,10 +16,10 @@ CWOUT OUT VSS 20f
 CWVGP VGP VSS 10f
 CWVGN VGN VSS 10f
 CWVCN VCN VSS 5f
-CWVCP VCP VSS 5f
 CWVBF VBF VSS 5f
 CWVMID VMID VSS 10f
 CWVREF VREF VSS 10f
+CWVRD VRD VSS 10f
 CWVGPP VGPP VSS 5f
 CWVDET VDET VSS 3f
 CWVREFD VREFD VSS 3f

@@ -1,5 +1,5 @@
 * lintu_bias: constant-gm core, cascode and replica biases, VMID driver, VREF
-.subckt lintu_bias IREF EN VGN VCN VCP VBF VGPP VMID VREF IBO IBB IBD VDD VSS
+.subckt lintu_bias IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS
 
 * enable
 XMEI enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,27 +34,22 @@ XMEB2 vgr enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XRGN vgr VGN VSS sky130_fd_pr__res_high_po w=1 l=15
 XCGN VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
-* VBF: replica of MF at 46 uA
-XMPF vbfr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMFR vbfr vbfr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* VBF: replica of MF and its degeneration at 92 uA, one eighth of MF's width and current
+XMPF vbfr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMFR vbfr vbfr sfr VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRFR1 sfr sfr1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
+XRFR2 sfr1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
 XRVB vbfr VBF VSS sky130_fd_pr__res_high_po w=1 l=15
 XCBF VSS VBF VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
-* VCN: MN2 replica at 73 uA on 0.45 V of resistor, which stands for MN1's drain-source voltage
+* VCN: MN2 replica at 73 uA on 0.35 V of resistor, which stands for MN1's drain-source voltage;
+* it splits the 0.62 V under OUTD at ss_hot evenly between MN1 and MN2
 XMPC vcnr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMCR vcnr vcnr ncr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCN ncr VSS VSS sky130_fd_pr__res_high_po w=1 l=17.9
+XRCN ncr VSS VSS sky130_fd_pr__res_high_po w=1 l=14
 * 5 kohm and 2 pF: the cascode gate needs less RF grounding than MN1's, and settles faster
 XRVN vcnr VCN VSS sky130_fd_pr__res_high_po w=1 l=15
 XCCN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-
-* VCP: MP2 replica at 73 uA under 0.8 V of resistor from VDD, which leaves MP1 its Vdsat
-* plus 50 mV at ss_cold; small replicas here let mismatch starve MP2
-XMNP vcpr vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XMPR vcpr vcpr pcr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XRCP VDD pcr VSS sky130_fd_pr__res_high_po w=1 l=32.7
-XRVP vcpr VCP VSS sky130_fd_pr__res_high_po w=1 l=15
-XCCP VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * VGPP: MP1 replica at its 20 uA/um; 100 uA so that the preset slews CGP in about 100 ns
 XMNG VGPP vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -80,28 +75,30 @@ XMIN2 vpd IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2
 XMPD2 vpd vpd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOD IBD vpd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VREF: unloaded divider, 2 x 45 kohm; a wide switch, since its drop moves VREF from VDD/2 and the tester sets VTH from VDD/2
+* VREF (0.4 VDD, the loop's target for OUTD) and VRD (VDD/2, the detectors' rest level):
+* one unloaded divider, 45 + 9 + 36 kohm. A wide switch, since its drop moves VRD from VDD/2
+* and the tester sets VTH from VDD/2.
 XMSW1 dt1 irokb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XRR1 dt1 VREF VSS sky130_fd_pr__res_high_po w=1 l=138
-XRR2 VREF VSS VSS sky130_fd_pr__res_high_po w=1 l=138
+XRR1 dt1 VRD VSS sky130_fd_pr__res_high_po w=1 l=138
+XRR3 VRD VREF VSS sky130_fd_pr__res_high_po w=1 l=27.6
+XRR2 VREF VSS VSS sky130_fd_pr__res_high_po w=1 l=110.4
 XCRF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+XCRD VSS VRD VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
-* VMID: class-AB follower pair from its own divider, all lvt: with standard devices
-* Vgs(n) + Vsg(p) does not fit in 1.62 V at ss_cold and the pair starves
+* VMID: lvt follower at 0.2 mA with a mirror sink, from its own 0.4 VDD divider. A class-AB
+* pair does not fit here: the pMOS half's level shifter ends below 50 mV at ss_cold.
 XMSW2 dt2 enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRM1 dt2 m0 VSS sky130_fd_pr__res_high_po w=1 l=138
-XRM2 m0 VSS VSS sky130_fd_pr__res_high_po w=1 l=138
+XRM1 dt2 m0 VSS sky130_fd_pr__res_high_po w=1 l=165.6
+XRM2 m0 VSS VSS sky130_fd_pr__res_high_po w=1 l=110.4
 XCM0 VSS m0 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+* level shifter; XMVP returns its 10 uA, which would otherwise lift m0 by 0.2 V
 XMVN gn vpi VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVND gn gn m0 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVP gp virf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVPD gp gp m0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* gate bypass: the level shifters' noise would otherwise reach VMID, which is RL's RF ground
+XMVND gn gn m0 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVP m0 virf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate bypass: the level shifter's noise would otherwise reach VMID, which is RL's RF ground
 XCGNV VSS gn VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XCGPV VDD gp VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-* 20x the level shifters: 0.2 mA quiescent, near 250 ohm out; a higher VMID impedance
-* puts a pole-zero pair under the loop UGF (PM 36 deg at ss_cold with 0.1 mA)
-XMVNO VDD gn VMID VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMVPO VSS gp VMID VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+* 20x the level shifter at L=0.5, so that DIBL at 1.98 V does not lift VMID off VREF
+XMVNO VDD gn VMID VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMVS VMID virf VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XCMID VSS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=2400 l=2 nf=240 ad=348 as=350.9 pd=2470 ps=2490
 .ends lintu_bias

@@ -197,13 +197,17 @@ class FrontEnd:
       INP:  (yP + jwCc + jwCinp) vINP - jwCc vINN + iP = 0
       OUTD: YL vOUTD + iN - iP = 0,  YL = 1/(RL + Zvmid) + jwCout
     The branches' dependence on vOUTD is the cascodes' output conductance, 1/rout = diN/dv - diP/dv.
+    Yc(f) is the rest of the cell's OUTD-to-INN transfer, mainly the neutralising capacitor CN: it
+    enters the INN row whole and the OUTD row as its susceptance, since a capacitor is reciprocal.
+    Cinn and Cout hold CN's own share, each measured with the other node held.
     """
 
-    def __init__(self, p, board, k_feedback, z_vmid):
+    def __init__(self, p, board, k_feedback, z_vmid, y_coupling):
         self.p = p
         self.board = board
         self.k_feedback = np.asarray(k_feedback, complex)
         self.z_vmid = np.asarray(z_vmid, complex)
+        self.y_coupling = np.asarray(y_coupling, complex)
 
     def source_admittance(self, freq):
         b = self.board
@@ -220,10 +224,11 @@ class FrontEnd:
         gp, gpo = p["gp"][(1, 0)], p["gp"][(0, 1)]
         gfg, gfs = p["gf"][(1, 0)], p["gf"][(0, 1)]
         kf = self.k_feedback[k]
+        yc = self.y_coupling[k]
         return np.array([
-            [ys + choke + jw * (b["cpadn"] + b["cc"] + p["cinn"]) - gn - gfs, -jw * b["cc"], -gfg * kf - gno],
+            [ys + choke + jw * (b["cpadn"] + b["cc"] + p["cinn"]) - gn - gfs, -jw * b["cc"], -gfg * kf - gno - yc],
             [-jw * b["cc"], choke + jw * (b["cpadp"] + b["cc"] + p["cinp"]) + gp, gpo],
-            [gn, -gp, yl + gno - gpo],
+            [gn - 1j * yc.imag, -gp, yl + gno - gpo],
         ])
 
     def distortion(self, v_inn, v_inp, v_out, v_gate):
@@ -236,7 +241,7 @@ class FrontEnd:
     def solve(self, v_emf, bins=(round(F1 / BASE), round(F2 / BASE)), iterations=60, tolerance=1e-12):
         """Fixed-point harmonic balance: V = M^-1 (source + distortion(V)), DC held by the bias."""
         nb = HB_MAX_BIN + 1
-        if self.k_feedback.size < nb or self.z_vmid.size < nb:
+        if min(self.k_feedback.size, self.z_vmid.size, self.y_coupling.size) < nb:
             raise ModelError("feedback or VMID response does not cover the harmonic-balance grid")
         inverse = np.zeros((nb, 3, 3), complex)
         for k in range(1, nb):
@@ -421,7 +426,7 @@ def check_log(log, returncode, name):
 
 # decks
 
-OP_NODES = ["inn", "inp", "outd", "vmid", "vgn", "vgp", "vcn", "vcp", "vbf", "fben", "vdd"]
+OP_NODES = ["inn", "inp", "outd", "vmid", "vgn", "vgp", "vcn", "vbf", "fben", "vdd"]
 
 
 def ac_bench_circuit(root, open_top=False):
@@ -475,7 +480,7 @@ print tr_gain_db tr_gain_outd_db
 def cg_deck(env, op, ports, workdir):
     """lintu_cg alone, every port held at the amplifier's operating point."""
     nodes = {"INN": "inn", "INP": "inp", "OUTD": "outd", "VMID": "vmid", "VGN": "vgn", "VGP": "vgp",
-             "VCN": "vcn", "VCP": "vcp", "VBF": "vbf", "FBEN": "fben", "VDD": "vdd_cell", "VSS": "0"}
+             "VCN": "vcn", "VBF": "vbf", "FBEN": "fben", "VDD": "vdd_cell", "VSS": "0"}
     unknown = [p for p in ports if p.upper() not in nodes]
     if unknown:
         raise ModelError(f"lintu_cg has ports that the model does not know: {unknown}")
@@ -497,7 +502,6 @@ RVDD vdd_s vdd_cell {SENSE_OHM} noisy=0
 VVGN vgn 0 dc {op['vgn']}
 VVGP vgp 0 dc {op['vgp']}
 VVCN vcn 0 dc {op['vcn']}
-VVCP vcp 0 dc {op['vcp']}
 VVBF vbf 0 dc {vbf}
 VFBEN fben 0 dc {op['fben']}
 .control
@@ -513,7 +517,7 @@ dc voutd {outd - SWEEP_OUT} {outd + SWEEP_OUT} {SWEEP_OUT / 30}
 wrdata {w}/cg_outd.txt v(outd) i(voutd) i(vvmid)
 alter @voutd[acmag] = 1
 ac lin {HB_MAX_BIN} {BASE} {HB_MAX_BIN * BASE}
-wrdata {w}/cg_ac_outd.txt v(outd) i(voutd) i(vvdd)
+wrdata {w}/cg_ac_outd.txt v(outd) i(voutd) i(vvdd) i(vinn)
 alter @voutd[acmag] = 0
 alter @vinn[acmag] = 1
 ac lin 1 {F1} {F1}
@@ -613,10 +617,12 @@ def extract(env, root, workdir):
 
     # capacitances and MF's gate coupling
     w1 = 2 * math.pi * F1
-    data = read_table(Path(workdir) / "cg_ac_outd.txt", 7)
+    data = read_table(Path(workdir) / "cg_ac_outd.txt", 9)
     v_out = complex_columns(data, 1)
     y_out = -complex_columns(data, 3) / v_out
     k_feedback = -complex_columns(data, 5) / v_out / p["gf"][(1, 0)]
+    # OUTD to INN beyond MF's channel and MN's output conductance: the neutralising capacitor
+    y_coupling = complex_columns(data, 7) / v_out - p["gf"][(1, 0)] * k_feedback - p["gn"][(0, 1)]
     k600 = round(F1 / BASE) - 1
     p["cout_cg"] = y_out[k600].imag / w1
     for port in ("inn", "inp"):
@@ -662,7 +668,9 @@ def extract(env, root, workdir):
 
     # bins 0..: response arrays start at 10 MHz, so bin k is index k - 1
     zeros = np.zeros(1, complex)
+    p["c_coupling"] = y_coupling[k600].imag / w1
     grids = {"k_feedback": np.concatenate([zeros, k_feedback]),
+             "y_coupling": np.concatenate([zeros, y_coupling]),
              "z_vmid": np.concatenate([zeros, z_vmid]),
              "buffer_gain": np.concatenate([zeros, buffer_gain])}
     return op, board, p, grids, transistor
@@ -704,7 +712,7 @@ def figures(op, board, p, grids, transistor):
                                                p["temp_ratio"]))
     zin = input_impedance(p["gmt"], p["gmf"] * abs(grids["k_feedback"][k600]), zout)
 
-    front_end = FrontEnd(p, board, grids["k_feedback"], grids["z_vmid"])
+    front_end = FrontEnd(p, board, grids["k_feedback"], grids["z_vmid"], grids["y_coupling"])
     outputs = [front_end.solve(emf_for_power(level, rs))[2] for level in HB_LEVELS_DBM]
     fe = two_tone_intercepts(HB_LEVELS_DBM, outputs, buffer_gain[: HB_MAX_BIN + 1])
 

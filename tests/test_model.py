@@ -128,7 +128,21 @@ def open_front_end(g1, g3, rl, rs=1e-9):
     gp[(1, 0)] = 1e-9
     p = {"gn": gn, "gp": gp, "gf": dict(zero2), "rl": rl, "cout": 0.0, "cinn": 0.0, "cinp": 0.0}
     bins = m.HB_MAX_BIN + 1
-    return m.FrontEnd(p, board, np.ones(bins), np.zeros(bins))
+    return m.FrontEnd(p, board, np.ones(bins), np.zeros(bins), np.zeros(bins))
+
+
+def test_coupling_capacitor_is_reciprocal():
+    # 0.5 pF from OUTD to INN at 600 MHz: -jwC in both mutual terms, none in INP's row
+    front_end = open_front_end(0.05, 0.0, 300.0)
+    k = 60
+    admittance = 1j * 2 * math.pi * k * m.BASE * 0.5e-12
+    front_end.y_coupling = np.full(m.HB_MAX_BIN + 1, admittance)
+    coupled = front_end.matrix(k)
+    front_end.y_coupling = np.zeros(m.HB_MAX_BIN + 1, complex)
+    plain = front_end.matrix(k)
+    assert coupled[0, 2] - plain[0, 2] == pytest.approx(-admittance)
+    assert coupled[2, 0] - plain[2, 0] == pytest.approx(-admittance)
+    assert np.all(coupled[1] == plain[1])
 
 
 def test_harmonic_balance_of_a_pure_cubic():
