@@ -34,11 +34,10 @@ XMEB2 vgr enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XRGN vgr VGN VSS sky130_fd_pr__res_high_po w=1 l=15
 XCGN VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
-* VBF: replica of MF and its degeneration at 92 uA, one eighth of MF's width and current
-XMPF vbfr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* VBF: replica of MF and its degeneration at 115 uA, a quarter of MF's width and current
+XMPF vbfr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
 XMFR vbfr vbfr sfr VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRFR1 sfr sfr1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
-XRFR2 sfr1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
+XRFR sfr VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
 XRVB vbfr VBF VSS sky130_fd_pr__res_high_po w=1 l=15
 XCBF VSS VBF VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 

@@ -1,9 +1,10 @@
 LINTU design notes
 ==================
 
-Each section is one design failure met while building the first cut: what was
-seen, in which run, its cause and its fix. Runs are ``signoff sim`` of the named
-bench on the schematics; "before X" means the working tree just before commit X.
+Each section is one design failure met while building the first cut or the
+second front end: what was seen, in which run, its cause and its fix. Runs are
+``signoff sim`` of the named bench on the schematics; "before X" means the
+working tree just before commit X.
 
 Enable input shorted to its own buffer
 --------------------------------------
@@ -113,11 +114,10 @@ source had its AC magnitude fixed at 1, so it drove the input during the loop's
 injections. board.inc now takes the magnitude as the parameter srcac, which the
 loop bench sets to 0.
 
-Noise figure and S11 not met yet
---------------------------------
+Noise figure and S11 of the first cut
+-------------------------------------
 
-The rows nf and s11 are still missed (figures in README and signoff/pending).
-These changes were tried on ``ac`` and ``noise``, each at tt, ss_hot and
+The first cut missed the rows nf and s11. These changes were tried on ``ac`` and ``noise``, each at tt, ss_hot and
 ff_cold, between commits 9ad593e and 7d7a68a:
 
 - MN1 at L = 0.3 instead of 0.15 cut NF at tt from 4.75 to 4.42 dB but S11 at tt
@@ -136,3 +136,167 @@ feedback capacitance, which grows as gmF*G*RL*Cout; the loop gain G*gmF*RL also
 spreads by about +-28% over corners because gm*RL of MN1 and MF track RL only to
 +-12%. NF is dominated at 200 MHz by MN1's channel and flicker noise, then RL
 and MF.
+
+Second front end: the attempts
+------------------------------
+
+The first cut's input had 41+j22 mS at 900 MHz, because MF's lagging current put
+about 3 pF on the input. doc/front_end_plan.md has the analysis and the final
+sizes; this table is the record of the attempts. Attempts 1 to 3 and 5 to 7 ran
+the ac and noise benches' circuit (board, mission-mode tester levels, noiseless
+source) with scratch copies of the cells, in ngspice 45 with signoff's corner
+model headers, outside signoff; attempts 4, 7 and 8 are ``signoff sim`` runs
+(attempt 7 at commit bda9697). NF is the worst over 200-900 MHz against a
+noiseless 50 ohm source, S11 the worst over 170-900 MHz, both over the four
+corners, at ss_hot unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 12 32
+
+   * - no.
+     - change from the one before
+     - S11, dB
+     - NF, dB
+     - outcome
+   * - 1
+     - RL 320 ohm (three units), MF 11/0.5 at 0.33 mA, CN 0.5 pF from OUTD
+       to INN
+     - -8.6
+     - 3.86 (tt 3.20)
+     - matched at every corner; MP2 still short of its vdsat at ss_hot
+   * - 2
+     - MP2 standard 200/0.15, its VCP replica resized
+     - -10.4
+     - 3.72
+     - MP1 at 95 mV under its vdsat at ss_hot: VCP sat at the replica's
+       floor (0.10 V)
+   * - 3
+     - OUTD and VMID at 0.4 VDD, detectors on a new VDD/2 tap (VRD)
+     - -10.5
+     - 3.70
+     - MP1 still 31 mV under at ss_hot; VMID 80 mV above VREF at ss_cold
+   * - 4
+     - MP2's gate at VSS, class-A VMID follower, MF 12/0.5, CN 0.58 pF,
+       chokes 135 nH
+     - -10.6
+     - 3.67
+     - every stack device 69 mV or more above vdsat; model IIP3 -14.5 dBm
+       at ff_cold, under the -14 dBm limit
+   * - 5
+     - MF 16/1 at 0.6 mA (twice the overdrive)
+     - -9.6
+     - 4.16
+     - IIP3 -9.9 dBm, but MF made 32 % of the circuit's noise at ss_hot;
+       dropped
+   * - 6
+     - RL 240 ohm (four units), MF 16/0.5
+     - -9.8
+     - 4.21
+     - RL's noise term; dropped
+   * - 7
+     - back to RL 320 ohm; MF 24/0.5 at 0.7 mA with 240 ohm of RL's strip
+       in its source
+     - -10.3
+     - 3.64 (tt 3.10)
+     - model IIP3 -8.1 dBm worst; the reviewed plan (commit bda9697)
+   * - 8
+     - RL 480 ohm (two units), MF 12/0.5 at 0.43 mA with the same 240 ohm,
+       CN 0.72 pF, OTA tail 1.25 uA
+     - -11.0 (ss_cold)
+     - 3.14 (tt 2.69)
+     - model IIP3 -10.8 dBm worst; PM 61 deg or more with mismatch;
+       settling 835 ns worst with mismatch
+   * - 9
+     - attempt 8 with RL 640 ohm, estimated by the scan only
+       (doc/design_scan.md)
+     - -11.7
+     - 3.07
+     - IIP3 -13.4 dBm at ff_cold, under the -12 dBm target; not built
+
+Attempt 8 is the design. The joint scan, fitted on attempt 7, predicts 3.28 dB
+and -11.6 dB at ss_hot and -10.9 dBm for attempt 8, against 3.14 dB, -11.7 dB and
+-10.8 dBm from the benches.
+
+Cascode gate replica out of room at ss_hot
+------------------------------------------
+
+Attempt 2 and 3 runs: with a standard-Vt MP2, its gate replica put VCP at
+0.10 V at ss_hot, where the replica's nMOS sink leaves saturation, and p1 at
+1.27 V, so MP1 had 0.28 V against a vdsat of 0.37 V. At 5.5 mA and 1.62 V the
+standard device needs 1.15 V of Vsg, so no VCP above the sink's floor works.
+MP2's gate now sits at VSS; p1 is MP2's own Vsg, and OUTD at 0.4 VDD leaves MP2
+its margin.
+
+Class-AB VMID driver at 0.4 VDD
+-------------------------------
+
+Attempt 3 run at ss_cold: VMID sat 80 mV above VREF, so about 0.25 mA flowed
+through RL and the two branches carried different currents. The pMOS half's
+level shifter put its gate 35 mV above VSS, which starved its mirror sink, and
+the nMOS shifter's current then lifted the divider. VMID is now an lvt follower
+with a 0.2 mA mirror sink. Its level shifter first lifted m0 by 0.19 V at tt,
+because nothing returned the shifter's 10 uA; XMVP now does.
+
+VMID above VREF at 1.98 V
+-------------------------
+
+Attempt 4 run at ff_cold: VMID sat 44 mV above VREF. The follower at L = 0.15
+runs with 1.2 V across it and its shifter with its Vgs only, and the follower's
+DIBL lowered its threshold. Both are now at L = 0.5, and VMID is within 5 mV
+of VREF at every corner.
+
+Feedback transistor's distortion with the larger load
+-----------------------------------------------------
+
+``model --corner ff_cold`` in attempt 4 gave -14.5 dBm against the -14 dBm limit.
+MF's gate follows OUTD, whose swing had grown with RL. Taking out one part at a
+time in the model at ff_cold, MF's cubic term, its square term and MN1's square
+term each cost about 1.5 dB. Raising MF's overdrive (attempt 5) fixed IIP3 but
+made MF the largest noise source, since the device's channel noise grew with its
+overdrive faster than its gm fell. Degeneration by 240 ohm of RL's strip
+(attempts 7 and 8) linearises MF without that noise, and its replica in the bias
+block carries a strip in its source too, so that MF's current still tracks.
+
+Loop phase margin with the larger load
+--------------------------------------
+
+``loop --corner ff_cold`` before bda9697: RL at 320 ohm raised the loop's gain
+and its unity-gain frequency at ff_cold to 8.3 MHz, and the phase margin fell
+to 55 deg. The OTA's tail went from 2.5 to 1.9 uA for RL at 320 ohm, and to 1.25 uA
+for 480 ohm (PM 61 deg or more with mismatch). A CGP 1.5 times larger instead gave
+66 deg but slowed the enable preset, and settling passed 1.2 us at ss_cold with
+mismatch.
+
+Settle deck left with an empty line
+-----------------------------------
+
+The first ``settle`` run after VCP was removed reported an ngspice error:
+removing VCP's probe from the deck had also emptied the ``let node =`` line that
+read it. The line and the check after it are gone.
+
+Stack headroom at ff, 1.98 V, 85 C
+----------------------------------
+
+The second review (RV-4) found that with MP2's gate at VSS, MP2's margin is
+least where VDD is high and Vsg low. ``headroom --corner ff_cold --at temp=85``
+at the final design gives MP2 73 mV into triode, with 4.3 mA in the stack. Two
+ways to keep OUTD from rising with VDD were tried: VREF as 0.6 of an MP2
+replica's Vsg, and VREF at 0.34 VDD with a wider MN2. Both failed on the loop:
+its lvt pMOS pair sits at VREF, so VGP can rise only to about VREF + 0.5 V, and
+MP1 at 4.3 mA needs VGP near 1.2 V there; the loop then left OUTD up to 0.2 V
+above VREF. OUTD stays at 0.4 VDD. At that point gain is 17.7 dB, S11 -9.8 dB and NF
+3.28 dB, within their limits; the case is listed in signoff/pending. The stack
+current at 85 C also rises by 65 % between 1.62 and 1.98 V, so the constant-gm
+core is not independent of VDD when hot.
+
+Stack current with mismatch
+---------------------------
+
+``idd --corner tt --samples 10`` gives 6.4 to 10.4 mA, and MN1's current in
+those samples runs from 2.0 to 5.2 mA. The constant-gm core and VGN's copy are
+small lvt devices in moderate inversion, so a few mV of threshold mismatch
+moves MN1's current by tens of percent. With ten samples at tt, S11 stays at
+-10.6 dB or better, NF at 3.26 dB or less and gain at 16.6 dB or more; at ss_hot
+NF stays at 3.45 dB or less. The rows with samples (zin_real, loop_pm and
+settle) hold. Larger core devices would cut the spread; that is not done yet.

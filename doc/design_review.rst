@@ -2,12 +2,16 @@ LINTU design review
 ===================
 
 The plan was reviewed before any design work against the requirements alone, and
-again later by reading it against the specification. Each finding below is a
-failing case worked through in arithmetic from the plan, with no simulation, then
-the fix that went into the design and the test or run that now covers it. Rows are
-the sign-off rows of signoff/lintu.toml, run by ``signoff run`` in CI at every
-corner they name. Where a row is still missed, it is listed in signoff/pending
-with its figure.
+again later by reading it against the specification. Rows DR and R2 are those
+findings, each a failing case worked through in arithmetic from the plan, with no
+simulation. Rows R3 come from a review of the first circuit, whose cases were
+simulated, and rows R3-P from a reading of the budgets revised after it. Rows RV
+come from a review of the second front end's plan (doc/front_end_plan.md, first
+version at commit ee75d29) by a reviewer with no part in it, by arithmetic only.
+Each row gives the fix that went into the design, or the reason for none, and
+the test or run that now covers it. Rows are the sign-off rows of
+signoff/lintu.toml, run by ``signoff run`` in CI at every corner they name. Where
+a row is still missed, it is listed in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +113,154 @@ with its figure.
      - Project row buf_swing (bench swing, every corner); the model's IIP3
        (row iip3) includes the buffer's two-tone products from a buffer-alone
        simulation at the same corner (doc/model.md).
+   * - R3-1
+     - high
+     - The input was matched only to 19-26 ohm (41+j22 mS at 900 MHz at tt), so
+       S11 was -6.6 to -7.4 dB at every corner. MF's current lagged the input
+       by 8 to 20 deg across the band, and the lag put about 8 mS of
+       susceptance on the input at 900 MHz; a larger MF made it worse.
+     - A capacitor CN (0.72 pF) from OUTD to INN leads by 90 deg and cancels
+       MF's lag, so the feedback is a real conductance
+       (doc/front_end_plan.md). S11 is -11.0 dB or better at every corner.
+     - Row s11 at every corner; zin_real with mismatch (Re(Zin) positive to
+       10 GHz).
+   * - R3-2
+     - high
+     - NF was 3.89 dB at tt and 4.76 dB at ss_hot against a 290 K source. RL's
+       noise reached the input through the loop with a share near 2 Rs/RL,
+       as large as MN1's.
+     - RL raised from 192 to 480 ohm, which the cancelled lag allows, and the
+       point chosen with the full first-order F in a joint scan
+       (doc/design_scan.md). NF is 2.69 dB at tt and 3.14 dB at ss_hot.
+     - Rows nf at every corner and nf_typ at tt; the scan's table, checked
+       against the script by tests/test_design_scan.py.
+   * - R3-3
+     - high
+     - At ss_hot the stack carried 5.8 mA and MP2 had 0.44 V against a vdsat
+       of 0.56 V; MP1 had 0.35 V against 0.36 V.
+     - MP2 is a standard-Vt device with its gate at VSS, and OUTD and VMID sit
+       at 0.4 VDD. The least margin is 81 mV (MN2 at ss_hot).
+     - Project row stack_headroom (bench headroom, every corner). At ff,
+       1.98 V, 85 C MP2 is 73 mV into triode; that case is listed in
+       signoff/pending (RV-4).
+   * - R3-4
+     - medium
+     - The noise bench read 0.13 to 0.19 dB high, because ngspice 45 gives a
+       resistor with an instance temp= the noise of 317 K.
+     - The source resistor is noiseless and F = 1 + inoise^2/(4 k T0 Rs).
+     - tests/test_nf_bench.py runs the bench's own measurement on a 6 dB pad at
+       290 K and on two networks whose worst NF lies at opposite band edges,
+       and fails on a planted factor-of-two error in the normalisation.
+   * - R3-5
+     - medium
+     - The ac sweep had no point between 871 and 912 MHz and the noise sweep
+       none above 893 MHz, so S11 at 900 MHz was 0.13 dB worse than printed.
+     - Every band sweep runs in 10 MHz steps that hold 170, 200 and 900 MHz.
+     - tests/test_band_edges.py reads the ac, noise and curves decks.
+   * - R3-10
+     - low
+     - Supply current was 8.69 mA at tt, 0.31 mA under the limit, and 10.7 mA
+       at ss_hot.
+     - 8.21 mA at tt with the new stage; every corner is in the datasheet.
+     - Row idd at tt; the datasheet's supply table from the idd bench.
+   * - R3-P1
+     - high
+     - A net-susceptance budget of 8 mS at 900 MHz could not hold with useful
+       feedback, once both pads, the devices, the chokes and the lag term were
+       counted.
+     - With the lag cancelled, the input capacitance is that of the pads, the
+       devices and CN (about 2.3 pF), which the 135 nH chokes resonate near
+       390 MHz; S11 is judged on its own circle at 170 and 900 MHz. The
+       susceptance stays within -12.3 to +10.3 mS.
+     - Row s11; the budget table of doc/front_end_plan.md.
+   * - R3-P2
+     - high
+     - NF at ss_hot needed about 27 dB from pad to OUTD, which pulls OUTD's pole
+       under 1.5 GHz and IIP3 towards -14 dBm.
+     - One scan over stack current, RL, the input conductance and the follower
+       (doc/design_scan.md). The built point has 26.7 to 28.1 dB from pad to
+       OUTD at 170 MHz and a pole near 330 MHz, whose lag CN cancels; the
+       model's IIP3 is -10.8 dBm at worst, and the scan shows RL at 640 ohm
+       missing the -12 dBm target.
+     - Rows nf, s11 and iip3; the scan.
+   * - R3-P3
+     - high
+     - At ss_hot MP1 and MP2 shared 0.785 V against 1.02 V needed at the first
+       cut's densities.
+     - As R3-3: MP2's gate at VSS and OUTD at 0.4 VDD give the pMOS pair
+       0.95 V at ss_hot; no clamp on the core's current was needed.
+     - Project row stack_headroom.
+   * - RV-1
+     - high
+     - CN stays in circuit when FBEN turns MF off, so the NOFB state keeps
+       part of the feedback and the FB/NOFB ratio is well under
+       (1 + Rs gmT)/(1 + Rs G). At -20 dBm, OUTD's positive peaks in FB pass
+       MP2's margin at ff_cold.
+     - None in the circuit. With the self-test tone, OUT rises by 1.33 to 1.54
+       times from NOFB to FB over the corners, against about 1.13 that the
+       shared detector's FB bit needs; the FB window is 39 mV or more at every
+       corner. The tone level against compression, and both FB thresholds with
+       mismatch at every corner, belong with the FB bit's upper bound, which
+       is not built yet.
+     - Rows function_tt and function; make ptest and make ptest-mc
+       (doc/ptest.md, doc/ptest-mc.md).
+   * - RV-2
+     - high
+     - The model's IIP3 takes the branch currents from sweeps that do not
+       reach a cascode leaving saturation, so it may read high; a first
+       estimate put P1dB near -20 dBm.
+     - A one-off transistor two-tone run at 600 and 610 MHz (tones of -35 to
+       -25 dBm, the board's source, outside signoff) gave IIP3 of -9.7 to
+       -11.3 dBm over the four corners, with IM3 slopes of 2.5 to 2.9; the
+       model reads 0.3 dB (ss_hot) to 3.3 dB (tt) higher. Both meet -14 dBm.
+     - Row iip3 (model). The transistor two-tone make target is still listed
+       in signoff/pending.
+   * - RV-3
+     - high
+     - The VMID follower sinks only its 0.2 mA bias, so an enable preset that
+       gives MP1 more current than MN1 pushes the difference into VMID.
+     - None kept. At ff_cold VGPP sits 53 mV below VGP's final value, so the
+       preset does overdrive MP1 there; the settle row, which holds VMID to
+       1 % of its final value, passes in 835 ns at worst with mismatch.
+       One-off settle runs without mismatch, with VGPP's replica 20 % narrower
+       and 20 % wider, settle in 750 ns or less. A 0.5 mA sink slowed
+       settling at ss_cold to 1.12 us, and a preset aimed low made it 1.06 us.
+     - Row settle with mismatch at every corner.
+   * - RV-4
+     - medium
+     - With MP2's gate at VSS, MP2's margin is least at high VDD and low Vsg,
+       which no locked corner has: fast, 1.98 V, 85 C.
+     - None found. MP2 is 73 mV into triode there, and gain (17.7 dB), S11
+       (-9.8 dB) and NF (3.28 dB) still meet their limits. An OUTD reference
+       that does not rise with VDD runs the loop's OTA out of output range
+       (doc/design_notes.rst).
+     - The headroom bench at that point, run once; listed in signoff/pending.
+   * - RV-5
+     - medium
+     - RL at 320 ohm raised the loop's unity-gain frequency, and the phase
+       margin at ff_cold fell to 55 deg nominal.
+     - OTA tail at 1.25 uA for RL at 480 ohm: UGF 4.2 MHz at tt, PM 61 deg or
+       more with mismatch. The plan's 2.5 MHz UGF is not kept; the sense
+       corner is about six times the UGF at tt.
+     - Rows loop_pm and settle with mismatch.
+   * - RV-6
+     - medium
+     - CN was larger than its own rule gives, and the plan's conductance did
+       not add up without a term that it did not name.
+     - CN is set on S11 over the four corners. One-off zin runs with CN at
+       0.8 and 1.2 times keep Re(Yin) above 16 mS from 0.1 to 10 GHz at every
+       corner. The model now measures the cell's whole OUTD-to-INN transfer.
+     - Row zin_real with mismatch; row model_gain.
+   * - RV-7
+     - low
+     - With OUTD 0.1 VDD lower, a DC-coupled follower would leave OUT near
+       0.35 V at ss_cold.
+     - Held: the follower's gate is AC-coupled and biased at 0.84 VDD, so OUT
+       does not move with OUTD's level.
+     - Project row buf_swing (0.13 dB at worst).
+   * - RV-8
+     - low
+     - The plan misquoted the pad-to-OUTD gain, OUTD's pole and the tilt.
+     - Corrected in doc/front_end_plan.md; the ac bench prints the pad-to-OUTD
+       gain at 170 and 900 MHz (27.7 and 21.4 dB at tt).
+     - The ac bench's figures gain_outd_170_db and gain_outd_900_db.

@@ -19,7 +19,7 @@ F_LOW, F_HIGH = 170e6, 900e6
 PADS_F = 1.04e-12
 CHOKE_Q = 30.0
 # MF's feedback per unit of its gm, OUTD to INN: kF with the cascodes' and CN's share, fitted so that
-# the built point (gmF 1.89 mS) gives its measured 28 mS input conductance
+# the first built point (gmF 1.89 mS) gives its measured 28 mS input conductance
 K_FEEDBACK = 1.31
 ROUT = 1.5e3
 S11_LIMIT_DB = -9.0
@@ -29,7 +29,7 @@ HEADROOM_MV = 50.0
 RATIO_MIN = 1.45
 IDD_LIMIT_MA = 8.8
 
-# built point at tt (model and .noise runs): stack 3.56 mA, RL 320 ohm, MF degenerated, CN 0.58 pF.
+# first built point at tt (model and .noise runs): stack 3.56 mA, RL 320 ohm, MF degenerated, CN 0.58 pF.
 # Device widths stay as built, so gm and vdsat go with the square root of the stack current.
 ANCHOR = {"stack_ma": 3.56, "gmt": 76.5e-3, "c_dev_in": 0.385e-12, "c_out": 0.19e-12,
           "iip3_ff_cold_dbm": -7.4, "gain_ff_cold": 26.2, "buffer_ma": 3.3, "other_ma": 0.86}
@@ -155,7 +155,7 @@ def main():
           "| IIP3 ff_cold dBm | margin ss_hot mV | least ratio | Idd tt mA | misses |")
     print("|" + "---|" * 14)
     feasible = 0
-    for stack_ma, rl, g, buffer_ma in itertools.product((3.0, 3.56, 4.0, 4.5), (192.0, 240.0, 320.0, 480.0),
+    for stack_ma, rl, g, buffer_ma in itertools.product((3.0, 3.56, 4.0, 4.5), (192.0, 240.0, 320.0, 480.0, 640.0),
                                                        (20e-3, 25e-3, 30e-3, 35e-3), (2.5, 3.3)):
         point = design(stack_ma, rl, g)
         if point is None:

@@ -13,6 +13,6 @@ def test_committed_table_is_the_scripts_output():
 
 def test_built_point_is_in_the_scan_and_meets_every_target():
     rows = [line for line in (ROOT / "doc/design_scan.md").read_text().splitlines()
-            if line.startswith("| 3.56 | 320 | 30 | 3.3 |")]
+            if line.startswith("| 3.56 | 480 | 25 | 3.3 |")]
     assert len(rows) == 1
     assert rows[0].rstrip().endswith("| none |")
