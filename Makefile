@@ -70,5 +70,6 @@ ptest-mc: seq
 
 # datasheet curves at three corners (doc/curves.png)
 plots: seq
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim $(CONFIG) curves --corner tt,ss_hot,ff_cold --samples 0 --out build/plots
 	$(PYTHON) tools/plot_curves.py build/plots/spec/curves doc/curves.png tt ss_hot ff_cold

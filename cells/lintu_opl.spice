@@ -7,10 +7,10 @@ XMEJ enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMEK enbuf enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEL enbuf enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* equal sense low-passes, 15 kohm into 60 fF plus the pair's 0.4 pF gate: about 25 MHz, six times the loop UGF
-XRSP OUTD sp VSS sky130_fd_pr__res_high_po w=0.35 l=15
+* equal sense low-passes, 10 kohm into 60 fF plus the pair's 0.4 pF gate: about 37 MHz, seven times the loop UGF at tt
+XRSP OUTD sp VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XRSN VREF sn VSS sky130_fd_pr__res_high_po w=0.35 l=15
+XRSN VREF sn VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * OTA: lvt pMOS pair, so that it works with OUTD anywhere from VSS to 1.2 V
@@ -21,8 +21,9 @@ XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * the middle of VGP's range, so the pair's drain voltages stay close: the pair's DIBL turns a
 * drain imbalance into input offset (13 mV at ff_cold with an lvt mirror)
 XMTD IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* tail 1.25 uA, a quarter of IBO: about 4 MHz loop UGF at tt against CGP with RL at 480 ohm
-XMT tl IBO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail 1.9 uA, 3/8 of IBO: about 5 MHz loop UGF at tt against CGP with RL at 480 ohm; less tail current
+* slews VGP too slowly back from a rail (OUTD released from VSS took over 4 us at 1.25 uA)
+XMT tl IBO VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMI1 dl sp tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMI2 VGP sn tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XML1 dl dl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -202,11 +202,11 @@ corners, at ss_hot unless named.
      - model IIP3 -8.1 dBm worst; the reviewed plan (commit bda9697)
    * - 8
      - RL 480 ohm (two units), MF 12/0.5 at 0.43 mA with the same 240 ohm,
-       CN 0.72 pF, OTA tail 1.25 uA
+       CN 0.72 pF, OTA tail 1.9 uA and sense resistors of 10 kohm
      - -11.0 (ss_cold)
-     - 3.14 (tt 2.69)
-     - model IIP3 -10.8 dBm worst; PM 61 deg or more with mismatch;
-       settling 835 ns worst with mismatch
+     - 3.15 (tt 2.70)
+     - model IIP3 -10.8 dBm worst; PM 57.9 deg or more and settling 756 ns
+       at worst, both with mismatch
    * - 9
      - attempt 8 with RL 640 ohm, estimated by the scan only
        (doc/design_scan.md)
@@ -215,7 +215,7 @@ corners, at ss_hot unless named.
      - IIP3 -13.4 dBm at ff_cold, under the -12 dBm target; not built
 
 Attempt 8 is the design. The joint scan, fitted on attempt 7, predicts 3.28 dB
-and -11.6 dB at ss_hot and -10.9 dBm for attempt 8, against 3.14 dB, -11.7 dB and
+and -11.6 dB at ss_hot and -10.9 dBm for attempt 8, against 3.15 dB, -11.6 dB and
 -10.8 dBm from the benches.
 
 Cascode gate replica out of room at ss_hot
@@ -263,10 +263,17 @@ Loop phase margin with the larger load
 
 ``loop --corner ff_cold`` before bda9697: RL at 320 ohm raised the loop's gain
 and its unity-gain frequency at ff_cold to 8.3 MHz, and the phase margin fell
-to 55 deg. The OTA's tail went from 2.5 to 1.9 uA for RL at 320 ohm, and to 1.25 uA
-for 480 ohm (PM 61 deg or more with mismatch). A CGP 1.5 times larger instead gave
-66 deg but slowed the enable preset, and settling passed 1.2 us at ss_cold with
-mismatch.
+to 55 deg. The OTA's tail went from 2.5 to 1.9 uA. For RL at 480 ohm a tail of
+1.25 uA gave 61 deg or more with mismatch, and a CGP 1.5 times larger gave
+66 deg but slowed the enable preset, so that settling passed 1.2 us at ss_cold
+with mismatch. ``make kick`` then showed the 1.25 uA tail too slow as well: with
+OUTD released from VSS, the loop first drives VGP down to 0.18 V, OUTD and VMID
+overshoot to 1.66 and 1.55 V (VMID's follower cannot sink MP1's excess), and
+VGP then slews back at 0.15 V/us, so OUTD came into its band only after 4.1 us
+at tt. A 0.35 mA VMID sink did not help. The tail is back at 1.9 uA and the
+sense resistors went from 15 to 10 kohm, which moves the sense pole from 25 to
+37 MHz: PM is 57.9 deg or more with mismatch, settling 756 ns at worst, and the
+kick recovers in 3.8 us or less at every corner.
 
 Settle deck left with an empty line
 -----------------------------------

@@ -221,7 +221,7 @@ a row is still missed, it is listed in signoff/pending with its figure.
        gives MP1 more current than MN1 pushes the difference into VMID.
      - None kept. At ff_cold VGPP sits 53 mV below VGP's final value, so the
        preset does overdrive MP1 there; the settle row, which holds VMID to
-       1 % of its final value, passes in 835 ns at worst with mismatch.
+       1 % of its final value, passes in 756 ns at worst with mismatch.
        One-off settle runs without mismatch, with VGPP's replica 20 % narrower
        and 20 % wider, settle in 750 ns or less. A 0.5 mA sink slowed
        settling at ss_cold to 1.12 us, and a preset aimed low made it 1.06 us.
@@ -239,10 +239,13 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - medium
      - RL at 320 ohm raised the loop's unity-gain frequency, and the phase
        margin at ff_cold fell to 55 deg nominal.
-     - OTA tail at 1.25 uA for RL at 480 ohm: UGF 4.2 MHz at tt, PM 61 deg or
-       more with mismatch. The plan's 2.5 MHz UGF is not kept; the sense
-       corner is about six times the UGF at tt.
-     - Rows loop_pm and settle with mismatch.
+     - OTA tail at 1.9 uA and the sense low-passes moved from 25 to 37 MHz
+       for RL at 480 ohm: UGF 5.3 MHz at tt and 7.9 MHz at ff_cold, PM 57.9 deg
+       or more with mismatch. The plan's 2.5 MHz UGF is not kept; the sense
+       corner is seven times the UGF at tt and 4.7 times at ff_cold. A 1.25 uA
+       tail gave more margin but slewed VGP too slowly back from a rail
+       (make kick).
+     - Rows loop_pm and settle with mismatch; make kick (doc/kick.md).
    * - RV-6
      - medium
      - CN was larger than its own rule gives, and the plan's conductance did

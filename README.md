@@ -5,9 +5,11 @@ VHF/UHF input of a terrestrial DTV tuner. A complementary common-gate stage runs
 one bias current through an nMOS and a pMOS input device, so the input
 transconductance doubles for the same current, and a small positive-feedback
 transistor (MF) brings the input back to a 50 ohm match although that
-transconductance is well above 1/Rs. An operating-point loop holds the shared
-drain at mid-supply, a source follower drives the mixer, and a bias block with a
-constant-gm core keeps gm*RL steady over corners. A production self-test (two
+transconductance is well above 1/Rs. MF's current lags with the shared drain's
+pole, so a capacitor (CN) from that drain back to the input adds an equal lead
+and the feedback stays a conductance over the band. An operating-point loop holds
+the shared drain at 0.4 VDD, a source follower drives the mixer, and a bias block
+with a constant-gm core keeps gm*RL steady over corners. A production self-test (two
 peak detectors, a StrongARM comparator and a SystemVerilog sequencer) checks the
 part with a 500 MHz tone from the tester.
 
@@ -21,21 +23,22 @@ section 2.
  board (benches/board.inc)                  LINTU (cells/lintu_ana.spice)
  50R -Cdc 1n-+- INN pad --+-- MN1/MN2 nMOS CG --+-- OUTD --CB-- lintu_buf (SF) -- OUT -- 1 pF mixer
              |  0.5 pF    |                     |                               |
-            Cc 1n  L->VSS +-- MF src            RL -> VMID (class-AB driver)    +-- lintu_pkdet A, B
+            Cc 1n  L->VSS +-- MF src (240 ohm)  RL -> VMID (follower)           +-- lintu_pkdet A, B
+             |            +-- CN <--------------+                                      |
              |                 MF gate <-CF-----+                                      |
              +- INP pad ----- MP1/MP2 pMOS CG --+                                  lintu_cmp
                 0.5 pF L->VDD      ^ VGP                                               |
                                    |                                       lintu_seq (d_cosim)
                           lintu_opl (OUTD vs VREF)
- IREF 20 uA -> lintu_bias: constant-gm core (VGN, VBF), VCN, VCP, VGPP, VMID, VREF, IBO, IBB, IBD
+ IREF 20 uA -> lintu_bias: constant-gm core (VGN, VBF), VCN, VGPP, VMID, VREF, VRD, IBO, IBB, IBD
 ```
 
 | block | file | what it does |
 |---|---|---|
-| lintu_cg | cells/lintu_cg.spice | MN1/MN2 and MP1/MP2 cascode CG pair, RL to VMID, MF with its gate AC-coupled from OUTD |
+| lintu_cg | cells/lintu_cg.spice | MN1/MN2 and MP1/MP2 cascode CG pair (MP2's gate at VSS), RL to VMID, MF degenerated with its gate AC-coupled from OUTD, CN from OUTD to INN |
 | lintu_opl | cells/lintu_opl.spice | five-transistor OTA holding OUTD at VREF through MP1's gate, with preset and park |
 | lintu_buf | cells/lintu_buf.spice | AC-coupled nMOS follower into the mixer |
-| lintu_bias | cells/lintu_bias.spice | constant-gm core, cascode and replica biases, VMID driver, VREF, mirror currents |
+| lintu_bias | cells/lintu_bias.spice | constant-gm core, cascode and replica biases, VMID driver, VREF (0.4 VDD, the loop's) and VRD (VDD/2, the detectors'), mirror currents |
 | lintu_pkdet | cells/lintu_pkdet.spice | two matched diode-capacitor peak detectors for the self-test |
 | lintu_cmp | cells/lintu_cmp.spice | StrongARM comparator with SR latch |
 | lintu_seq | rtl/lintu_seq.sv | production-test sequencer (mission mode and OFF, NOFB, FB states) |
@@ -115,7 +118,7 @@ Longer runs are make targets whose results are committed in doc/:
 | benches/ | ngspice decks (one per sign-off figure), board.inc (board and tester), the sequencer's d_cosim wrapper |
 | signoff/ | lintu.toml (cells and benches), lintu.limits.toml (locked limits), pending (open items) |
 | tests/ | the project's own tests; tests/cases/ holds inputs written here, tests/faults/ planted bugs applied to copies |
-| model/ | the Python model (a sign-off command bench) |
+| model/ | the Python model (a sign-off command bench) and the front end's joint design scan (doc/design_scan.md) |
 | flow/ | the sequencer's stock OpenROAD flow script and its report parser |
 | tools/ | scripts that write the generated tables in doc/ and in this file |
 | doc/ | design review table, design notes and recorded runs |

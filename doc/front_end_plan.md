@@ -43,7 +43,8 @@ and IIP3 sets the upper end.
 | lintu_bias, VREF | VDD/2, loop and detector A | 0.4 VDD for the loop; a new tap VRD = VDD/2 for the detectors | OUTD at 0.4 VDD splits the stack's room at ss_hot; the self-test keeps its VDD/2 reference and dTH |
 | lintu_bias, VMID | class-AB lvt pair at VDD/2 | lvt follower with a 0.2 mA mirror sink at 0.4 VDD | the pMOS half's level shifter would end below 50 mV at ss_cold |
 | lintu_bias, VBF | replica of MF at 46 uA | replica of MF and its degeneration at 115 uA, a quarter of MF | keeps MF's current tracking with the resistor in its source |
-| lintu_opl, tail | 2.5 uA | 1.25 uA | RL at 480 ohm raises the loop gain 2.5 times; PM at ff_cold fell to 57 deg nominal with 1.9 uA |
+| lintu_opl, sense | 15 kohm, 25 MHz | 10 kohm, 37 MHz | RL at 480 ohm raises the loop gain 2.5 times and the UGF with it; the sense pole moves up to keep PM at ff_cold above 55 deg with mismatch |
+| lintu_opl, tail | 2.5 uA | 1.9 uA | a smaller tail for the larger loop gain; 1.25 uA kept the phase margin but slewed VGP too slowly back from a rail |
 | board, chokes | 120 nH | 135 nH | resonates the new input capacitance near the band's geometric centre |
 
 The budgets of the blocks not named here are unchanged.
