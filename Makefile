@@ -52,11 +52,11 @@ ptest: seq
 
 # crossings outside the sign-off corners, each block's shortest bench once (doc/crossings.md):
 # fast and hot at low supply, and slow transistors with high passives at 85 C
-CROSS_BENCHES := ac noise loop settle swing offset ptest
+CROSS_BENCHES := ac noise loop settle swing headroom offset ptest
 crossings: seq
 	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0 --out build/cross-ff | tee build/crossings.log
 	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/cross-ss | tee -a build/crossings.log
-	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db vos_mv result_word
+	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db margin_mv vos_mv result_word
 
 # self-test with 10 mismatch samples at ss_hot (doc/ptest-mc.md); the extra row lives in a
 # configuration under build/, so that CI's sign-off run does not take it

@@ -17,6 +17,8 @@ transconductances and the pad-to-OUT gain is
 where Abuf is the buffer's gain into its real load. The feedback transistor does not appear in
 the pad-referred gain; it sets the input impedance, Zin = 1/(gmT + gmF - gmT gmF Zout), and the
 loop gain Gloop = gmT gmF Rs Zout / (1 + (gmT + gmF) Rs) (equations 1 and 2 of the reference).
+The printed Zin keeps to that form. The harmonic balance below also carries CN, the capacitor
+from OUTD to INN that cancels MF's lag, as a measured OUTD-to-INN admittance.
 
 Two noise factors are printed, both with the circuit at the corner temperature and the source at
 290 K. `nf_spec_db` is the specification's form (equation 7 of the reference):
@@ -39,13 +41,17 @@ with polynomial currents about the operating point:
 |---|---|---|
 | iN, MN1/MN2 branch, OUTD to INN | v(INN), v(OUTD) | 2-D DC sweep of INN and OUTD |
 | iP, MP1/MP2 branch, INP to OUTD | v(INP), v(OUTD) | 2-D DC sweep of INP and OUTD |
-| iF, MF, VDD to INN | v(gate), v(INN) | 2-D DC sweep of VBF and INN |
+| iF, MF with its source resistors, VDD to INN | v(gate), v(INN) | 2-D DC sweep of VBF and INN |
 
 The gate of MF is kF(f) v(OUTD), where kF is CF's coupling measured by AC on every grid frequency.
+The rest of the cell's OUTD-to-INN transfer, Yc(f), is what the AC drive of OUTD puts into the
+held INN beyond MF's channel and MN's output conductance; it is almost all CN. It enters the INN
+row whole and the OUTD row as its susceptance, since a capacitor is reciprocal; CN's own share of
+Cinn and Cout is in those, each measured with the other node held.
 Each polynomial is a fifth-degree least-squares fit over the sweep, of which the terms up to third
-order are kept. The dependence on v(OUTD) matters: OUTD swings twelve times the pad voltage, so
-the cascodes' output conductance (rout near 1 kohm at tt) adds as much second-order distortion as
-MN1 does. The harmonic balance runs at -50, -45 and -40 dBm of available power per tone, checks
+order are kept. The dependence on v(OUTD) matters: OUTD swings about 24 times the pad voltage at
+170 MHz, so the cascodes' output conductance (rout near 1.5 kohm at tt) adds second-order
+distortion of the same order as MN1's. The harmonic balance runs at -50, -45 and -40 dBm of available power per tone, checks
 slopes of 1, 2 and 3 against input power (within 0.02, 0.1 and 0.1), and extrapolates from -50 dBm.
 IIP3 is the lower of the two sides (590 and 620 MHz). IIP2 is the lower of the difference
 (10 MHz) and sum (1210 MHz) products, both read at OUT through the buffer's AC gain.
