@@ -17,7 +17,7 @@ setup:
 
 # main job: the amplifier's benches at typical
 bench: seq
-	$(SIGNOFF) sim $(CONFIG) ac noise zin loop settle idd --corner tt --samples 0 --out build/bench
+	$(SIGNOFF) sim $(CONFIG) ac noise zin loop settle idd headroom --corner tt --samples 0 --out build/bench
 
 # the project's own tests, then the whole sign-off run and the open items
 test: seq

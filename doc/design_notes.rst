@@ -205,7 +205,7 @@ corners, at ss_hot unless named.
        CN 0.72 pF, OTA tail 1.9 uA and sense resistors of 10 kohm
      - -11.0 (ss_cold)
      - 3.15 (tt 2.70)
-     - model IIP3 -10.8 dBm worst; PM 57.9 deg or more and settling 756 ns
+     - model IIP3 -10.7 dBm worst; PM 57.9 deg or more and settling 756 ns
        at worst, both with mismatch
    * - 9
      - attempt 8 with RL 640 ohm, estimated by the scan only
@@ -216,7 +216,7 @@ corners, at ss_hot unless named.
 
 Attempt 8 is the design. The joint scan, fitted on attempt 7, predicts 3.28 dB
 and -11.6 dB at ss_hot and -10.9 dBm for attempt 8, against 3.15 dB, -11.6 dB and
--10.8 dBm from the benches.
+-10.7 dBm from the benches.
 
 Cascode gate replica out of room at ss_hot
 ------------------------------------------
@@ -300,10 +300,15 @@ core is not independent of VDD when hot.
 Stack current with mismatch
 ---------------------------
 
-``idd --corner tt --samples 10`` gives 6.4 to 10.4 mA, and MN1's current in
-those samples runs from 2.0 to 5.2 mA. The constant-gm core and VGN's copy are
+Runs at commit 4ae6ff3 with ten mismatch samples: ``idd --corner tt`` gives 6.1 to
+10.1 mA, and ``headroom`` puts MN1's current at 2.0 to 5.2 mA at tt and 3.5 to
+6.7 mA at ss_hot. The constant-gm core (MNA and MNB) and VGN's copy (MNA2) are
 small lvt devices in moderate inversion, so a few mV of threshold mismatch
-moves MN1's current by tens of percent. With ten samples at tt, S11 stays at
--10.6 dB or better, NF at 3.26 dB or less and gain at 16.6 dB or more; at ss_hot
-NF stays at 3.45 dB or less. The rows with samples (zin_real, loop_pm and
-settle) hold. Larger core devices would cut the spread; that is not done yet.
+between MNA and MNB moves the core's current, and MN1's with it, by tens of
+percent. ``ac`` and ``noise`` with the same samples keep S11 at -10.7 dB or
+better, NF at 3.26 dB or less and gain at 16.6 dB or more at tt, and NF at
+3.46 dB or less at ss_hot. The rows with samples (zin_real, loop_pm and settle)
+hold. The stack margin does not: at ss_hot one sample with 6.7 mA in the stack
+leaves 3 mV, against 80 mV without mismatch. The stack_headroom row is judged
+without samples; the case is listed in signoff/pending. Larger core devices
+would cut the spread, and are not built yet.

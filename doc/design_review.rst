@@ -131,7 +131,7 @@ a row is still missed, it is listed in signoff/pending with its figure.
        as large as MN1's.
      - RL raised from 192 to 480 ohm, which the cancelled lag allows, and the
        point chosen with the full first-order F in a joint scan
-       (doc/design_scan.md). NF is 2.69 dB at tt and 3.14 dB at ss_hot.
+       (doc/design_scan.md). NF is 2.70 dB at tt and 3.15 dB at ss_hot.
      - Rows nf at every corner and nf_typ at tt; the scan's table, checked
        against the script by tests/test_design_scan.py.
    * - R3-3
@@ -139,10 +139,11 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - At ss_hot the stack carried 5.8 mA and MP2 had 0.44 V against a vdsat
        of 0.56 V; MP1 had 0.35 V against 0.36 V.
      - MP2 is a standard-Vt device with its gate at VSS, and OUTD and VMID sit
-       at 0.4 VDD. The least margin is 81 mV (MN2 at ss_hot).
-     - Project row stack_headroom (bench headroom, every corner). At ff,
-       1.98 V, 85 C MP2 is 73 mV into triode; that case is listed in
-       signoff/pending (RV-4).
+       at 0.4 VDD. The least margin is 80 mV (MN2 at ss_hot).
+     - Project row stack_headroom (bench headroom, every corner), whose
+       measurement tests/test_headroom_bench.py checks on known values. At ff,
+       1.98 V, 85 C MP2 is 73 mV into triode (RV-4), and with mismatch one
+       ss_hot sample leaves 3 mV; both are listed in signoff/pending.
    * - R3-4
      - medium
      - The noise bench read 0.13 to 0.19 dB high, because ngspice 45 gives a
@@ -180,7 +181,7 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - One scan over stack current, RL, the input conductance and the follower
        (doc/design_scan.md). The built point has 26.7 to 28.1 dB from pad to
        OUTD at 170 MHz and a pole near 330 MHz, whose lag CN cancels; the
-       model's IIP3 is -10.8 dBm at worst, and the scan shows RL at 640 ohm
+       model's IIP3 is -10.7 dBm at worst, and the scan shows RL at 640 ohm
        missing the -12 dBm target.
      - Rows nf, s11 and iip3; the scan.
    * - R3-P3
@@ -196,9 +197,9 @@ a row is still missed, it is listed in signoff/pending with its figure.
        part of the feedback and the FB/NOFB ratio is well under
        (1 + Rs gmT)/(1 + Rs G). At -20 dBm, OUTD's positive peaks in FB pass
        MP2's margin at ff_cold.
-     - None in the circuit. With the self-test tone, OUT rises by 1.33 to 1.54
+     - None in the circuit. With the self-test tone, OUT rises by 1.32 to 1.54
        times from NOFB to FB over the corners, against about 1.13 that the
-       shared detector's FB bit needs; the FB window is 39 mV or more at every
+       shared detector's FB bit needs; the FB window is 41 mV or more at every
        corner. The tone level against compression, and both FB thresholds with
        mismatch at every corner, belong with the FB bit's upper bound, which
        is not built yet.
@@ -212,7 +213,8 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - A one-off transistor two-tone run at 600 and 610 MHz (tones of -35 to
        -25 dBm, the board's source, outside signoff) gave IIP3 of -9.7 to
        -11.3 dBm over the four corners, with IM3 slopes of 2.5 to 2.9; the
-       model reads 0.3 dB (ss_hot) to 3.3 dB (tt) higher. Both meet -14 dBm.
+       model reads from 0.1 dB lower (ss_cold) to 3.3 dB higher (tt). Both
+       meet -14 dBm.
      - Row iip3 (model). The transistor two-tone make target is still listed
        in signoff/pending.
    * - RV-3

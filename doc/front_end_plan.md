@@ -6,8 +6,8 @@ bias and the loop. A reviewer with no part in the design read its first version 
 320 ohm, commit ee75d29) against the specification; the findings, and what was done
 about each, are rows RV-1 to RV-8 of doc/design_review.rst. The sizes and figures below
 are those of the built circuit after the review. Figures marked "first cut" are from main
-at 0c6d542; the others are `signoff sim` runs of the schematics at the commit that adds
-this version of the page, without mismatch unless stated.
+at 0c6d542; the others come from `signoff run` at commit 4ae6ff3 and from `signoff sim`
+runs of the same schematics, without mismatch unless stated.
 
 ## What limited the first cut
 
@@ -60,13 +60,13 @@ The budgets of the blocks not named here are unchanged.
 | pad to OUTD at 170 / 900 MHz (dB) | 27.7 / 21.4 | 26.7 / 21.8 | 28.1 / 20.0 | 26.9 / 20.4 | |
 | input G at 170 / 900 MHz (mS) | 25.3 / 22.2 | 29.1 / 27.3 | 24.1 / 18.6 | 18.5 / 17.9 | 9.5-42 mS inside -9 dB with B = 0 |
 | input B at 170 / 900 MHz (mS) | -10.5 / +9.3 | -9.4 / +10.2 | -12.3 / +8.8 | -9.9 / +10.3 | +-15 mS |
-| S11, worst over 170-900 MHz (dB) | -11.9 | -11.7 | -11.0 | -11.4 | <= -9 target, -8 limit |
+| S11, worst over 170-900 MHz (dB) | -11.9 | -11.6 | -11.0 | -11.6 | <= -9 target, -8 limit |
 | first-order F (model, dB) | 2.20 | 2.54 | 1.77 | 1.74 | leaves 0.5-0.6 dB for the rest |
-| NF from .noise, worst over 200-900 MHz (dB) | 2.69 | 3.14 | 2.20 | 2.17 | <= 3.9 target, 4.0 limit |
-| IIP3 (model, dBm) | -7.8 | -10.8 | -9.8 | -9.8 | >= -12 target, -14 limit |
-| least vds - vdsat in the stack (mV) | 144 | 81 | 119 | 151 | >= 50 |
+| NF from .noise, worst over 200-900 MHz (dB) | 2.70 | 3.15 | 2.21 | 2.18 | <= 3.9 target, 4.0 limit |
+| IIP3 (model, dBm) | -7.8 | -10.7 | -9.8 | -9.8 | >= -12 target, -14 limit |
+| least vds - vdsat in the stack (mV) | 145 | 80 | 119 | 151 | >= 50 |
 | supply current (mA) | 8.21 | 10.4 | 6.6 | 6.8 | <= 8.8 at tt |
-| OUT in FB over OUT in NOFB, self-test tone | 1.39 | 1.33 | 1.48 | 1.54 | FB bit needs about 1.13 |
+| OUT in FB over OUT in NOFB, self-test tone | 1.39 | 1.32 | 1.48 | 1.54 | FB bit needs about 1.13 |
 
 The pad-to-OUTD gain falls by 6 to 8 dB from 170 to 900 MHz, because OUTD's pole (RL
 against 1 pF) is near 330 MHz; the pad-to-OUT gain is still 18.4 dB or more.
@@ -82,6 +82,6 @@ against 1 pF) is near 330 MHz; the pad-to-OUT gain is still 18.4 dB or more.
 - MP2's gate at VSS ties p1 to MP2's Vsg, so MP2's margin shrinks where VDD is high and Vsg
   low (fast and hot at 1.98 V) and MP1's where VDD is low and the current high (ss_hot).
 - CN stays in circuit when FBEN turns MF off, so the self-test's NOFB state has part of the
-  feedback, and the FB/NOFB ratio is 1.33 to 1.54 rather than (1 + Rs gmT)/(1 + Rs G).
+  feedback, and the FB/NOFB ratio is 1.32 to 1.54 rather than (1 + Rs gmT)/(1 + Rs G).
 - The loop's reference now differs from the detector's rest level, so a wrong connection
   between VREF and VRD shows up only in the self-test.

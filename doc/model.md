@@ -78,39 +78,47 @@ model.json in the run folder keeps the operating point, the parameters and the f
 
 ## Results
 
-Schematic netlists, bench `model` run by `signoff sim` at each corner. The tree was commit 5e9136b
-with the model added and with uncommitted edits to lintu_pkdet and lintu_cmp, and the bench entry
-was in a copy of signoff/lintu.toml, since the configuration did not list it yet.
+Schematic netlists, bench `model` in `signoff run signoff/lintu.toml` at commit 4ae6ff3 (the run
+that the README's table comes from).
 
 | corner | gain_600_db | transistors, dB | gain_error_db | nf_spec_db | nf_full_db | iip3_dbm | iip2_dbm |
 |---|---|---|---|---|---|---|---|
-| tt | 20.65 | 20.04 | 0.60 | 2.16 | 3.25 | -5.73 | -0.38 |
-| ss_hot | 18.40 | 17.74 | 0.66 | 2.50 | 3.80 | -2.89 | -5.97 |
-| ss_cold | 21.10 | 20.58 | 0.52 | 1.78 | 2.67 | -9.06 | -5.55 |
-| ff_cold | 21.44 | 20.81 | 0.63 | 1.73 | 2.62 | -10.11 | -7.60 |
+| tt | 22.79 | 22.37 | 0.42 | 1.67 | 2.20 | -7.75 | 0.78 |
+| ss_hot | 22.77 | 22.30 | 0.47 | 1.88 | 2.54 | -10.74 | -10.28 |
+| ss_cold | 21.73 | 21.37 | 0.36 | 1.35 | 1.77 | -9.81 | -5.00 |
+| ff_cold | 21.85 | 21.40 | 0.45 | 1.33 | 1.74 | -9.79 | -4.28 |
 
-The parts of the intercepts:
+The parts of the intercepts, and the parameters behind them (Cc is CN's capacitance from the
+OUTD-to-INN transfer at 600 MHz):
 
-| corner | IIP3 front end | IIP3 buffer | IIP2 difference | IIP2 sum | gmT, mS | gmF, mS | RL, ohm | rout, ohm | Cout, fF | g/a CG, MF |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -5.57 | 8.52 | -0.38 | 2.10 | 79.9 | 2.71 | 192 | 1143 | 337 | 1.26, 1.77 |
-| ss_hot | -2.39 | 6.72 | -5.97 | 9.01 | 80.3 | 2.63 | 168 | 535 | 402 | 1.25, 1.86 |
-| ss_cold | -8.91 | 5.69 | 1.65 | -5.55 | 70.5 | 2.65 | 212 | 2955 | 293 | 1.15, 1.70 |
-| ff_cold | -10.05 | 8.22 | 2.99 | -7.60 | 78.4 | 2.90 | 215 | 1276 | 278 | 1.19, 1.67 |
+| corner | IIP3 front end | IIP3 buffer | IIP2 difference | IIP2 sum | gmT, mS | gmF, mS | RL, ohm | rout, ohm | Cout, fF | Cc, fF | g/a CG, MF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -7.38 | 3.02 | 0.78 | 3.18 | 77.1 | 1.30 | 480 | 1510 | 1005 | 822 | 1.26, 1.52 |
+| ss_hot | -10.34 | -0.14 | -10.28 | 2.22 | 81.6 | 1.34 | 419 | 1077 | 952 | 740 | 1.25, 1.57 |
+| ss_cold | -9.48 | 1.59 | -5.00 | -0.52 | 68.5 | 1.19 | 529 | 3202 | 1095 | 913 | 1.14, 1.51 |
+| ff_cold | -9.63 | 4.49 | -4.28 | -0.29 | 73.8 | 1.29 | 537 | 1029 | 1078 | 906 | 1.19, 1.45 |
 
-IIP3 meets the specification's -14 dBm at every corner, worst at ff_cold. IIP2 misses the stretch
-row's +5 dBm at every corner.
+IIP3 meets the specification's -14 dBm at every corner, worst at ss_hot. IIP2 misses the stretch
+row's +5 dBm at every corner but tt's +0.8 dBm is closest. gmF is MF's gate-to-current gm with its
+source resistors.
 
 ## Where the model and the transistors differ
 
-The model's gain is 0.5 to 0.7 dB above the transistors' at every corner. Most of it is the bias
-lines: the model holds VGN, VGP, VCN and VCP as ideal RF grounds, while in the amplifier at
-600 MHz VCP moves by 0.69 of the pad voltage, VCN by 0.24, and VGN and VGP by 0.03 to 0.04.
-With those four nets tied to ground by 1 uF in the ac bench's circuit at tt, the transistors give
-20.53 dB, 0.11 dB from the model.
+The model's gain is 0.36 to 0.47 dB above the transistors' at every corner. Most of it is the
+bias lines, which the model holds as ideal RF grounds: with VGN, VGP, VCN and VBF tied to ground
+(VGP to VDD) by 1 uF in a copy of the ac bench's circuit at tt, the transistors give 22.69 dB,
+0.11 dB from the model (a one-off run at commit 4ae6ff3).
 
 The noise factors leave out the buffer, the bias lines, VMID's driver and flicker noise, so they
-read lower than the noise bench.
+read lower than the noise bench (2.70 dB at tt, 3.15 dB at ss_hot).
+
+The model reads IIP3 higher than a transistor two-tone run does. A one-off run outside signoff on
+the circuit of commit 99d2865 (the loop's later change does not reach 600 MHz), with a second tone
+source in series with the board's, 600 and 610 MHz at -35, -30 and -25 dBm
+per tone, gave -11.1, -11.1, -11.3 and -9.7 dBm at -30 dBm per tone (tt, ss_hot, ff_cold,
+ss_cold), with IM3 slopes of 2.5 to 2.9 over the three levels. The model's polynomials are
+quasi-static and swept over +-0.15 V of OUTD, while two tones of -30 dBm each swing OUTD by
+about 0.3 V peak at 600 MHz. The make target for this comparison is not built yet (signoff/pending).
 
 The IM2 difference product at 10 MHz includes VMID's impedance but not the operating-point loop,
 whose gain there is still about 0.2. The polynomials are quasi-static; the cascode nodes' poles
