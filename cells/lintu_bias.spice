@@ -1,4 +1,4 @@
-* lintu_bias: constant-gm core, cascode and replica biases, VMID driver, VREF
+* lintu_bias: constant-gm core, cascode and replica biases, VMID driver, VREF and VRD
 .subckt lintu_bias IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS
 
 * enable
@@ -42,7 +42,7 @@ XRVB vbfr VBF VSS sky130_fd_pr__res_high_po w=1 l=15
 XCBF VSS VBF VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * VCN: MN2 replica at 73 uA on 0.35 V of resistor, which stands for MN1's drain-source voltage;
-* it splits the 0.62 V under OUTD at ss_hot evenly between MN1 and MN2
+* with OUTD at 0.4 VDD it leaves MN1 and MN2 each 80 mV or more above vdsat at ss_hot
 XMPC vcnr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMCR vcnr vcnr ncr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRCN ncr VSS VSS sky130_fd_pr__res_high_po w=1 l=14
@@ -50,7 +50,8 @@ XRCN ncr VSS VSS sky130_fd_pr__res_high_po w=1 l=14
 XRVN vcnr VCN VSS sky130_fd_pr__res_high_po w=1 l=15
 XCCN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
-* VGPP: MP1 replica at its 20 uA/um; 100 uA so that the preset slews CGP in about 100 ns
+* VGPP: MP1 replica at 20 uA/um (MP1 runs at 9 to 22 uA/um over the corners); 100 uA so that
+* the preset slews CGP in about 100 ns
 XMNG VGPP vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMPG VGPP VGPP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

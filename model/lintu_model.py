@@ -242,7 +242,7 @@ class FrontEnd:
         """Fixed-point harmonic balance: V = M^-1 (source + distortion(V)), DC held by the bias."""
         nb = HB_MAX_BIN + 1
         if min(self.k_feedback.size, self.z_vmid.size, self.y_coupling.size) < nb:
-            raise ModelError("feedback or VMID response does not cover the harmonic-balance grid")
+            raise ModelError("feedback, coupling or VMID response does not cover the harmonic-balance grid")
         inverse = np.zeros((nb, 3, 3), complex)
         for k in range(1, nb):
             inverse[k] = np.linalg.inv(self.matrix(k))
