@@ -67,6 +67,11 @@ def input_admittance(freq, gmt, gmf, rl, c_out, c_n, c_in, choke):
     return y + 2 / (r_choke + jw * choke)
 
 
+def dc_load(rl):
+    """OUTD's resistance at low frequency: RL against the cascodes' output resistance."""
+    return 1 / (1 / rl + 1 / ROUT)
+
+
 def s11_db(y):
     gamma = (1 / RS - y) / (1 / RS + y)
     return 20 * math.log10(abs(gamma))
@@ -75,7 +80,7 @@ def s11_db(y):
 def design(stack_ma, rl, g_target):
     """Sizes at tt for a stack current, RL and input conductance: gmF from the match, CN from the lag."""
     gmt = ANCHOR["gmt"] * math.sqrt(stack_ma / ANCHOR["stack_ma"])
-    z_out = 1 / (1 / rl + 1 / ROUT)
+    z_out = dc_load(rl)
     loop = K_FEEDBACK * gmt * z_out
     if loop <= 1 or gmt <= g_target:
         return None
@@ -94,15 +99,15 @@ def design(stack_ma, rl, g_target):
 
 def evaluate(point, buffer_ma):
     rows = {}
+    scale = point["stack_ma"] / ANCHOR["stack_ma"]
+    follower = ANCHOR["buffer_ma"] / buffer_ma
     for name, c in CORNERS.items():
         gmt, gmf, rl = point["gmt"] * c["gmt"], point["gmf"] * c["gmf"], point["rl"] * c["rl"]
-        scale = point["stack_ma"] / ANCHOR["stack_ma"]
-        follower = ANCHOR["buffer_ma"] / buffer_ma
         f = noise_factor(gmt, gmf, rl, c["gamma_t"], c["gamma_f"], (c["temp"] + 273.15) / T0,
                          c["rest"] * (0.5 + 0.5 * follower))
         s11 = max(s11_db(input_admittance(freq, gmt, gmf, rl, point["c_out"], point["c_n"], point["c_in"],
                                           point["choke"])) for freq in (F_LOW, F_HIGH))
-        g_in = (gmt + gmf - gmf * K_FEEDBACK * gmt * 1 / (1 / rl + 1 / ROUT))
+        g_in = gmt + gmf - gmf * K_FEEDBACK * gmt * dc_load(rl)
         ratio = (1 + RS * gmt) / (1 + RS * g_in)
         vdsat_n = c["vdsat_n"] * math.sqrt(scale)
         vdsat_p = c["vdsat_p"] * math.sqrt(scale)
