@@ -18,7 +18,7 @@ VVTH vth_t VSS {vdd/2+0.025}
 RVTH vth_t VTH 1k
 
 * lintu_ana's netlist, with OUTD broken between the stage and the loop's sense input.
-* The sense input is 50 kohm into 0.19 pF against OUTD's 240 ohm, so the DC path
+* The sense input is 10 kohm into about 0.46 pF against OUTD's 480 ohm, so the DC path
 * through VINJ keeps the operating point and both injections see the true loads.
 XCG INN INP OUTD VMID VGN VGP VCN VBF FBEN VDD VSS lintu_cg
 XOPL OUTDS VREF VGP VGPP EN IBO VDD VSS lintu_opl
