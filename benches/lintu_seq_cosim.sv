@@ -11,22 +11,24 @@
 // | pins_in     | 2   | 2             | test      |
 // | pins_in     | 1   | 3             | en_req    |
 // | pins_in     | 0   | 4             | cmp_q     |
-// | pins_out    | 9   | 0             | amp_en    |
-// | pins_out    | 8   | 1             | fb_en     |
-// | pins_out    | 7   | 2             | rsta      |
-// | pins_out    | 6   | 3             | rstb      |
-// | pins_out    | 5   | 4             | trkb      |
-// | pins_out    | 4   | 5             | cmp_clk   |
-// | pins_out    | 3   | 6             | result[0] |
-// | pins_out    | 2   | 7             | result[1] |
-// | pins_out    | 1   | 8             | result[2] |
-// | pins_out    | 0   | 9             | done      |
+// | pins_out    | 11  | 0             | amp_en    |
+// | pins_out    | 10  | 1             | fb_en     |
+// | pins_out    | 9   | 2             | rsta      |
+// | pins_out    | 8   | 3             | rstb      |
+// | pins_out    | 7   | 4             | trkb      |
+// | pins_out    | 6   | 5             | cmp_clk   |
+// | pins_out    | 5   | 6             | alow      |
+// | pins_out    | 4   | 7             | result[0] |
+// | pins_out    | 3   | 8             | result[1] |
+// | pins_out    | 2   | 9             | result[2] |
+// | pins_out    | 1   | 10            | result[3] |
+// | pins_out    | 0   | 11            | done      |
 module lintu_seq_cosim (
-    input  wire [4:0] pins_in,
-    output wire [9:0] pins_out
+    input  wire [4:0]  pins_in,
+    output wire [11:0] pins_out
 );
 
-    wire [2:0] result;
+    wire [3:0] result;
 
     lintu_seq core (
         .clk     (pins_in[4]),
@@ -34,16 +36,17 @@ module lintu_seq_cosim (
         .test    (pins_in[2]),
         .en_req  (pins_in[1]),
         .cmp_q   (pins_in[0]),
-        .amp_en  (pins_out[9]),
-        .fb_en   (pins_out[8]),
-        .rsta    (pins_out[7]),
-        .rstb    (pins_out[6]),
-        .trkb    (pins_out[5]),
-        .cmp_clk (pins_out[4]),
+        .amp_en  (pins_out[11]),
+        .fb_en   (pins_out[10]),
+        .rsta    (pins_out[9]),
+        .rstb    (pins_out[8]),
+        .trkb    (pins_out[7]),
+        .cmp_clk (pins_out[6]),
+        .alow    (pins_out[5]),
         .result  (result),
         .done    (pins_out[0])
     );
 
-    assign pins_out[3:1] = {result[0], result[1], result[2]};
+    assign pins_out[4:1] = {result[0], result[1], result[2], result[3]};
 
 endmodule

@@ -1,8 +1,10 @@
 // LINTU production-test sequencer. A rising edge on test, taken through a
-// two-flop synchroniser, runs the amplifier through the OFF, NOFB and FB states
-// of 20 clocks each and latches one comparator decision per state into result.
-// The first OFF cycle begins two clocks after the first rising clk edge that
-// samples test high, and between runs the block stays in mission mode.
+// two-flop synchroniser, runs the amplifier through the OFF and NOFB states of
+// 20 clocks each and the FB state of 26, and latches the comparator's decisions
+// into result, one in OFF and NOFB and two in FB, the second against detector
+// A's lower gain (alow). The first OFF cycle begins two clocks after the first
+// rising clk edge that samples test high, and between runs the block stays in
+// mission mode.
 module lintu_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,21 +17,28 @@ module lintu_seq (
     output logic       rstb,
     output logic       trkb,
     output logic       cmp_clk,
-    output logic [2:0] result,
+    output logic       alow,
+    output logic [3:0] result,
     output logic       done
 );
 
-    localparam logic [1:0] STATE_OFF  = 2'd0;
-    localparam logic [1:0] STATE_NOFB = 2'd1;
-    localparam logic [1:0] STATE_FB   = 2'd2;
-    localparam logic [4:0] LAST_CYCLE = 5'd19;
-    localparam logic [4:0] STROBE     = 5'd14;
-    localparam logic [4:0] CAPTURE    = 5'd15;
+    localparam logic [1:0] STATE_OFF     = 2'd0;
+    localparam logic [1:0] STATE_NOFB    = 2'd1;
+    localparam logic [1:0] STATE_FB      = 2'd2;
+    localparam logic [4:0] LAST_CYCLE    = 5'd19;
+    localparam logic [4:0] LAST_FB_CYCLE = 5'd25;
+    localparam logic [4:0] STROBE        = 5'd14;
+    localparam logic [4:0] CAPTURE       = 5'd15;
+    localparam logic [4:0] LOW_START     = 5'd15;
+    localparam logic [4:0] LOW_RESET_END = 5'd20;
+    localparam logic [4:0] LOW_STROBE    = 5'd24;
+    localparam logic [4:0] LOW_CAPTURE   = 5'd25;
 
     logic       test_meta, test_sync, test_last;
     logic       running, running_next;
     logic [1:0] state, state_next;
     logic [4:0] cycle, cycle_next;
+    logic [4:0] last_cycle;
     logic       start, finish;
 
     // Test synchroniser and edge detect
@@ -45,8 +54,9 @@ module lintu_seq (
         end
     end
 
-    assign start  = test_sync && !test_last && !running;
-    assign finish = running && state == STATE_FB && cycle == LAST_CYCLE;
+    assign start      = test_sync && !test_last && !running;
+    assign last_cycle = state == STATE_FB ? LAST_FB_CYCLE : LAST_CYCLE;
+    assign finish     = running && state == STATE_FB && cycle == LAST_FB_CYCLE;
 
     // Next state and cycle
     always_comb begin
@@ -58,7 +68,7 @@ module lintu_seq (
             state_next   = STATE_OFF;
             cycle_next   = 5'd0;
         end else if (running) begin
-            if (cycle != LAST_CYCLE) begin
+            if (cycle != last_cycle) begin
                 cycle_next = cycle + 5'd1;
             end else begin
                 cycle_next = 5'd0;
@@ -87,6 +97,8 @@ module lintu_seq (
     // Switch controls
     // Every control is registered from the next state, so it changes on the
     // same edge as the state and never glitches into the analog switches.
+    // alow rises with the second reset of A and falls as the run ends, when
+    // rsta goes back high, so A's gain never moves while A is charging.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             amp_en  <= 1'b0;
@@ -95,14 +107,17 @@ module lintu_seq (
             rstb    <= 1'b1;
             trkb    <= 1'b0;
             cmp_clk <= 1'b0;
+            alow    <= 1'b0;
         end else if (running_next) begin
             amp_en  <= state_next != STATE_OFF;
             fb_en   <= state_next == STATE_FB;
-            rsta    <= cycle_next < 5'd10;
+            rsta    <= cycle_next < 5'd10
+                    || (state_next == STATE_FB && cycle_next >= LOW_START && cycle_next < LOW_RESET_END);
             rstb    <= state_next == STATE_OFF && cycle_next < 5'd4;
             trkb    <= (state_next == STATE_OFF && cycle_next >= 5'd4 && cycle_next < 5'd10)
                     || (state_next == STATE_NOFB && cycle_next >= 5'd16);
-            cmp_clk <= cycle_next == STROBE;
+            cmp_clk <= cycle_next == STROBE || (state_next == STATE_FB && cycle_next == LOW_STROBE);
+            alow    <= state_next == STATE_FB && cycle_next >= LOW_START;
         end else begin
             amp_en  <= en_req;
             fb_en   <= 1'b1;
@@ -110,16 +125,17 @@ module lintu_seq (
             rstb    <= 1'b1;
             trkb    <= 1'b0;
             cmp_clk <= 1'b0;
+            alow    <= 1'b0;
         end
     end
 
     // Result capture
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            result <= 3'b000;
+            result <= 4'b0000;
             done   <= 1'b0;
         end else if (start) begin
-            result <= 3'b000;
+            result <= 4'b0000;
             done   <= 1'b0;
         end else begin
             if (running && cycle == CAPTURE) begin
@@ -129,6 +145,7 @@ module lintu_seq (
                     default:    result[2] <= cmp_q;
                 endcase
             end
+            if (running && state == STATE_FB && cycle == LOW_CAPTURE) result[3] <= cmp_q;
             if (finish) done <= 1'b1;
         end
     end

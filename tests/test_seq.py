@@ -52,8 +52,9 @@ def smoke(deck):
     done = run(["ngspice", "-b", str(deck)], 300)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
-    assert figures(output, "result") == [6, 2], output
+    assert figures(output, "result") == [6, 10], output
     assert figures(output, "done") == [1, 1], output
+    assert figures(output, "alow") == [0, 1], output
 
 
 def test_rtl_bench():

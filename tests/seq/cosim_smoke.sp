@@ -1,35 +1,37 @@
 LINTU sequencer d_cosim smoke test
 
-* Two runs back to back, the first with pattern 3'b110 and the second with
-* 3'b010. Run from the project root after make seq.
+* Two runs back to back, the first with pattern 4'b0110 and the second with
+* 4'b1010. Run from the project root after make seq.
 .param vdd=1.8
 .csparam threshold={vdd/2}
 
 * Run timing, for the latency of lintu_seq
 * CLK rises at 50 ns + k*100 ns. TEST rises at 520 ns and 7520 ns, so each run
-* starts at the third edge after that (750 ns and 7750 ns) and lasts 6 us.
+* starts at the third edge after that (750 ns and 7750 ns) and lasts 6.6 us
+* (OFF and NOFB of 2 us, FB of 2.6 us).
 .param run1=750n run2=7750n state=2u
 
-* Comparator pattern bits, OFF NOFB FB
-.param first_off=0 first_nofb=1 first_fb=1
-.param second_off=0 second_nofb=1 second_fb=0
+* Comparator pattern bits, OFF NOFB FB and FB against A's lower gain
+.param first_off=0 first_nofb=1 first_fb=1 first_low=0
+.param second_off=0 second_nofb=1 second_fb=0 second_low=1
 
 * Sequencer
 * This deck keeps its own bridges, because benches/seq.inc names the image
 * under $ROOT, which only signoff fills in. The vvp path is relative to the
 * project root and must be lower case, because ngspice folds the model line.
-.subckt seq_wrapper CLK RST_N TEST EN_REQ CMP_Q AMP_EN FB_EN RSTA RSTB TRKB CMP_CLK RES0 RES1 RES2 DONE VSS
+.subckt seq_wrapper CLK RST_N TEST EN_REQ CMP_Q AMP_EN FB_EN RSTA RSTB TRKB CMP_CLK ALOW RES0 RES1 RES2 RES3 DONE VSS
 ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(TEST VSS) %vd(EN_REQ VSS) %vd(CMP_Q VSS)]
 + [dclk drst_n dtest den_req dcmp_q] to_logic
 acore [dclk drst_n dtest den_req dcmp_q]
-+ [damp_en dfb_en drsta drstb dtrkb dcmp_clk dres0 dres1 dres2 ddone] core
-aout [damp_en dfb_en drsta drstb dtrkb dcmp_clk dres0 dres1 dres2 ddone]
++ [damp_en dfb_en drsta drstb dtrkb dcmp_clk dalow dres0 dres1 dres2 dres3 ddone] core
+aout [damp_en dfb_en drsta drstb dtrkb dcmp_clk dalow dres0 dres1 dres2 dres3 ddone]
 + [%vd(AMP_EN VSS) %vd(FB_EN VSS) %vd(RSTA VSS) %vd(RSTB VSS) %vd(TRKB VSS)
-+ %vd(CMP_CLK VSS) %vd(RES0 VSS) %vd(RES1 VSS) %vd(RES2 VSS) %vd(DONE VSS)] to_level
++ %vd(CMP_CLK VSS) %vd(ALOW VSS) %vd(RES0 VSS) %vd(RES1 VSS) %vd(RES2 VSS)
++ %vd(RES3 VSS) %vd(DONE VSS)] to_level
 .model core d_cosim simulation="ivlng" sim_args=["build/seq/lintu_seq.vvp"] delay=100p
 .ends seq_wrapper
 
-xseq clk rst_n test en_req cmp_q amp_en fb_en rsta rstb trkb cmp_clk res0 res1 res2 done 0 seq_wrapper
+xseq clk rst_n test en_req cmp_q amp_en fb_en rsta rstb trkb cmp_clk alow res0 res1 res2 res3 done 0 seq_wrapper
 
 * Tester
 vclk clk_src 0 pulse(0 {vdd} 50n 200p 200p {50n - 200p} 100n)
@@ -44,14 +46,17 @@ ren en_src en_req 100
 
 * Comparator stand-in
 * The latch is transparent while CMP_CLK is high, so CMP_Q picks up the
-* pattern bit at the strobe and holds it until the next one.
+* pattern bit at the strobe and holds it until the next one. Each bit is set
+* up at cycle 10 of its state, and the last one at cycle 20 of FB.
 vpattern pattern 0 pwl(0 0
 + {run1 + 0.5*state} 0 {run1 + 0.5*state + 200p} {vdd*first_off}
 + {run1 + 1.5*state} {vdd*first_off} {run1 + 1.5*state + 200p} {vdd*first_nofb}
 + {run1 + 2.5*state} {vdd*first_nofb} {run1 + 2.5*state + 200p} {vdd*first_fb}
-+ {run2 + 0.5*state} {vdd*first_fb} {run2 + 0.5*state + 200p} {vdd*second_off}
++ {run1 + 3*state} {vdd*first_fb} {run1 + 3*state + 200p} {vdd*first_low}
++ {run2 + 0.5*state} {vdd*first_low} {run2 + 0.5*state + 200p} {vdd*second_off}
 + {run2 + 1.5*state} {vdd*second_off} {run2 + 1.5*state + 200p} {vdd*second_nofb}
-+ {run2 + 2.5*state} {vdd*second_nofb} {run2 + 2.5*state + 200p} {vdd*second_fb})
++ {run2 + 2.5*state} {vdd*second_nofb} {run2 + 2.5*state + 200p} {vdd*second_fb}
++ {run2 + 3*state} {vdd*second_fb} {run2 + 3*state + 200p} {vdd*second_low})
 acomp_in [pattern cmp_clk] [dpattern dstrobe] to_logic
 acomp dpattern dstrobe null null dcomp dcomp_n comparator
 acomp_out [dcomp] [cmp_q_src] to_level
@@ -63,24 +68,36 @@ rcmp cmp_q_src cmp_q 100
 + rise_delay=10p fall_delay=10p ic=0
 
 .control
-tran 1n 14u
+tran 1n 14.5u
 
-* First run, read before the second clears it
-meas tran res0_first find v(res0) at=7.4u
-meas tran res1_first find v(res1) at=7.4u
-meas tran res2_first find v(res2) at=7.4u
-meas tran done_first find v(done) at=7.4u
+* First run, read after done and before the second run clears it
+meas tran res0_first find v(res0) at=7.5u
+meas tran res1_first find v(res1) at=7.5u
+meas tran res2_first find v(res2) at=7.5u
+meas tran res3_first find v(res3) at=7.5u
+meas tran done_first find v(done) at=7.5u
 let word = (res0_first gt threshold) + 2*(res1_first gt threshold) + 4*(res2_first gt threshold)
+let word = word + 8*(res3_first gt threshold)
 let finished = done_first gt threshold
 echo "result = $&word"
 echo "done = $&finished"
 
+* A's gain select in the first run, at FB cycles 12 and 20
+meas tran alow_before find v(alow) at=6.0u
+meas tran alow_during find v(alow) at=6.8u
+let selected = alow_before gt threshold
+echo "alow = $&selected"
+let selected = alow_during gt threshold
+echo "alow = $&selected"
+
 * Second run
-meas tran res0_second find v(res0) at=13.9u
-meas tran res1_second find v(res1) at=13.9u
-meas tran res2_second find v(res2) at=13.9u
-meas tran done_second find v(done) at=13.9u
+meas tran res0_second find v(res0) at=14.45u
+meas tran res1_second find v(res1) at=14.45u
+meas tran res2_second find v(res2) at=14.45u
+meas tran res3_second find v(res3) at=14.45u
+meas tran done_second find v(done) at=14.45u
 let word = (res0_second gt threshold) + 2*(res1_second gt threshold) + 4*(res2_second gt threshold)
+let word = word + 8*(res3_second gt threshold)
 let finished = done_second gt threshold
 echo "result = $&word"
 echo "done = $&finished"

@@ -3,31 +3,57 @@
 
 module tb_lintu_seq;
 
-    localparam int PERIOD = 100;
-    localparam int DRIVE  = 30;
-    localparam int SAMPLE = 60;
-    localparam int RUN    = 60;
+    localparam int PERIOD       = 100;
+    localparam int DRIVE        = 30;
+    localparam int SAMPLE       = 60;
+    localparam int STATE_CLOCKS = 20;
+    localparam int FB_CLOCKS    = 26;
+    localparam int RUN          = 2 * STATE_CLOCKS + FB_CLOCKS;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       test = 1'b0;
     logic       en_req = 1'b0;
     logic       cmp_q = 1'b0;
-    logic       amp_en, fb_en, rsta, rstb, trkb, cmp_clk, done;
-    logic [2:0] result;
+    logic       amp_en, fb_en, rsta, rstb, trkb, cmp_clk, alow, done;
+    logic [3:0] result;
 
     lintu_seq dut (
         .clk, .rst_n, .test, .en_req, .cmp_q,
-        .amp_en, .fb_en, .rsta, .rstb, .trkb, .cmp_clk, .result, .done
+        .amp_en, .fb_en, .rsta, .rstb, .trkb, .cmp_clk, .alow, .result, .done
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
+    // Run position
+    // OFF is state 0, NOFB 1 and FB 2; step counts from 0 to RUN - 1 over the run.
+    function automatic int state_of(input int step);
+        return step < STATE_CLOCKS ? 0 : step < 2 * STATE_CLOCKS ? 1 : 2;
+    endfunction
+
+    function automatic int cycle_of(input int step);
+        return step - STATE_CLOCKS * state_of(step);
+    endfunction
+
+    // result bit strobed or captured in this step, or -1
+    function automatic int strobe_bit(input int step);
+        if (cycle_of(step) == 14) return state_of(step);
+        if (state_of(step) == 2 && cycle_of(step) == 24) return 3;
+        return -1;
+    endfunction
+
+    function automatic int capture_bit(input int step);
+        if (cycle_of(step) == 15) return state_of(step);
+        if (state_of(step) == 2 && cycle_of(step) == 25) return 3;
+        return -1;
+    endfunction
+
     // Reference model
-    // step is -1 outside a run and counts 0 to 59 through the three states.
+    // step is -1 outside a run.
     int         step;
+    int         captured;
     logic       model_meta, model_sync, model_last, model_amp, model_done;
-    logic [2:0] model_result;
+    logic [3:0] model_result;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -37,10 +63,11 @@ module tb_lintu_seq;
             model_last   = 1'b0;
             model_amp    = 1'b0;
             model_done   = 1'b0;
-            model_result = 3'b000;
+            model_result = 4'b0000;
         end else begin
             if (step >= 0) begin
-                if (step % 20 == 15) model_result[step / 20] = cmp_q;
+                captured = capture_bit(step);
+                if (captured >= 0) model_result[captured] = cmp_q;
                 if (step == RUN - 1) begin
                     step       = -1;
                     model_done = 1'b1;
@@ -49,7 +76,7 @@ module tb_lintu_seq;
                 end
             end else if (model_sync && !model_last) begin
                 step         = 0;
-                model_result = 3'b000;
+                model_result = 4'b0000;
                 model_done   = 1'b0;
             end
             model_last = model_sync;
@@ -75,7 +102,7 @@ module tb_lintu_seq;
 
     task automatic check_outputs;
         int   state, cycle;
-        logic want_amp, want_fb, want_rsta, want_rstb, want_trkb, want_strobe;
+        logic want_amp, want_fb, want_rsta, want_rstb, want_trkb, want_strobe, want_low;
         if (!rst_n || step < 0) begin
             want_amp    = rst_n ? model_amp : 1'b0;
             want_fb     = 1'b1;
@@ -83,15 +110,17 @@ module tb_lintu_seq;
             want_rstb   = 1'b1;
             want_trkb   = 1'b0;
             want_strobe = 1'b0;
+            want_low    = 1'b0;
         end else begin
-            state       = step / 20;
-            cycle       = step % 20;
+            state       = state_of(step);
+            cycle       = cycle_of(step);
             want_amp    = state != 0;
             want_fb     = state == 2;
-            want_rsta   = cycle < 10;
+            want_rsta   = cycle < 10 || (state == 2 && cycle >= 15 && cycle < 20);
             want_rstb   = state == 0 && cycle < 4;
             want_trkb   = (state == 0 && cycle >= 4 && cycle < 10) || (state == 1 && cycle >= 16);
-            want_strobe = cycle == 14;
+            want_strobe = strobe_bit(step) >= 0;
+            want_low    = state == 2 && cycle >= 15;
         end
         expect_bit("amp_en", amp_en, want_amp);
         expect_bit("fb_en", fb_en, want_fb);
@@ -99,9 +128,11 @@ module tb_lintu_seq;
         expect_bit("rstb", rstb, want_rstb);
         expect_bit("trkb", trkb, want_trkb);
         expect_bit("cmp_clk", cmp_clk, want_strobe);
+        expect_bit("alow", alow, want_low);
         expect_bit("result[0]", result[0], model_result[0]);
         expect_bit("result[1]", result[1], model_result[1]);
         expect_bit("result[2]", result[2], model_result[2]);
+        expect_bit("result[3]", result[3], model_result[3]);
         expect_bit("done", done, model_done);
     endtask
 
@@ -113,24 +144,33 @@ module tb_lintu_seq;
     // Outputs may move only on a clock edge or on reset
     time last_reset = 0;
 
-    always @(amp_en, fb_en, rsta, rstb, trkb, cmp_clk, result, done) begin
+    always @(amp_en, fb_en, rsta, rstb, trkb, cmp_clk, alow, result, done) begin
         if (checking && $time % PERIOD != PERIOD / 2 && $time != last_reset) begin
             failures++;
             $display("%0t ns: output changed away from a clock edge", $time);
         end
     end
 
+    // A's gain select may move only while A is held in reset
+    always @(alow) begin
+        #1;
+        if (checking && rst_n && rsta !== 1'b1) begin
+            failures++;
+            $display("%0t ns: alow moved to %b with rsta at %b", $time, alow, rsta);
+        end
+    end
+
     // Comparator stand-in
-    // In pattern mode cmp_q takes the state's bit just after the strobe. In
+    // In pattern mode cmp_q takes the strobe's bit just after the strobe. In
     // noise mode it changes every cycle, so a capture on the wrong edge shows.
-    logic [2:0] pattern = 3'b000;
+    logic [3:0] pattern = 4'b0000;
     bit         noise = 1'b0;
     int         seed = 7;
 
     always @(posedge clk) begin
         #(DRIVE);
         if (noise) cmp_q = $random(seed) & 1;
-        else if (cmp_clk === 1'b1 && step >= 0) cmp_q = pattern[step / 20];
+        else if (cmp_clk === 1'b1 && step >= 0 && strobe_bit(step) >= 0) cmp_q = pattern[strobe_bit(step)];
     end
 
     // Stimulus helpers
@@ -161,11 +201,34 @@ module tb_lintu_seq;
         #(SAMPLE + 5);
     endtask
 
-    task automatic expect_word(input logic [2:0] word);
+    task automatic expect_word(input logic [3:0] word);
         if (result !== word || done !== 1'b1) begin
             failures++;
             $display("%0t ns: result %b done %b, expected %b done 1", $time, result, done, word);
         end
+    endtask
+
+    // Reset asserted between edges in the given step, then two clocks held
+    task automatic reset_in_step(input int target);
+        int count = 0;
+        while (step != target && count < 2 * RUN) begin
+            @(posedge clk);
+            #1;
+            count++;
+        end
+        if (step != target) begin
+            failures++;
+            $display("%0t ns: the run never reached step %0d", $time, target);
+        end
+        #44;
+        last_reset = $time;
+        rst_n = 1'b0;
+        #1;
+        check_outputs();
+        repeat (2) @(posedge clk);
+        #45;
+        check_outputs();
+        rst_n = 1'b1;
     endtask
 
     initial begin
@@ -186,8 +249,8 @@ module tb_lintu_seq;
         en_req = 1'b1;
 
         // Every result word, each run straight after the last
-        for (int word = 0; word < 8; word++) begin
-            pattern = word[2:0];
+        for (int word = 0; word < 16; word++) begin
+            pattern = word[3:0];
             pulse_test(4);
             if (word == 3) begin
                 repeat (8) begin
@@ -200,40 +263,49 @@ module tb_lintu_seq;
                 pulse_test(3);
             end
             wait_done();
-            expect_word(word[2:0]);
+            expect_word(word[3:0]);
         end
 
+        // Good die, then feedback too strong, then feedback dead
+        pattern = 4'b0110;
+        pulse_test(2);
+        wait_done();
+        expect_word(4'b0110);
+        pattern = 4'b1110;
+        pulse_test(2);
+        wait_done();
+        expect_word(4'b1110);
+        pattern = 4'b0010;
+        pulse_test(2);
+        wait_done();
+        expect_word(4'b0010);
+
         // Test held past the end of a run
-        pattern = 3'b101;
+        pattern = 4'b1101;
         pulse_test(RUN + 10);
         wait_done();
-        expect_word(3'b101);
+        expect_word(4'b1101);
 
-        // Capture edge, with cmp_q changing every cycle
+        // Capture edges, with cmp_q changing every cycle
         noise = 1'b1;
         pulse_test(2);
         wait_done();
         noise = 1'b0;
 
         // Reset in the middle of NOFB
-        pattern = 3'b111;
+        pattern = 4'b1111;
         pulse_test(2);
-        repeat (28) @(posedge clk);
-        #45;
-        last_reset = $time;
-        rst_n = 1'b0;
-        #1;
-        check_outputs();
-        repeat (2) @(posedge clk);
-        #45;
-        check_outputs();
-        rst_n = 1'b1;
+        reset_in_step(STATE_CLOCKS + 7);
+
+        // Reset in FB with alow high, after the first FB capture
+        pulse_test(2);
+        reset_in_step(2 * STATE_CLOCKS + 20);
 
         // Recovery run
-        pattern = 3'b110;
+        pattern = 4'b0110;
         pulse_test(2);
         wait_done();
-        expect_word(3'b110);
+        expect_word(4'b0110);
 
         // Mission mode after the runs
         repeat (6) begin
