@@ -8,7 +8,7 @@ PTEST_FIGURES := out_nofb_pp out_fb_pp window_off_mv window_nofb_mv window_fb_mv
 
 include mk/seq.mk
 
-.PHONY: all setup bench test signoff kick ptest ptest-nofb ptest-mc crossings plots clean
+.PHONY: all setup bench test signoff kick ptest ptest-nofb ptest-mc crossings plots psrr clean
 
 all: seq
 
@@ -67,6 +67,15 @@ ptest-mc: seq
 	  'about = "self-test word with mismatch at ss_hot"' > build/ptest-mc/lintu_mc.toml
 	$(SIGNOFF) sim build/ptest-mc/lintu_mc.toml ptest --corner ss_hot --out build/ptest-mc/out | tee build/ptest-mc.log
 	$(PYTHON) tools/record.py ptest-mc build/ptest-mc.log doc/ptest-mc.md $(PTEST_FIGURES)
+
+# supply to OUT, the out-of-band gain peak and the supply noise that NF allows, every corner (doc/psrr.md)
+PSRR_FIGURES := vdd_out_1m_db vdd_out_10m_db vdd_out_15m_db vdd_out_100m_db vdd_out_170m_db vdd_out_600m_db \
+  vdd_out_900m_db vdd_out_band_max_db vdd_out_band_max_mhz vdd_out_max_db vdd_out_max_mhz oob_peak_db oob_peak_mhz \
+  src_oob_peak_db src_oob_peak_mhz vdd_noise_max_nv vdd_noise_max_mhz
+psrr:
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) psrr --corner $(CORNERS) --samples 0 -j 2 --out build/psrr | tee build/psrr.log
+	$(PYTHON) tools/record.py psrr build/psrr.log doc/psrr.md $(PSRR_FIGURES)
 
 # datasheet curves at three corners (doc/curves.png)
 plots: seq

@@ -116,6 +116,7 @@ Longer runs are make targets whose results are committed in doc/:
 | make ptest-mc | self-test with 10 mismatch samples at ss_hot | doc/ptest-mc.md |
 | make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |
 | make crossings | each block's shortest bench at fast and hot with low supply, and at slow with high passives and 85 C | doc/crossings.md |
+| make psrr | VDD-to-OUT gain, the out-of-band gain peak and the supply noise that NF allows, every corner | doc/psrr.md |
 
 ## Layout of the repository
 
