@@ -58,6 +58,7 @@ def sweeps(block):
 # OUT is the sum of three paths: VDD through a series-RLC low-pass, the pad through
 # a low-pass resonance (glp) and a band-pass (gbp), and the noise of RN. The pad
 # sits at half the source EMF, since RS and RIN are equal and E1 buffers the pad.
+# RN is the only noisy resistor and runs at 290 K, so F comes from RN alone.
 
 CIRCUIT = """psrr known answer
 .temp 16.85
