@@ -4,11 +4,11 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/lintu.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold
-PTEST_FIGURES := out_nofb_pp out_fb_pp window_off_mv window_nofb_mv window_fb_mv result_word bit_errors
+PTEST_FIGURES := out_nofb_pp out_fb_pp window_off_mv window_nofb_mv window_fb_mv window_fb2_mv result_word bit_errors
 
 include mk/seq.mk
 
-.PHONY: all setup bench test signoff kick ptest ptest-nofb ptest-mc crossings plots psrr clean
+.PHONY: all setup bench test signoff kick ptest ptest-nofb ptest-overfed ptest-mc crossings plots psrr clean
 
 all: seq
 
@@ -37,7 +37,7 @@ kick: seq
 clean:
 	rm -rf build
 
-# self-test of a die whose feedback transistor is ineffective: expected word 3'b010 (doc/ptest-nofb.md)
+# self-test of a die whose feedback transistor is ineffective: expected word 4'b0010 (doc/ptest-nofb.md)
 ptest-nofb: seq
 	rm -rf build/nofb && mkdir -p build/nofb
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/nofb
@@ -51,21 +51,41 @@ ptest: seq
 	$(PYTHON) tools/record.py ptest build/ptest.log doc/ptest.md $(PTEST_FIGURES)
 
 # crossings outside the sign-off corners, each block's shortest bench once (doc/crossings.md):
-# fast and hot at low supply, and slow transistors with high passives at 85 C
+# fast and hot at low supply, slow transistors with high passives at 85 C, and fast transistors
+# with low passives at ff_cold's supply and temperature (a corner of its own in a configuration
+# under build/, since the locked corners pair ff with high passives only)
 CROSS_BENCHES := ac noise loop settle swing headroom offset ptest
 crossings: seq
 	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0 --out build/cross-ff | tee build/crossings.log
 	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/cross-ss | tee -a build/crossings.log
+	mkdir -p build/cross-fl
+	printf '%s\n' 'include = "signoff/lintu.toml"' '' '[[corner]]' 'name = "ff_passives_low"' 'process = "ff"' \
+	  'vdd = 1.98' 'temp = -40' 'res = "low"' 'cap = "low"' > build/cross-fl/crossings.toml
+	$(SIGNOFF) sim build/cross-fl/crossings.toml $(CROSS_BENCHES) --corner ff_passives_low --samples 0 --out build/cross-fl/out | tee -a build/crossings.log
 	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db margin_mv vos_mv result_word
 
-# self-test with 10 mismatch samples at ss_hot (doc/ptest-mc.md); the extra row lives in a
+# self-test of two over-fed copies at every corner (doc/ptest-overfed.md): MF and its degeneration
+# pasted twice (the planted fault, expected to read bit 3 at ff_cold), and MF alone twice as wide
+OVERFED := tests/faults/mf_doubled.patch tests/cases/mf_wide.patch
+ptest-overfed: seq
+	rm -f build/ptest-overfed.log
+	for case in $(OVERFED); do \
+	  name=$$(basename $$case .patch); rm -rf build/overfed-$$name && mkdir -p build/overfed-$$name && \
+	  tar -c --exclude=./build --exclude=./.git . | tar -x -C build/overfed-$$name && \
+	  patch -s -d build/overfed-$$name -p1 < $$case && \
+	  (cd build/overfed-$$name && $(MAKE) -s seq && $(SIGNOFF) sim $(CONFIG) ptest --corner $(CORNERS) --out build/sim) \
+	    | sed "s/^ptest /ptest_$$name /" | tee -a build/ptest-overfed.log || exit 1; \
+	done
+	$(PYTHON) tools/record.py ptest-overfed build/ptest-overfed.log doc/ptest-overfed.md $(PTEST_FIGURES)
+
+# self-test with 10 mismatch samples at every corner (doc/ptest-mc.md); the extra row lives in a
 # configuration under build/, so that CI's sign-off run does not take it
 ptest-mc: seq
 	mkdir -p build/ptest-mc
 	printf '%s\n' 'include = "signoff/lintu.toml"' '' '[[spec]]' 'name = "function_mc"' \
-	  'figure = "ptest.bit_errors"' 'max = 0' 'corners = ["ss_hot"]' 'samples = 10' \
-	  'about = "self-test word with mismatch at ss_hot"' > build/ptest-mc/lintu_mc.toml
-	$(SIGNOFF) sim build/ptest-mc/lintu_mc.toml ptest --corner ss_hot --out build/ptest-mc/out | tee build/ptest-mc.log
+	  'figure = "ptest.bit_errors"' 'max = 0' 'corners = ["tt", "ss_hot", "ss_cold", "ff_cold"]' 'samples = 10' \
+	  'about = "self-test word with mismatch at every corner"' > build/ptest-mc/lintu_mc.toml
+	$(SIGNOFF) sim build/ptest-mc/lintu_mc.toml ptest --corner $(CORNERS) --out build/ptest-mc/out | tee build/ptest-mc.log
 	$(PYTHON) tools/record.py ptest-mc build/ptest-mc.log doc/ptest-mc.md $(PTEST_FIGURES)
 
 # supply to OUT, the out-of-band gain peak and the supply noise that NF allows, every corner (doc/psrr.md)

@@ -14,6 +14,8 @@ VRB rb_t VSS {vdd}
 RRB rb_t RSTB 100
 VTR tr_t VSS 0
 RTR tr_t TRKB 100
+VAL al_t VSS 0
+RAL al_t ALOW 100
 VVTH vth_t VSS {vdd/2+0.025}
 RVTH vth_t VTH 1k
 
@@ -24,7 +26,7 @@ XCG INN INP OUTD VMID VGN VGP VCN VBF FBEN VDD VSS lintu_cg
 XOPL OUTDS VREF VGP VGPP EN IBO VDD VSS lintu_opl
 XBUF OUTD OUT EN IBB VDD VSS lintu_buf
 XBIAS IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
-XPKD OUT VRD VTH RSTA RSTB TRKB IBD VDET VREFD VDD VSS lintu_pkdet
+XPKD OUT VRD VTH RSTA RSTB TRKB ALOW IBD VDET VREFD VDD VSS lintu_pkdet
 XCMP VDET VREFD CMPCLK CMPQ CMPQB VDD VSS lintu_cmp
 CQ CMPQ VSS 10f
 CQB CMPQB VSS 10f

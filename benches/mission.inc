@@ -15,8 +15,10 @@ VRB rb_t VSS {vdd}
 RRB rb_t RSTB 100
 VTR tr_t VSS 0
 RTR tr_t TRKB 100
+VAL al_t VSS 0
+RAL al_t ALOW 100
 VVTH vth_t VSS {vdd/2+0.025}
 RVTH vth_t VTH 1k
-XLNA INN INP OUT IREF EN FBEN VTH RSTA RSTB TRKB CMPCLK CMPQ CMPQB VDD VSS lintu_ana
+XLNA INN INP OUT IREF EN FBEN VTH RSTA RSTB TRKB ALOW CMPCLK CMPQ CMPQB VDD VSS lintu_ana
 CQ CMPQ VSS 10f
 CQB CMPQB VSS 10f

@@ -34,7 +34,7 @@ RRSTB rstbsrc rstb 100
 RTRKB trkbsrc trkb 100
 RCLK clksrc clk 100
 
-XDUT out vref vth rsta rstb trkb ibd vdet vrefd vdd 0 lintu_pkdet
+XDUT out vref vth rsta rstb trkb 0 ibd vdet vrefd vdd 0 lintu_pkdet
 XCMP vdet vrefd clk outp outn vdd 0 lintu_cmp
 
 * sequencer input load

@@ -1,5 +1,5 @@
 * LINTU self-test peak detectors A (attenuated OUT) and B (tracks and holds OUT)
-.subckt lintu_pkdet IN VREF VTH RSTA RSTB TRKB IBD VDET VREFD VDD VSS
+.subckt lintu_pkdet IN VREF VTH RSTA RSTB TRKB ALOW IBD VDET VREFD VDD VSS
 
 * logic inputs
 XRSTAN rsta_n RSTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -14,6 +14,10 @@ XTRKN trkb_n TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=
 XTRKP trkb_n TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XTRK2N trkb_on trkb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTRK2P trkb_on trkb_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XALON alow_n ALOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XALOP alow_n ALOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XALO2N alow_on alow_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XALO2P alow_on alow_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * A's hold switch enable, low while TRKB or RSTA is high
 XHENP1 hen_p trkb_on VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -43,6 +47,10 @@ XRPBIAS pbias nx VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XCIN IN nx sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XCSH nx nsh sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XSHSW nsh trkb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* A's lower gain for the second FB strobe, 0.50 of B's: ALOW switches it in while A is cleared
+XCSL nx nsl sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+XSLSW nsl alow_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * preamplifier, degenerated pMOS common source
 * The gain of about 2 lifts the tone well above the follower's thermal voltage,
