@@ -36,9 +36,13 @@ XCGP VDD VGP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=4 nf=24 ad=34.8 as=37.7 pd=
 * park at VDD while disabled
 XMPK VGP enbuf VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preset one-shot: VGP joins VGPP for about 220 ns after enable (180 kohm, 1.8 pF)
+* preset one-shot: VGP joins VGPP for 80 to 95 ns after enable (194 kohm into XCDL). The inverter
+* trips at 0.4 VDD, where XCDL has only 0.5 to 1.3 pF of its 1.6 pF.
 XRDL enbuf dly VSS sky130_fd_pr__res_high_po w=0.35 l=194
 XCDL VSS dly VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* re-arm: after a 150 ns disable XRDL alone left dly at 0.9 to 1.3 V, above the inverter's
+* threshold, so the preset did not repeat. A minimum device empties XCDL to 10% within 10 ns.
+XMRA dly enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long-channel inverter: the slow ramp on dly draws little crowbar current
 XMD1 dlb dly VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2 dlb dly VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
