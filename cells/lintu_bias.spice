@@ -26,12 +26,14 @@ XMSN st vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 p
 XMSU vpc st VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEC st enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VGN: a 4x copy of MNA drives 5 kohm and 10 pF (3 MHz), which would slow the core if hung on vgc;
+* VGN: a 4x copy of MNA drives 2.8 kohm and 8.4 pF (7 MHz), which would slow the core if hung on vgc;
 * the cap is MN1's RF ground
 XMPA2 vgr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=74.32 ps=83.61
 XMNA2 vgr vgr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
 XMEB2 vgr enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRGN vgr VGN VSS sky130_fd_pr__res_high_po w=1 l=15
+* 2.8 kohm rather than 5.3: VGN took 220 to 260 ns to come within 1%, long after VGP's preset,
+* and OUTD swung further while the stack was out of balance
+XRGN vgr VGN VSS sky130_fd_pr__res_high_po w=1 l=7.5
 XCGN VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
 * VBF: replica of MF and its degeneration at 115 uA, a quarter of MF's width and current
