@@ -14,7 +14,7 @@ XMDQ IBB enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * gate bias at 0.84 VDD: at ss_cold OUT rests 0.51 V up, the sink Vdsat plus the 0.3 V swing
 * of a 0.35 V OUTD peak; the gate still stays under VDD on the positive peak
-* 5 kohm source at VBB (49 uA), since XCB's start-up charge returns through it; the wide
+* 5 kohm source at VBB (49 uA at tt), since XCB's start-up charge returns through it; the wide
 * switch keeps its drop to about 20 mV
 XMSW dt enb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XRB1 dt VBB VSS sky130_fd_pr__res_high_po w=1 l=16.5
@@ -24,7 +24,7 @@ XCBB VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.1
 * gate coupling: 2 pF against about 60 fF of gate
 XCB OUTD gb sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * 21 kohm feed, 3.2 MHz high-pass: XCB's voltage moves by up to 2.5 V at enable, and with
-* 215 kohm gb took 1.5 to 3 us to recover. It adds about 1% to OUT's noise at 200 MHz.
+* 215 kohm gb took 2.1 to 3.6 us to recover. It adds about 1% to OUT's noise at 200 MHz.
 XRGB VBB gb VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * follower: lvt at 27 uA/um, 3.3 mA at tt
