@@ -98,6 +98,7 @@ after (commit 52d7f13), and the model after only, with `signoff sim signoff/lint
 errors, and model_gain is 0.39 to 0.53 dB. The smallest window is still the FB window at ss_cold (41.0 mV
 before, 39.4 mV after). out_nofb_pp falls from 0.515 to 0.445 V at tt, because before the change
 OUT was still rising by 69 mV within the 200 ns before the NOFB strobe, 1.4 us after enable, and
-that drift was read as tone. The recorded tables in doc/ptest.md, doc/kick.md and
-doc/crossings.md are from the former circuit and were not regenerated, nor was the full
-`signoff run`.
+that drift was read as tone. The kick benches (`signoff sim signoff/lintu.toml kick_high
+kick_low`, same corners, before and after) recover within 4 ns of their former times. The
+recorded tables in doc/ptest.md and doc/crossings.md are from the former circuit and were not
+regenerated, nor was the full `signoff run`.
