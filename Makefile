@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/lintu.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold
-PTEST_FIGURES := out_nofb_pp out_fb_pp window_off_mv window_nofb_mv window_fb_mv window_fb2_mv result_word bit_errors
+PTEST_FIGURES := out_nofb_pp out_fb_pp out_fb2_pp window_off_mv window_nofb_mv window_fb_mv window_fb2_mv result_word bit_errors
 
 include mk/seq.mk
 

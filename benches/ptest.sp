@@ -6,7 +6,7 @@ VVSS VSS 0 0
 VDD VDD VSS {vdd}
 
 * tester: 500 MHz tone at -20 dBm available (63 mV EMF peak), VTH = VDD/2 + dTH through 1 kohm
-.param vtone=63.2m dth=15m
+.param vtone=63.2m dth=18m
 VVTH vth_t VSS {vdd/2+dth}
 RVTH vth_t VTH 1k
 CVTH vth_t VSS 100p
@@ -51,9 +51,10 @@ let window_fb_mv = w_fb*1000
 let window_fb2_mv = w_fb2*1000
 print window_off_mv window_nofb_mv window_fb_mv window_fb2_mv
 
-* OUT swing just before the NOFB and FB strobes
+* OUT swing just before the NOFB and both FB strobes
 meas tran out_nofb_pp pp v(out) from={t_nofb - 200n} to={t_nofb - 1n}
 meas tran out_fb_pp pp v(out) from={t_fb - 200n} to={t_fb - 1n}
+meas tran out_fb2_pp pp v(out) from={t_fb2 - 200n} to={t_fb2 - 1n}
 
 * read the word at the end of the run; 4'b0110 expected, all four bits count against a run with no done
 meas tran r0 find v(res0) at=7.45u

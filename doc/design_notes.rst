@@ -312,3 +312,38 @@ hold. The stack margin does not: at ss_hot one sample with 6.7 mA in the stack
 leaves 3 mV, against 80 mV without mismatch. The stack_headroom row is judged
 without samples; the case is listed in signoff/pending. Larger core devices
 would cut the spread, and are not built yet.
+
+Buffer output slow after enable (review case R3-6)
+--------------------------------------------------
+
+Seen with the settle bench extended to OUT and the follower's gate, at commit
+cbb961b (the new bench on the former cells): OUT came within 10 mV of its final
+level 2.1 to 3.6 us after enable, against OUTD's 0.5 to 0.8 us. The follower's
+gate is AC-coupled from OUTD by 2 pF and fed from VBB, which is off while the
+amplifier is disabled, so the coupling capacitor's voltage changes by up to
+2.5 V at enable and that charge flowed through 215 kohm. The feed is now 21 kohm
+from a 5.7 + 30.6 kohm divider, about 55 ns in all, with VBB's level kept within
+3 mV. The high-pass corner moves to 3.2 MHz, XRGB makes about 1 % of the output
+noise at 200 MHz, and S11 loses about 0.25 dB at tt, ss_hot and ss_cold. The
+measurement and the before and after figures are in doc/settle_notes.md.
+
+Preset not repeated after a short disable (review case R3-7)
+------------------------------------------------------------
+
+Seen in the settle bench's dip case at commit cbb961b: after EN was low for
+150 ns, OUTD settled 0.85 us (tt) to 1.70 us (ss_cold) after EN's return. The
+one-shot's timing node discharged through the same 194 kohm that charges it and
+was still at 0.9 to 1.3 V, so the preset did not repeat and VGP slewed down from
+VDD on the OTA's tail current. A minimum nMOS (XMRA in lintu_opl) now clears the
+node while EN is low. The preset itself lasts 80 to 95 ns, not the 220 ns that
+the cell's comment used to give.
+
+VGN low-pass slower than the loop
+---------------------------------
+
+With both fixes in place, the slow corners were still near 0.9 us, set by OUTD's
+own start-up: VGN, behind 5.3 kohm and 8.4 pF, reached 1 % of its final value
+220 to 260 ns after enable, well after the preset had ended, so the nMOS branch
+lagged the pMOS branch and OUTD swung further. XRGN is now 2.8 kohm (about
+7 MHz), VGN settles in 140 to 175 ns, and the settle row reads 786 ns at worst
+over ten samples at every corner (ss_cold, dip case).

@@ -158,6 +158,45 @@ a row is still missed, it is listed in signoff/pending with its figure.
        none above 893 MHz, so S11 at 900 MHz was 0.13 dB worse than printed.
      - Every band sweep runs in 10 MHz steps that hold 170, 200 and 900 MHz.
      - tests/test_band_edges.py reads the ac, noise and curves decks.
+   * - R3-6
+     - high
+     - OUT took 1.5 to 3.2 us to come within 10 mV of its final level after
+       enable (0.30 V against 0.51 V at 1 us at ss_cold). The follower's gate
+       recovered through 215 kohm and 2 pF, and the settle bench never looked
+       at OUT.
+     - The gate feed is 21 kohm from a lower-impedance VBB divider (about
+       55 ns), with VBB's level kept. The settle bench now holds OUT and the
+       follower's gate within 10 mV of their final levels, besides OUTD and
+       the bias nodes.
+     - Row settle with mismatch at every corner (786 ns at worst, ss_cold,
+       dip case); tests/test_settle_bench.py runs the bench's measurement on
+       known exponentials, late glitches and dead cases (doc/settle_notes.md).
+   * - R3-7
+     - high
+     - A 150 ns dip on EN left the preset one-shot unarmed, since its timing
+       node discharged through the 194 kohm that charges it, and OUTD settled
+       in 1.0 to 1.8 us after EN's return.
+     - An nMOS clears the timing node while EN is low; VGN's low-pass moved
+       from 3.6 to about 7 MHz, since it then set the slow corners. The settle
+       bench has a second case, EN low for 150 ns after a settled start,
+       judged from EN's return.
+     - Row settle with mismatch at every corner (the larger of the two cases);
+       doc/design_notes.rst.
+   * - R3-9
+     - medium
+     - Supply ripple reached OUT with gain (+4.2 dB at 100 MHz, +13 dB at
+       12.8 MHz on the first circuit), and the signal gain peaked near 15 MHz,
+       out of band.
+     - None in the circuit: the datasheet states the supply-to-OUT gain over
+       frequency at every corner (+7.8 to +10.1 dB at 170 MHz and up to
+       +20.1 dB near 11.5 MHz on the present circuit), its two paths (INP's
+       choke to VDD below about 100 MHz, CGP to VDD in band), the largest VDD
+       noise that adds 0.1 dB of NF (0.48 nV/rtHz), an example board network
+       that meets it, and the out-of-band pad-to-OUT peak (31.9 dB at
+       17.5 MHz, none from the source EMF).
+     - make psrr (benches/psrr.sp at every corner, doc/psrr.md);
+       tests/test_psrr_bench.py runs the bench's measurement on RC networks of
+       known transfer; doc/supply_rejection.md.
    * - R3-10
      - low
      - Supply current was 8.69 mA at tt, 0.31 mA under the limit, and 10.7 mA
@@ -191,6 +230,14 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - As R3-3: MP2's gate at VSS and OUTD at 0.4 VDD give the pMOS pair
        0.95 V at ss_hot; no clamp on the core's current was needed.
      - Project row stack_headroom.
+   * - R3-P5
+     - medium
+     - A 1 MHz bias low-pass takes 0.73 us to settle to 1 %, leaving no room
+       for the loop in 1 us.
+     - The RF gate biases' low-passes are at 7 MHz (VGN) and about 16 MHz (VCN
+       and VBF), the follower's gate feed near 3 MHz, and VGP is preset to
+       VGPP at every enable, also after a short disable.
+     - Row settle with mismatch at every corner, both cases.
    * - RV-1
      - high
      - CN stays in circuit when FBEN turns MF off, so the NOFB state keeps

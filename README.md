@@ -39,9 +39,9 @@ section 2.
 | lintu_opl | cells/lintu_opl.spice | five-transistor OTA holding OUTD at VREF through MP1's gate, with preset and park |
 | lintu_buf | cells/lintu_buf.spice | AC-coupled nMOS follower into the mixer |
 | lintu_bias | cells/lintu_bias.spice | constant-gm core, cascode and replica biases, VMID driver, VREF (0.4 VDD, the loop's) and VRD (VDD/2, the detectors'), mirror currents |
-| lintu_pkdet | cells/lintu_pkdet.spice | two matched diode-capacitor peak detectors for the self-test |
+| lintu_pkdet | cells/lintu_pkdet.spice | self-test peak detectors A (two switched gains) and B on one shared chain |
 | lintu_cmp | cells/lintu_cmp.spice | StrongARM comparator with SR latch |
-| lintu_seq | rtl/lintu_seq.sv | production-test sequencer (mission mode and OFF, NOFB, FB states) |
+| lintu_seq | rtl/lintu_seq.sv | production-test sequencer (mission mode and OFF, NOFB, FB states, four result bits) |
 
 ## Results
 
@@ -112,10 +112,11 @@ Longer runs are make targets whose results are committed in doc/:
 |---|---|---|
 | make kick | operating-point loop released with OUTD at each rail, every corner | doc/kick.md |
 | make ptest | self-test at every corner with its comparison windows | doc/ptest.md |
-| make ptest-nofb | self-test of a copy whose MF gets no signal (expected 3'b010) | doc/ptest-nofb.md |
-| make ptest-mc | self-test with 10 mismatch samples at ss_hot | doc/ptest-mc.md |
+| make ptest-nofb | self-test of a copy whose MF gets no signal (expected 4'b0010) | doc/ptest-nofb.md |
+| make ptest-overfed | self-test of two over-fed copies at every corner: MF with its degeneration pasted twice (the planted fault) and MF alone twice as wide | doc/ptest-overfed.md |
+| make ptest-mc | self-test with 10 mismatch samples at every corner | doc/ptest-mc.md |
 | make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |
-| make crossings | each block's shortest bench at fast and hot with low supply, and at slow with high passives and 85 C | doc/crossings.md |
+| make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, and at fast with low passives | doc/crossings.md |
 | make psrr | VDD-to-OUT gain, the out-of-band gain peak and the supply noise that NF allows, every corner | doc/psrr.md |
 
 ## Layout of the repository
