@@ -8,14 +8,22 @@ XMEK enbuf enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMEL enbuf enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * constant-gm core
-* MNA is a 1:133 replica of MN1 at its density, so gm(MN1)*RL follows RL/RB
-XMNA vgc vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNB vpc vgc rb VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
-XMPA vgc vpc VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* MNA is a 1:33 replica of MN1 at its density, so gm(MN1)*RL follows RL/RB. MN1 follows the
+* core's current, so the core is sized for threshold mismatch, not for its own current.
+* MNA at 6 um (5.8 mV sigma); MPA feeds it four times MNB's current at MN1's density
+XMNA vgc vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+* MNB at 1/44 of MNA's density puts 176 mV on RB (71 mV at 1:4), so a mV between MNA and MNB
+* moves the core 0.6% rather than 1.6%
+XMNB vpc vgc rb VSS sky130_fd_pr__nfet_01v8_lvt w=66 l=0.15 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
+XMPA vgc vpc VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* MPB stays at 37 uA, the reference of every copy off vpc
 XMPB vpc vpc VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* RB: two units of RL's strip in series (RL is five in parallel), so that the two track
+* RB: five units of RL's strip in series (RL is two in parallel), so that the two track
 XRB1 rb rb1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
-XRB2 rb1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
+XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
+XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
+XRB4 rb3 rb4 VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
+XRB5 rb4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.96
 XMEA vpc enbuf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEB vgc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -26,10 +34,11 @@ XMSN st vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 p
 XMSU vpc st VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEC st enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VGN: a 4x copy of MNA drives 2.8 kohm and 8.4 pF (7 MHz), which would slow the core if hung on vgc;
-* the cap is MN1's RF ground
-XMPA2 vgr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=74.32 ps=83.61
-XMNA2 vgr vgr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+* VGN: a 2.5x copy of MNA drives 2.8 kohm and 8.4 pF (7 MHz), which would slow the core if hung on vgc;
+* the cap is MN1's RF ground. MNA2 at 15 um holds its mismatch against MN1 to 3% of the stack's
+* current (one sigma at tt) for 0.22 mA more supply current.
+XMPA2 vgr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+XMNA2 vgr vgr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=17.9 ps=21.48
 XMEB2 vgr enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2.8 kohm rather than 5.3: VGN took 220 to 260 ns to come within 1%, long after VGP's preset,
 * and OUTD swung further while the stack was out of balance
