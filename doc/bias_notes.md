@@ -106,6 +106,14 @@ signoff sim signoff/lintu.toml zin loop settle --corner tt,ss_hot,ss_cold,ff_col
 | loop_pm | at least 50 deg | 57.2 (ff_cold sample 1) | 56.8 (ff_cold sample 4) |
 | settle | at most 1000 ns | 786 (ss_cold sample 3) | 756 (ss_cold sample 8) |
 
+The self-test, from `signoff sim signoff/lintu.toml ptest --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0 -j 2`, still returns word 6 with no bit errors at every corner. Its narrowest
+window, window_fb_mv at ss_cold, is 38.8 mV (40.3 mV before), and no window moves by more than
+2.3 mV. With 10 mismatch samples at ss_hot (a configuration under build/ with the make
+ptest-mc row narrowed to ss_hot, `signoff sim build/ptest-mc/lintu_mc.toml ptest --corner ss_hot
+-j 2`) every sample returns word 6, and window_fb_mv spans 40.4 to 73.6 mV. That run was not
+repeated on the old core.
+
 ## Attempts
 
 The first cut had MNA2 at 18 um (MPA2 192 um). It spread MN1 by -10.1 to +7.3% at tt and -7.0 to
