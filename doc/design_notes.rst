@@ -310,8 +310,17 @@ better, NF at 3.26 dB or less and gain at 16.6 dB or more at tt, and NF at
 3.46 dB or less at ss_hot. The rows with samples (zin_real, loop_pm and settle)
 hold. The stack margin does not: at ss_hot one sample with 6.7 mA in the stack
 leaves 3 mV, against 80 mV without mismatch. The stack_headroom row is judged
-without samples; the case is listed in signoff/pending. Larger core devices
-would cut the spread, and are not built yet.
+without samples.
+
+Fixed at commit 7e54753 (doc/bias_notes.md). The core's two branches now run at
+different currents: MNA is 6 um at MN1's density on four times MPB's current,
+MNB is 66 um, and RB is five of RL's strips in series, so the core balances at
+176 mV on RB and 1 mV between MNA and MNB moves the current by 0.6 % instead of
+1.6 %. MNA2 is 15 um. Over the same ten samples MN1's current now spans -10 % to
++8 % at tt and -7 % to +6 % at ss_hot, the least stack margin with samples is
+79 mV (ss_hot), and the supply current at tt is 8.55 mA without samples and
+8.0 to 9.2 mA with them. The same change narrowed the self-test's windows with
+mismatch (doc/ptest-mc.md).
 
 Buffer output slow after enable (review case R3-6)
 --------------------------------------------------

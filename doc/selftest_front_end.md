@@ -19,15 +19,18 @@ The preamplifier is a pMOS common-source stage (pfet_01v8, W/L = 10/0.15) with a
 
 RSTA and RSTB clear the hold capacitors to VSS through long nMOS switches. A's switch opens while RSTA or TRKB is high, so the clear switch never fights the follower. After release, the follower charges the capacitor back up to its rest level, or to the level set by the tone. Every logic input passes through two inverters inside the cell. At 0.1 uA and 0.25 pF, the ripple at 500 MHz is under 1 mV and the recharge time constant is near 70 ns, which leaves five to six time constants in A's 400 ns charging window.
 
-With the sequencer's schedule the three comparisons are as follows, with G the gain to the follower gate and f the follower's conversion:
+A has a second, lower gain for the upper bound on the feedback. ALOW switches a 9 um x 9 um MIM capacitor (XCSL) from the preamplifier input to VSS through a 6 um nMOS, wide enough that its on-resistance barely moves the ratio. With both shunts in, A's gain is 0.48 to 0.49 of B's over the four corners (tests/cases/pkdet_ac.sp, the same run as the table below). The sequencer raises ALOW only while A is in reset, in the second half of the FB state. While ALOW is high the load on OUT is 78 to 102 fF, against 29 fF with A at its first gain.
 
-| strobe | VDET | VREFD | VDET - VREFD |
-|---|---|---|---|
-| OFF | VREF rest | VTH rest | about -0.85 dTH |
-| NOFB | f(G_A A_NOFB) above VREF rest | VTH rest | positive once the tone is present |
-| FB | f(G_A A_FB) above VREF rest | f(G_B A_NOFB) above VTH rest | positive only if A_FB exceeds about 1.13 A_NOFB |
+With the sequencer's schedule (doc/seq_notes.md) the four comparisons are as follows, with G the gain to the follower gate and f the follower's conversion:
 
-Note that with equal NOFB and FB tones the FB difference is negative for any monotonic chain, because G_A is below G_B and dTH adds to B. A die whose feedback is ineffective therefore reads 3'b010.
+| strobe | VDET | VREFD | VDET - VREFD | good die |
+|---|---|---|---|---|
+| OFF | VRD rest | VTH rest | about -0.85 dTH | 0 |
+| NOFB | f(G_A A_NOFB) above VRD rest | VTH rest | positive once the tone is present | 1 |
+| FB | f(G_A A_FB) above VRD rest | f(G_B A_NOFB) above VTH rest | positive only if A_FB exceeds about 1.13 A_NOFB | 1 |
+| FB, second | f(G_A2 A_FB) above VRD rest | as above | positive only if A_FB exceeds about twice A_NOFB | 0 |
+
+Note that with equal NOFB and FB tones the FB difference is negative for any monotonic chain, because G_A is below G_B and dTH adds to B. A die whose feedback is ineffective therefore reads 4'b0010. B is read at both FB strobes, so its droop and the comparator's kickback after the first FB strobe (about 2 mV) reach the second comparison. The upper bound, what it catches and what it does not, is in doc/selftest_upper_bound.md.
 
 ## Comparator
 
