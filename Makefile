@@ -64,9 +64,10 @@ crossings: seq
 	$(SIGNOFF) sim build/cross-fl/crossings.toml $(CROSS_BENCHES) --corner ff_passives_low --samples 0 --out build/cross-fl/out | tee -a build/crossings.log
 	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db margin_mv vos_mv result_word
 
-# self-test of two over-fed copies at every corner (doc/ptest-overfed.md): MF and its degeneration
-# pasted twice (the planted fault, expected to read bit 3 at ff_cold), and MF alone twice as wide
-OVERFED := tests/faults/mf_doubled.patch tests/cases/mf_wide.patch
+# self-test of over-fed copies at every corner (doc/ptest-overfed.md): MF and its degeneration
+# pasted twice (the planted fault, expected to read bit 3 at ff_cold), MF alone twice as wide, and
+# MF with its degeneration three and four times
+OVERFED := tests/faults/mf_doubled.patch tests/cases/mf_wide.patch tests/cases/mf_triple.patch tests/cases/mf_quadruple.patch
 ptest-overfed: seq
 	rm -f build/ptest-overfed.log
 	for case in $(OVERFED); do \

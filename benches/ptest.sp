@@ -5,8 +5,8 @@ LINTU ptest: production self-test, whole circuit on transistors with the sequenc
 VVSS VSS 0 0
 VDD VDD VSS {vdd}
 
-* tester: 500 MHz tone at -20 dBm available (63 mV EMF peak), VTH = VDD/2 + dTH through 1 kohm
-.param vtone=63.2m dth=18m
+* tester: 500 MHz tone at -23 dBm available (45 mV EMF peak), VTH = VDD/2 + dTH through 1 kohm
+.param vtone=44.7m dth=18m
 VVTH vth_t VSS {vdd/2+dth}
 RVTH vth_t VTH 1k
 CVTH vth_t VSS 100p

@@ -48,9 +48,9 @@ XCIN IN nx sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XCSH nx nsh sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XSHSW nsh trkb_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* A's lower gain for the second FB strobe, 0.48 of B's: ALOW switches it in while A is cleared.
+* A's lower gain for the second FB strobe, 0.47 of B's: ALOW switches it in while A is cleared.
 * The switch is wide, so that the ratio is set by the capacitors and not by its on-resistance.
-XCSL nx nsl sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCSL nx nsl sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 XSLSW nsl alow_on VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * preamplifier, degenerated pMOS common source

@@ -113,7 +113,7 @@ Longer runs are make targets whose results are committed in doc/:
 | make kick | operating-point loop released with OUTD at each rail, every corner | doc/kick.md |
 | make ptest | self-test at every corner with its comparison windows | doc/ptest.md |
 | make ptest-nofb | self-test of a copy whose MF gets no signal (expected 4'b0010) | doc/ptest-nofb.md |
-| make ptest-overfed | self-test of two over-fed copies at every corner: MF with its degeneration pasted twice (the planted fault) and MF alone twice as wide | doc/ptest-overfed.md |
+| make ptest-overfed | self-test of over-fed copies at every corner: MF with its degeneration pasted twice (the planted fault), three and four times, and MF alone twice as wide | doc/ptest-overfed.md |
 | make ptest-mc | self-test with 10 mismatch samples at every corner | doc/ptest-mc.md |
 | make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |
 | make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, and at fast with low passives | doc/crossings.md |
