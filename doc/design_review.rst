@@ -182,6 +182,23 @@ a row is still missed, it is listed in signoff/pending with its figure.
        judged from EN's return.
      - Row settle with mismatch at every corner (the larger of the two cases);
        doc/design_notes.rst.
+   * - R3-8
+     - high
+     - The FB bit had no upper bound: a copy of the first circuit with MF twice
+       as wide had S11 of +1.5 dB and Re(Zin) of -690 ohm at ff_cold and still
+       read 3'b110.
+     - A second FB strobe against A at 0.47 of B's gain sets result[3], which
+       a good die reads 0 (4'b0110); the sequencer's FB state is 26 clocks.
+       The second gain was set from the good die's three-sigma margin with
+       mismatch at ff_cold. It catches MF and its degeneration pasted twice at
+       ff_cold only. With the changed front end, MF twice as wide with its
+       strips kept meets S11 and keeps Re(Zin) positive, and no threshold
+       separates it (doc/selftest_upper_bound.md).
+     - Rows function_tt and function; the planted fault mf_doubled (row
+       function); make ptest-overfed (doc/ptest-overfed.md) and make ptest-mc
+       (doc/ptest-mc.md); the sequencer's bench and reset test cover the new
+       bit and ALOW. What it does not catch is listed in signoff/pending
+       (selftest-upper-bound).
    * - R3-9
      - medium
      - Supply ripple reached OUT with gain (+4.2 dB at 100 MHz, +13 dB at
@@ -230,6 +247,19 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - As R3-3: MP2's gate at VSS and OUTD at 0.4 VDD give the pMOS pair
        0.95 V at ss_hot; no clamp on the core's current was needed.
      - Project row stack_headroom.
+   * - R3-P4
+     - high
+     - With the input conductance near 27 mS at the cold corner the FB/NOFB
+       ratio was 1.39, leaving the FB window short of three sigma; a fourth
+       bit separating an MF twice as wide would be marginal too.
+     - The tone went from -20 to -23 dBm, where the stage no longer
+       compresses in FB (ratio 1.5 to 2.0 at OUT over the corners), and dTH
+       from 15 to 18 mV. Both FB thresholds are budgeted at every corner with
+       ten mismatch samples; the FB window's least margin over three sigma
+       and the FB2 window's are in doc/selftest_upper_bound.md. The MF-wide
+       copy cannot be separated (R3-8).
+     - make ptest-mc at every corner (doc/ptest-mc.md); rows function_tt and
+       function.
    * - R3-P5
      - medium
      - A 1 MHz bias low-pass takes 0.73 us to settle to 1 %, leaving no room
@@ -316,3 +346,103 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - Corrected in doc/front_end_plan.md; the ac bench prints the pad-to-OUTD
        gain at 170 and 900 MHz (27.7 and 21.4 dB at tt).
      - The ac bench's figures gain_outd_170_db and gain_outd_900_db.
+
+Review of the self-test's upper bound
+-------------------------------------
+
+The fourth result bit changes the architecture, so its plan (doc/selftest_upper_bound.md,
+first version at commit 8e5ea13) was read by a reviewer with no part in it, by
+arithmetic on the plan, the cells, the decks and the recorded runs. Rows UB are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - UB-1
+     - high
+     - The FB2 window at ff_cold (-23.1 mV) was inside three sigma of the
+       comparator and the window spread then known (36.6 mV), and the design
+       and the planted fault were only 40 mV apart there.
+     - The bias core's mismatch fix (doc/bias_notes.md) cut the FB2 window's
+       spread at ff_cold to a sigma of about 3 mV. The second gain was then
+       set from the good die's three-sigma margin at ff_cold first, and the
+       planted fault is what that gain catches.
+     - make ptest-mc at every corner, with the budget table in
+       doc/selftest_upper_bound.md.
+   * - UB-2
+     - high
+     - The FB/NOFB ratio at 500 MHz is not monotonic in the feedback's
+       strength: it peaks near twice the design's feedback and falls back near
+       three to four times, so a strongly over-fed die can read 4'b0110.
+     - None in the circuit: the tester drives one tone at 500 MHz. The small-
+       signal ratio against feedback strength and the self-test of copies with
+       two, three and four times the feedback are recorded, and what they read
+       is listed.
+     - make ptest-overfed (doc/ptest-overfed.md); signoff/pending row
+       selftest-upper-bound.
+   * - UB-3
+     - high
+     - The planted fault is caught only at ff_cold (-40 C), so a production
+       test at room temperature misses it, and the second gain had been chosen
+       to flip that one patch.
+     - The gain now follows from the good die's margin (UB-1). The misses at
+       tt, ss_hot and ss_cold are stated in the datasheet and listed.
+     - [[fault]] mf_doubled on row function; signoff/pending row
+       selftest-upper-bound.
+   * - UB-4
+     - medium
+     - A's second gain depended on the ALOW switch's on-resistance (about
+       1 kohm against 90 fF), not only on capacitors.
+     - The switch is 6 um wide and XCSL was re-sized for the ratio: 0.466 to
+       0.477 of B's over the corners.
+     - tests/cases/pkdet_ac.sp at every corner (table in
+       doc/selftest_upper_bound.md).
+   * - UB-5
+     - medium
+     - The two FB comparisons did not move together as a capacitor ratio
+       would suggest, from compression in the shared chain or a change of
+       OUT's swing between the strobes.
+     - The ptest bench now prints OUT's swing before the second strobe too,
+       and it equals the first within 0.2 mV at every corner; the tone at
+       -23 dBm keeps the stage out of compression. The detector's step against
+       amplitude at the ptest levels was not characterised.
+     - ptest's out_fb2_pp (doc/ptest.md); listed as not run in
+       doc/selftest_upper_bound.md.
+   * - UB-6
+     - medium
+     - The OFF window (-10.7 mV at tt, -9.5 mV at ff_cold) was under three
+       sigma of the comparator and detector offsets (10.9 mV).
+     - dTH from 15 to 18 mV.
+     - make ptest-mc (doc/ptest-mc.md).
+   * - UB-7
+     - medium
+     - The budget lacked mismatch at every corner but ss_hot, the comparator
+       offset at the FB common mode and at other corners, and more samples
+       where the margin is small.
+     - ptest-mc now runs ten samples at every corner. The comparator offset
+       at other common modes and corners, and 30 samples where a margin is
+       under four sigma, were not run.
+     - make ptest-mc; listed as not run in doc/selftest_upper_bound.md.
+   * - UB-8
+     - low
+     - The plan's argument about MF twice as wide (its strips kept) misread
+       its own table and used the lowest Re(Zin) over 10 GHz, which MF does
+       not set.
+     - Corrected: that copy's feedback is about 1.05 to 1.2 times the
+       design's, and its S11 of -8.9 dB at ff_cold is outside the -9 dB design
+       circle though inside the specification.
+     - doc/selftest_upper_bound.md.
+   * - UB-9
+     - low
+     - Records and notes were out of step with the plan (windows quoted from an
+       unrecorded run, B's kickback said not to matter, no over-fed record).
+     - make ptest, ptest-mc, ptest-overfed and ptest-nofb recorded from the
+       final circuit; the front end's note corrected.
+     - doc/ptest.md, doc/ptest-mc.md, doc/ptest-overfed.md,
+       doc/ptest-nofb.md, doc/selftest_front_end.md.

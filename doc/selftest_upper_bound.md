@@ -2,10 +2,13 @@
 
 The first circuit's self-test only checked that the feedback raises OUT by more than
 1/k (the FB bit). A copy of that circuit with MF twice as wide had an input resistance
-of -690 ohm at ff_cold and still read 3'b110. We now add a second comparison in the FB
+of -690 ohm at ff_cold and still read 3'b110. We added a second comparison in the FB
 state against a lower gain of detector A. Its bit (result[3]) must stay 0, so a good
-die reads 4'b0110. The three states and their first three bits are unchanged. This
-note is the changed plan, with the figures that set it.
+die reads 4'b0110. The three states and their first three bits are unchanged. This note
+gives the schedule, the second gain, the tone, the budget of both FB thresholds with
+mismatch, and what the upper bound catches and what it does not. A reviewer with no
+part in the change read its first version by arithmetic; the findings (UB-1 to UB-9)
+and what was done with them are in doc/design_review.rst.
 
 ## Schedule
 
@@ -20,74 +23,143 @@ compares it with B's held NOFB peak.
 | FB | 0-25 | 1 1 | 0-9, 15-19 | 15-25 | 14, 24 | result[2] = 1, result[3] = 0 |
 
 ALOW changes only while RSTA is high, so a gain step never lands on a charging hold
-capacitor. A run now takes 66 clocks (6.6 us at 10 MHz).
+capacitor. A run takes 66 clocks (6.6 us at 10 MHz). B is read at both FB strobes, so
+its droop (about 1 mV by the second strobe) and the comparator's kickback after the
+first FB strobe (about 2 mV) reach the second comparison, in the direction that makes
+result[3] less likely.
 
 ## Detector A's second gain
 
-In lintu_pkdet, OUT reaches the preamplifier through 160 fF. While A is selected, a
-22 fF shunt to VSS sets A's gain to 0.88 of B's. ALOW adds a second shunt, a 9.6 um x
-9.6 um MIM capacitor (XCSL) behind an nMOS switch, which brings A to 0.50 of B's gain
-(tests/cases/pkdet_ac.sp at tt: 0.497). Both ratios are capacitor ratios through the same
-preamplifier, so they hold over corners. The load on OUT rises from 29 fF to 89 fF while
-ALOW is high, which is only during the self-test. ALOW enters through the cell's own
-two inverters, like every other logic input.
+ALOW switches a 9.3 um x 9.3 um MIM capacitor (XCSL) from the preamplifier input of
+lintu_pkdet to VSS through a 6 um nMOS. With A's first shunt also in, A's gain is 0.47
+of B's. The switch is wide so that its on-resistance (about 1 kohm in a first cut with
+a 0.84 um switch) no longer sets the ratio, and the ratio now holds over corners:
+
+| corner | A over B | A's second gain over B | load on OUT, second gain |
+|---|---|---|---|
+| tt | 0.883 | 0.471 | 92 fF |
+| ss_hot | 0.889 | 0.477 | 80 fF |
+| ss_cold | 0.884 | 0.470 | 104 fF |
+| ff_cold | 0.878 | 0.466 | 104 fF |
+
+These are from tests/cases/pkdet_ac.sp at 500 MHz with signoff's corner headers, at
+commit 7bbe5f3. The load is there only while ALOW is high, in the self-test.
+
+## Tone and threshold
+
+The tone is now -23 dBm and dTH 18 mV. At -20 dBm OUTD swung about 0.9 V peak-to-peak
+in FB and the stage compressed, so the FB/NOFB ratio depended on each die's operating
+point. At ss_cold the FB window then spread with a sigma of 30.5 mV over ten mismatch
+samples, and one sample read 4'b0010 (make ptest-mc at commit 7b05ec9 with the tone at
+-20 dBm). At -23 dBm the same ss_cold samples give a sigma of 21.2 mV and 86.6 mV at the
+least. dTH went from 15 to 18 mV because the OFF window (-10.7 mV at tt and -9.5 mV at
+ff_cold) was under three sigma of the comparator and the detector pair (10.9 mV).
 
 ## What the ratio can and cannot tell
 
 With the source conductance Gs = 20 mS, OUT's gain is roughly proportional to
-1/(Gs + Yin), so the FB/NOFB ratio is r = (Gs + Yin,NOFB)/(Gs + Yin,FB). Once the match
-holds, Gs is as large as the feedback-reduced Yin,FB, and a change in the feedback moves
-r only by a fraction of the change. The table gives r from the small-signal gain at
-500 MHz (scratch decks on the signoff corner headers, schematic at commit 4b32e9e) for
-the design and two over-fed copies, with S11 and the lowest Re(Zin) from the same decks.
+1/|Gs + Yin|, so the FB/NOFB ratio is r = |Gs + Yin,NOFB|/|Gs + Yin,FB|. Once the match
+holds, Gs is as large as the feedback-reduced Yin,FB. At 500 MHz part of the feedback
+term is a susceptance, so r depends on the magnitude only and is not monotonic in the
+feedback's strength. The table gives r from the small-signal gain at 500 MHz for
+copies with MF and its four degeneration strips repeated (scratch decks on signoff's
+corner headers, cells at commit dae23ec).
 
-| copy | r tt | r ss_hot | r ss_cold | r ff_cold | S11 worst | Re(Zin) lowest |
+| feedback, times the design's | r tt | r ss_hot | r ss_cold | r ff_cold |
+|---|---|---|---|---|
+| 1 (design) | 1.88 | 1.64 | 1.81 | 2.16 |
+| 1.5 | 2.10 | 1.85 | 1.95 | 2.38 |
+| 2 | 2.24 | 2.03 | 2.01 | 2.48 |
+| 2.5 | 2.23 | 2.12 | 1.97 | 2.42 |
+| 3 | 2.09 | 2.08 | 1.85 | 2.24 |
+| 4 | 1.69 | 1.77 | 1.53 | 1.78 |
+
+r peaks near twice the design's feedback and falls back to the design's value near
+three to four times, while the input conductance keeps falling (S11 is above 0 dB at
+170 MHz at every corner with three times the feedback). The design's own r spreads over
+the corners (1.64 to 2.16) about as much as doubling the feedback moves it at one
+corner. A threshold that passes the good die at ff_cold with its mismatch therefore
+cannot fail the doubled copy at tt, and no threshold on r alone catches a die with
+three or four times the feedback.
+
+MF drawn twice as wide with its four strips kept is a milder case. Its degeneration
+holds its effective transconductance to about 1.05 to 1.2 times the design's (fitted
+from r), it keeps Re(Zin) positive, and its S11 is -8.9 dB at ff_cold, inside the
+specification's -8 dB but outside the -9 dB circle that the design keeps as room for
+extraction (scratch decks as above, cells at commit 4b32e9e). Its r lies within 4 to
+10 % of the design's, which no threshold with the offsets below can separate.
+
+## Budget
+
+The second gain was set from the good die first: at ff_cold, where the design's FB2
+window is highest, it must stay below three sigma of the comparator offset (3.44 mV)
+and of the window's own spread over the mismatch samples. The windows below are
+VDET - VREFD 1 ns before each strobe, from make ptest-mc at commit 7bbe5f3 (doc/ptest-mc.md,
+ten samples a corner). Three sigma combines the window's spread over the samples with
+the comparator's 3.44 mV, and a window must clear it on its own side.
+
+| corner | window | design | ten samples | sigma | three sigma | margin over it |
 |---|---|---|---|---|---|---|
-| design | 1.88 | 1.64 | 1.81 | 2.16 | -11.0 dB (ss_cold) | +1.9 ohm (ff_cold) |
-| MF twice as wide, its four strips kept | 2.02 | 1.80 | 1.88 | 2.26 | -8.9 dB (ff_cold) | +1.9 ohm (ff_cold) |
-| MF and its strips pasted twice | 2.22 | 2.03 | 2.00 | 2.46 | +3.2 dB (ff_cold) | -269 ohm (ff_cold) |
+| tt | OFF (below) | -13.2 mV | -14.8 to -11.9 mV | 0.84 mV | 10.6 mV | +2.6 mV |
+| tt | NOFB (above) | 170.9 mV | 161.3 to 175.8 mV | 4.17 mV | 16.2 mV | +154.7 mV |
+| tt | FB (above) | 132.4 mV | 122.9 to 139.8 mV | 5.53 mV | 19.5 mV | +112.8 mV |
+| tt | FB2 (below) | -55.9 mV | -59.4 to -52.1 mV | 2.72 mV | 13.2 mV | +42.8 mV |
+| ss_hot | OFF (below) | -14.7 mV | -16.2 to -13.6 mV | 0.76 mV | 10.6 mV | +4.2 mV |
+| ss_hot | NOFB (above) | 159.7 mV | 146.8 to 168.5 mV | 6.69 mV | 22.6 mV | +137.1 mV |
+| ss_hot | FB (above) | 74.2 mV | 62.5 to 83.2 mV | 6.75 mV | 22.7 mV | +51.5 mV |
+| ss_hot | FB2 (below) | -81.7 mV | -87.1 to -76.4 mV | 3.33 mV | 14.4 mV | +67.4 mV |
+| ss_cold | OFF (below) | -14.7 mV | -16.3 to -13.6 mV | 0.79 mV | 10.6 mV | +4.1 mV |
+| ss_cold | NOFB (above) | 238.3 mV | 219.3 to 244.6 mV | 7.25 mV | 24.1 mV | +214.2 mV |
+| ss_cold | FB (above) | 125.3 mV | 86.6 to 155.6 mV | 21.20 mV | 64.4 mV | +60.9 mV |
+| ss_cold | FB2 (below) | -68.3 mV | -75.7 to -50.1 mV | 7.17 mV | 23.9 mV | +44.4 mV |
+| ff_cold | OFF (below) | -12.0 mV | -13.7 to -10.6 mV | 0.94 mV | 10.7 mV | +1.3 mV |
+| ff_cold | NOFB (above) | 152.6 mV | 144.0 to 154.5 mV | 3.60 mV | 14.9 mV | +137.6 mV |
+| ff_cold | FB (above) | 188.9 mV | 176.8 to 195.1 mV | 6.33 mV | 21.6 mV | +167.3 mV |
+| ff_cold | FB2 (below) | -17.7 mV | -21.5 to -12.2 mV | 2.89 mV | 13.5 mV | +4.2 mV |
 
-Because MF is degenerated by 240 ohm, MF drawn twice as wide with the same strips
-raises its effective transconductance by only about a quarter. That copy still meets
-S11 and keeps Re(Zin) positive at every corner, and its r lies within 4 to 10 % of the
-design's at the same corner. No comparator threshold can separate it with the offsets
-below, and it is not a failing die. The over-fed die that matters is the one with the
-whole feedback device doubled (MF and its degeneration pasted twice), whose input
-resistance is negative at tt and at ff_cold. That copy is the planted fault
-(tests/faults/mf_doubled.patch), and the MF-wide copy is kept as a listed case
-(tests/cases/mf_wide.patch, make ptest-overfed).
+Every window clears three sigma at every corner. The tightest are the OFF window at
+ff_cold (1.3 mV over) and the FB2 window at ff_cold (4.2 mV over). The FB window's
+largest spread is at ss_cold, where the stage is slowest and its operating point moves
+most with the bias core's mismatch. Every sample of every corner read 4'b0110.
 
-The design's own r spreads by 1.64 to 2.16 over the corners, as much as the doubled
-feedback moves it at one corner. A threshold that passes the design at ff_cold
-therefore cannot fail the doubled copy at tt. We set the second gain so that the design
-passes at every corner with mismatch and the doubled copy fails at ff_cold, where its
-input resistance is most negative.
+## What it catches
 
-## Windows
+make ptest-overfed runs the whole self-test on copies of the circuit at every corner
+(doc/ptest-overfed.md, commit 7bbe5f3):
 
-The windows are VDET - VREFD 1 ns before each strobe, from the ptest bench at -20 dBm
-and dTH = 15 mV (`signoff sim signoff/lintu.toml ptest`, every corner, schematic, no
-mismatch). The FB2 window is the second FB strobe, and it must be negative.
+| copy | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| design (make ptest) | 4'b0110, FB2 -55.9 mV | 4'b0110, -81.7 mV | 4'b0110, -68.3 mV | 4'b0110, -17.7 mV |
+| MF twice as wide, strips kept | 4'b0110, -43.8 mV | 4'b0110, -68.8 mV | 4'b0110, -58.7 mV | 4'b0110, -7.6 mV |
+| MF and strips twice (planted fault) | 4'b0110, -24.1 mV | 4'b0110, -51.1 mV | 4'b0110, -42.2 mV | 4'b1110, +15.1 mV |
+| MF and strips three times | 4'b0110, -27.8 mV | 4'b0110, -41.3 mV | 4'b0110, -53.0 mV | 4'b1110, +6.9 mV |
+| MF and strips four times | 4'b1110, +212 mV | 4'b0110, -6.7 mV | 4'b1110, +144 mV | 4'b1110, +362 mV |
 
-| copy | corner | NOFB | FB | FB2 | word |
-|---|---|---|---|---|---|
-| design | tt | 269.7 mV | 98.3 mV | -67.4 mV | 4'b0110 |
-| design | ss_hot | 247.7 mV | 54.3 mV | -81.8 mV | 4'b0110 |
-| design | ss_cold | 338.1 mV | 42.0 mV | -60.1 mV | 4'b0110 |
-| design | ff_cold | 241.1 mV | 198.8 mV | -23.1 mV | 4'b0110 |
-| MF and strips pasted twice | tt | 270.5 mV | 116.6 mV | -27.7 mV | 4'b0110 |
-| MF and strips pasted twice | ss_hot | 248.1 mV | 75.6 mV | -42.0 mV | 4'b0110 |
-| MF and strips pasted twice | ss_cold | 338.4 mV | 45.6 mV | -32.8 mV | 4'b0110 |
-| MF and strips pasted twice | ff_cold | 242.3 mV | 222.2 mV | +16.6 mV | 4'b1110 |
+With four times the feedback the stage oscillates in FB at tt, ss_cold and ff_cold
+(OUT swings 1.2 to 1.5 V peak-to-peak against 0.57 V for the design), which the upper
+bound catches. Between twice and four times, the ratio has already turned down, so the
+catch rests on ff_cold alone, and three times the feedback clears the comparator's
+three sigma (10.3 mV) by too little to count on.
 
-The two bounds are budgeted against three sigma of the comparator offset (3.44 mV
-sigma at tt) and the spread of each window over the mismatch samples, at every corner
-(make ptest-mc). The mismatch figures and the budget are in doc/selftest_front_end.md.
+The planted fault (tests/faults/mf_doubled.patch, [[fault]] mf_doubled on the row
+function) is the doubled copy, which the upper bound catches at ff_cold, the corner
+where its input resistance is most negative (-269 ohm).
 
-## Tone
+## What it does not catch
 
-The tone stays at -20 dBm. At that level OUTD swings about 0.9 V peak-to-peak in FB
-and the stage compresses, which lowers r (at tt 1.59 in a steady-state transient against
-1.88 small-signal), but the lower bound keeps 42 mV or more at every corner without
-mismatch. A lower tone raises r towards its small-signal value and widens the FB window,
-but shrinks every detector level against the same offsets.
+- The doubled copy at tt, ss_hot and ss_cold reads 4'b0110. A production test at room
+  temperature would pass it, although its S11 is -1 dB at tt.
+- MF twice as wide with its strips kept reads 4'b0110 at every corner.
+- Copies with three and four times the feedback read as in the table above; where they
+  read 4'b0110, only the s11 and zin rows would reject them.
+
+These are listed in signoff/pending (row selftest-upper-bound). A real bound on the
+input conductance would need the tester to measure the reflection in the FB state, or a
+second tone frequency; neither is in the specification's tester conditions.
+
+## Not run
+
+- The comparator's offset at the detectors' FB common mode (about 0.55 to 0.65 V) and
+  at corners other than tt.
+- Thirty or more mismatch samples where a window's margin is under four sigma.
+- The detector's step against gate amplitude at the ptest amplitudes (UB-5).
