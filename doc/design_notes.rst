@@ -356,3 +356,29 @@ own start-up: VGN, behind 5.3 kohm and 8.4 pF, reached 1 % of its final value
 lagged the pMOS branch and OUTD swung further. XRGN is now 2.8 kohm (about
 7 MHz), VGN settles in 140 to 175 ns, and the settle row reads 786 ns at worst
 over ten samples at every corner (ss_cold, dip case).
+
+Self-test FB window spread by compression
+-----------------------------------------
+
+Seen in make ptest-mc at commit 7b05ec9, the first run with mismatch at every corner:
+at ss_cold the FB window spread with a sigma of 30.5 mV over ten samples, from -3.3 to
+88.5 mV, and one sample read 4'b0010. With the tone at -20 dBm OUTD swung about 0.9 V
+peak-to-peak in FB and the stage compressed, so the FB/NOFB ratio followed each
+sample's operating point. The tone is now -23 dBm: at commit 7bbe5f3 the same corner
+gives a sigma of 21.2 mV and 86.6 mV at the least, against 64.4 mV needed for three
+sigma. dTH went from 15 to 18 mV at the same time, since the OFF window was under
+three sigma at tt and ff_cold.
+
+Upper bound on the feedback (review case R3-8)
+----------------------------------------------
+
+The fourth result bit was first sized to flip the planted doubled-MF copy at ff_cold,
+with a narrow ALOW switch whose on-resistance set A's second gain. The review of that
+plan (rows UB in doc/design_review.rst) showed that the good die's FB2 window at
+ff_cold was then inside three sigma with the spread known at the time, that the gain
+ratio moved with the switch over corners, and that the FB/NOFB ratio at 500 MHz is
+not monotonic in the feedback's strength. The switch is now 6 um, the bias core's fix
+cut the FB2 window's sigma at ff_cold to 2.9 mV, and the second gain was set from the
+good die's margin first (4.2 mV over three sigma at ff_cold). The doubled copy then
+reads 4'b1110 at ff_cold only, and the over-fed copies that pass are listed in
+signoff/pending (doc/selftest_upper_bound.md).

@@ -78,14 +78,15 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - high
      - One reset cleared both detectors, so a die with MF open still gave 3'b110.
      - Separate resets; B holds through an opened switch.
-     - Rows function_tt and function; make ptest-nofb gives 3'b010 for a die
-       whose MF gets no signal (doc/ptest-nofb.md); the sequencer's bench runs
-       every result word.
+     - Rows function_tt and function; make ptest-nofb gives 4'b0010 (3'b010
+       before the fourth bit) for a die whose MF gets no signal
+       (doc/ptest-nofb.md); the sequencer's bench runs every result word.
    * - DR-8
      - high
      - The NOFB-to-FB step at ss_hot was smaller than the comparator's 3 sigma.
      - FB bit as a ratio test against B's held NOFB peak through the
-       attenuator k; tone at -20 dBm and dTH of 15 mV.
+       attenuator k; tone at -20 dBm and dTH of 15 mV (now -23 dBm and
+       18 mV, row R3-P4).
      - Rows function_tt and function; windows at every corner in doc/ptest.md
        (make ptest), and ten mismatch samples at ss_hot in doc/ptest-mc.md
        (make ptest-mc). One shared detector with a preamplifier replaced the
@@ -205,15 +206,15 @@ a row is still missed, it is listed in signoff/pending with its figure.
        12.8 MHz on the first circuit), and the signal gain peaked near 15 MHz,
        out of band.
      - None in the circuit: the datasheet states the supply-to-OUT gain over
-       frequency at every corner (+7.8 to +10.1 dB at 170 MHz and up to
-       +20.1 dB near 11.5 MHz on the present circuit), its two paths (INP's
+       frequency at every corner (+7.6 to +10.0 dB at 170 MHz and up to
+       +19.7 dB near 12 MHz on the present circuit), its two paths (INP's
        choke to VDD below about 100 MHz, CGP to VDD in band), the largest VDD
        noise that adds 0.1 dB of NF (0.48 nV/rtHz), an example board network
-       that meets it, and the out-of-band pad-to-OUT peak (31.9 dB at
+       that meets it, and the out-of-band pad-to-OUT peak (31.8 dB at
        17.5 MHz, none from the source EMF).
      - make psrr (benches/psrr.sp at every corner, doc/psrr.md);
        tests/test_psrr_bench.py runs the bench's measurement on RC networks of
-       known transfer; doc/supply_rejection.md.
+       known transfer; the datasheet, section Supply rejection.
    * - R3-10
      - low
      - Supply current was 8.69 mA at tt, 0.31 mA under the limit, and 10.7 mA

@@ -19,7 +19,7 @@ The preamplifier is a pMOS common-source stage (pfet_01v8, W/L = 10/0.15) with a
 
 RSTA and RSTB clear the hold capacitors to VSS through long nMOS switches. A's switch opens while RSTA or TRKB is high, so the clear switch never fights the follower. After release, the follower charges the capacitor back up to its rest level, or to the level set by the tone. Every logic input passes through two inverters inside the cell. At 0.1 uA and 0.25 pF, the ripple at 500 MHz is under 1 mV and the recharge time constant is near 70 ns, which leaves five to six time constants in A's 400 ns charging window.
 
-A has a second, lower gain for the upper bound on the feedback. ALOW switches a 9 um x 9 um MIM capacitor (XCSL) from the preamplifier input to VSS through a 6 um nMOS, wide enough that its on-resistance barely moves the ratio. With both shunts in, A's gain is 0.48 to 0.49 of B's over the four corners (tests/cases/pkdet_ac.sp, the same run as the table below). The sequencer raises ALOW only while A is in reset, in the second half of the FB state. While ALOW is high the load on OUT is 78 to 102 fF, against 29 fF with A at its first gain.
+A has a second, lower gain for the upper bound on the feedback. ALOW switches a 9.3 um x 9.3 um MIM capacitor (XCSL) from the preamplifier input to VSS through a 6 um nMOS, wide enough that its on-resistance barely moves the ratio. With both shunts in, A's gain is 0.466 to 0.477 of B's over the four corners (tests/cases/pkdet_ac.sp, the same run as the gain row of the table below). The sequencer raises ALOW only while A is in reset, in the second half of the FB state. While ALOW is high the load on OUT is 80 to 104 fF, against 28 to 35 fF with A at its first gain.
 
 With the sequencer's schedule (doc/seq_notes.md) the four comparisons are as follows, with G the gain to the follower gate and f the follower's conversion:
 
@@ -42,14 +42,7 @@ benches/offset.sp ramps INP - INN from -20 mV to +20 mV by 0.1 mV per strobe (on
 
 ## Measured figures
 
-The whole-circuit figures come from the ptest bench (-20 dBm tone, dTH = 15 mV), with the windows read 1 ns before each strobe:
-
-| corner | OFF window | NOFB window | FB window | OUT pp, NOFB and FB | word |
-|---|---|---|---|---|---|
-| tt | -13.8 mV | 124.7 mV | 90.0 mV | 278 and 410 mV | 6 |
-| ss_hot | -15.0 mV | 101.1 mV | 44.8 mV | 231 and 315 mV | 6 |
-| ss_cold | -15.0 mV | 181.2 mV | 116.4 mV | 305 and 458 mV | 6 |
-| ff_cold | -13.0 mV | 129.1 mV | 135.2 mV | 308 and 492 mV | 6 |
+The whole-circuit figures of the present circuit (tone at -23 dBm, dTH = 18 mV, four strobes) are in doc/ptest.md, with ten mismatch samples at every corner in doc/ptest-mc.md, and their budget is in doc/selftest_upper_bound.md. The table below is the characterisation of the three-strobe cells (tone at -20 dBm, dTH = 15 mV, before A's second gain and the bias core's mismatch fix), kept because the cells' own figures did not change except where noted. The whole-circuit rows in it are from that circuit.
 
 | figure | value | deck | corner |
 |---|---|---|---|
@@ -64,11 +57,11 @@ The whole-circuit figures come from the ptest bench (-20 dBm tone, dTH = 15 mV),
 | conversion, A and B (step over gate peak) | 0.55 and 0.57, 0.55 and 0.56, 0.66 and 0.66, 0.57 and 0.58 | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
 | B droop, hold to FB strobe (1.38 us) | 0.59, 0.52, 0.56, 0.51 mV | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
 | decision time at the NOFB strobe, CLK to OUTP | 1.28, 1.84, 2.27, 0.91 ns | benches/pkdet_char.sp | tt, ss_hot, ss_cold, ff_cold |
-| gain from IN to the follower gate at 500 MHz, A and B | 1.98 and 2.24, 1.99 and 2.25, 2.37 and 2.69, 1.92 and 2.19 | tests/cases/pkdet_ac.sp | tt, ss_hot, ss_cold, ff_cold |
-| load on IN at 500 MHz, A and B selected | 29 and 11, 26 and 11, 32 and 11, 32 and 11 fF | tests/cases/pkdet_ac.sp | tt, ss_hot, ss_cold, ff_cold |
+| gain from IN to the follower gate at 500 MHz, A, B and A's second gain | 1.93, 2.19 and 1.03; 1.94, 2.19 and 1.04; 2.33, 2.64 and 1.24; 1.89, 2.15 and 1.00 | tests/cases/pkdet_ac.sp with signoff's corner headers, commit 7bbe5f3 | tt, ss_hot, ss_cold, ff_cold |
+| load on IN at 500 MHz, A, B and A's second gain | 31, 15 and 92; 28, 15 and 80; 35, 15 and 104; 34, 14 and 104 fF | as above | tt, ss_hot, ss_cold, ff_cold |
 | supply current of lintu_pkdet from VDD, IBD apart | 36.6, 38.3, 30.5, 35.4 uA | operating point of the cell alone | tt, ss_hot, ss_cold, ff_cold |
 
-In the characterisation deck, OUT is a 40 ohm source into 1 pF that moves from 0.5 V (off) to 0.75 V (on) at the start of NOFB, and the sequencer's schedule is played from PWL sources through 100 ohm. Its tones are those of ptest at ss_hot, and VREF is exactly VDD/2. The differences are read 2 ns before each strobe. B's droop is measured from 20 ns after it starts holding. After the FB strobe, B moves by about 2 mV from the comparator's kickback, which does not matter because B is not read again.
+In the characterisation deck, OUT is a 40 ohm source into 1 pF that moves from 0.5 V (off) to 0.75 V (on) at the start of NOFB, and the sequencer's schedule is played from PWL sources through 100 ohm. Its tones are those of ptest at ss_hot, and VREF is exactly VDD/2. The differences are read 2 ns before each strobe. B's droop is measured from 20 ns after it starts holding. After the FB strobe, B moves by about 2 mV from the comparator's kickback. B is now read again at the second FB strobe, where this kickback and about 1 mV of droop make result[3] less likely to set; the deck was not rerun with the fourth strobe.
 
 The mismatch samples were run on a copy of the ptest deck with the kit's mismatch switch on, because no row asks for ptest samples. Most of the spread of the OFF window comes from VREF, whose distance from VDD/2 varies by about 1.15 mV (sigma) with the bias block's mismatch. The detector pair's own share is what remains once that is taken out. With 3.44 mV for the comparator and 0.31 mV for the pair, three sigma is about 10.4 mV, which the OFF window (13.0 mV at ff_cold) and the other two windows clear at every corner.
 

@@ -21,6 +21,6 @@ The first FB comparison is the lower bound on the feedback that we had before. T
 | result[2] | FB, cycle 14 | 1 |
 | result[3] | FB at A's lower gain, cycle 24 | 0 |
 
-A good die therefore reads 4'b0110. A die whose feedback transistor gets no signal should read 4'b0010, and one whose feedback is far too strong 4'b1110. The whole-circuit bench has not been run with the fourth bit yet.
+A good die therefore reads 4'b0110, and a die whose feedback transistor gets no signal reads 4'b0010 (doc/ptest-nofb.md). A set result[3] (4'b1110) means that the feedback is too strong, but a clear bit 3 does not prove the opposite: doc/selftest_upper_bound.md gives the over-fed copies that the whole-circuit bench catches and those it passes.
 
 `make seq-test` runs the self-checking testbench (tests/seq/tb_lintu_seq.sv), which compares every output with a cycle model on every clock, runs all 16 result words, and checks that ALOW only moves while RSTA is high. The d_cosim smoke deck (tests/seq/cosim_smoke.sp, run by tests/test_seq.py) plays the words 4'b0110 and 4'b1010 through the logic bridges.

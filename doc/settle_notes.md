@@ -100,5 +100,5 @@ ss_cold (41.0 mV before, 39.4 mV after). out_nofb_pp falls from 0.515 to 0.445 V
 before the change OUT was still rising by 69 mV within the 200 ns before the NOFB strobe, 1.4 us
 after enable, and that drift was read as tone. The kick benches (`signoff sim signoff/lintu.toml
 kick_high kick_low`, same corners, before and after) recover within 4 ns of their former times.
-The recorded tables in doc/ptest.md and doc/crossings.md are from the former circuit and were
-not regenerated, nor was the full `signoff run`.
+These runs came before the fourth result bit and the bias core's change; doc/ptest.md,
+doc/crossings.md and doc/kick.md were recorded later from the final circuit.
