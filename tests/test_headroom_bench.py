@@ -7,20 +7,11 @@ from pathlib import Path
 
 import pytest
 
+from deck_control import MeasurementError, control_block
+
 ROOT = Path(__file__).resolve().parents[1]
 HEADROOM = ROOT / "benches" / "headroom.sp"
 DEVICES = {"mn1": "nfet_01v8_lvt", "mn2": "nfet_01v8", "mp1": "pfet_01v8", "mp2": "pfet_01v8"}
-
-
-class MeasurementError(Exception):
-    pass
-
-
-def control_block():
-    blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", HEADROOM.read_text())
-    if len(blocks) != 1:
-        raise MeasurementError(f"{len(blocks)} .control blocks")
-    return blocks[0]
 
 
 def with_values(block, values):
@@ -56,7 +47,7 @@ NOMINAL = {"mn1": (0.40, 0.20, 3.6e-3), "mn2": (0.35, 0.20, 3.6e-3),
 
 
 def test_least_margin_of_the_four(tmp_path):
-    assert run(with_values(control_block(), NOMINAL), tmp_path) == pytest.approx(150.0, abs=1e-6)
+    assert run(with_values(control_block(HEADROOM), NOMINAL), tmp_path) == pytest.approx(150.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("worst", list(DEVICES))
@@ -66,7 +57,7 @@ def test_each_device_can_be_the_worst(worst, tmp_path):
     # 30 mV of margin on this device, the others at 150 mV or more
     size = vdsat + 0.03
     values[worst] = (size if vds > 0 else -size, vdsat, current)
-    assert run(with_values(control_block(), values), tmp_path) == pytest.approx(30.0, abs=1e-6)
+    assert run(with_values(control_block(HEADROOM), values), tmp_path) == pytest.approx(30.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations([40.0, 90.0, 140.0, 190.0])))
@@ -75,23 +66,23 @@ def test_unequal_margins_in_any_order(order, tmp_path):
     for (device, (vds, vdsat, current)), margin in zip(NOMINAL.items(), order):
         size = vdsat + margin / 1000
         values[device] = (size if vds > 0 else -size, vdsat, current)
-    assert run(with_values(control_block(), values), tmp_path) == pytest.approx(40.0, abs=1e-6)
+    assert run(with_values(control_block(HEADROOM), values), tmp_path) == pytest.approx(40.0, abs=1e-6)
 
 
 def test_a_device_in_triode_reads_negative(tmp_path):
     values = dict(NOMINAL)
     values["mp2"] = (-0.25, 0.30, -3.6e-3)
-    assert run(with_values(control_block(), values), tmp_path) == pytest.approx(-50.0, abs=1e-6)
+    assert run(with_values(control_block(HEADROOM), values), tmp_path) == pytest.approx(-50.0, abs=1e-6)
 
 
 def test_a_missing_device_fails(tmp_path):
     values = dict(NOMINAL)
     del values["mp1"]
     with pytest.raises(MeasurementError):
-        run(with_values(control_block(), values), tmp_path)
+        run(with_values(control_block(HEADROOM), values), tmp_path)
 
 
 def test_a_deck_without_its_print_fails(tmp_path):
-    block = "\n".join(line for line in control_block().splitlines() if not line.startswith("print"))
+    block = "\n".join(line for line in control_block(HEADROOM).splitlines() if not line.startswith("print"))
     with pytest.raises(MeasurementError):
         run(with_values(block, NOMINAL), tmp_path)

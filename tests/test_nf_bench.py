@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from deck_control import MeasurementError, control_block
+
 ROOT = Path(__file__).resolve().parents[1]
 NOISE = ROOT / "benches" / "noise.sp"
 CURVES = ROOT / "benches" / "curves.sp"
@@ -18,10 +20,6 @@ DOUBLED = ROOT / "tests" / "faults" / "nf_norm_doubled.patch"
 
 RS = 50.0
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-class MeasurementError(Exception):
-    pass
 
 
 # deck text
@@ -40,13 +38,6 @@ def element_values(path):
         if len(fields) >= 4 and fields[0][0].lower() in "rcl":
             values[fields[0].lower()] = spice_number(fields[3])
     return values
-
-
-def control_block(path):
-    blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", path.read_text())
-    if len(blocks) != 1:
-        raise MeasurementError(f"{path.name}: {len(blocks)} .control blocks")
-    return blocks[0]
 
 
 def source_resistor(path):

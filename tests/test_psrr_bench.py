@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from deck_control import MeasurementError, control_block
+
 ROOT = Path(__file__).resolve().parents[1]
 PSRR = ROOT / "benches" / "psrr.sp"
 MISSION = ROOT / "benches" / "mission.inc"
@@ -23,18 +25,7 @@ SPOTS = {"vdd_out_1m_db": 1e6, "vdd_out_10m_db": 10e6, "vdd_out_15m_db": 15e6, "
          "vdd_out_170m_db": 170e6, "vdd_out_600m_db": 600e6, "vdd_out_900m_db": 900e6}
 
 
-class MeasurementError(Exception):
-    pass
-
-
 # the bench's lines
-
-def control_block(path=PSRR):
-    blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", path.read_text())
-    if len(blocks) != 1:
-        raise MeasurementError(f"{path.name}: {len(blocks)} .control blocks")
-    return blocks[0]
-
 
 def sweeps(block):
     """Frequency points of the block's ac and noise sweeps, in the order that they run."""
@@ -164,7 +155,7 @@ def measure(values, folder, block=None):
     if shutil.which("ngspice") is None:
         raise MeasurementError("ngspice is not on PATH")
     deck = folder / "psrr_case.sp"
-    deck.write_text(CIRCUIT.format(**values) + (block or control_block()) + "\n.end\n")
+    deck.write_text(CIRCUIT.format(**values) + (block or control_block(PSRR)) + "\n.end\n")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True, timeout=120)
@@ -197,14 +188,14 @@ INSIDE = case(supply=(400e6, 3), lowpass=(1.5e9, 4), bandpass=(500e6, 1.5), glp=
 
 
 def test_supply_peak_below_the_band(tmp_path):
-    figures, answer = measure(BELOW, tmp_path), expected(BELOW, control_block())
+    figures, answer = measure(BELOW, tmp_path), expected(BELOW, control_block(PSRR))
     assert 10 < answer["vdd_out_max_mhz"] < 15 and answer["vdd_out_band_max_mhz"] == 170
     assert answer["oob_peak_mhz"] < 20 and db(pad_gain(BELOW, 500e6)) - answer["oob_peak_db"] > 5
     check(figures, answer)
 
 
 def test_supply_peak_inside_the_band(tmp_path):
-    figures, answer = measure(INSIDE, tmp_path), expected(INSIDE, control_block())
+    figures, answer = measure(INSIDE, tmp_path), expected(INSIDE, control_block(PSRR))
     assert 170 < answer["vdd_out_band_max_mhz"] < 900
     assert 170 < answer["vdd_out_max_mhz"] < 900
     assert answer["oob_peak_mhz"] > 900
@@ -212,7 +203,7 @@ def test_supply_peak_inside_the_band(tmp_path):
 
 
 def test_sweeps_hold_the_exact_band_points():
-    _, band, _, noise_band = sweeps(control_block())
+    _, band, _, noise_band = sweeps(control_block(PSRR))
     for hz in (170e6, 600e6, 900e6):
         assert np.any(np.isclose(band, hz, rtol=0, atol=1))
     # the noise figure divides by the band sweep's supply gain point by point
@@ -222,22 +213,22 @@ def test_sweeps_hold_the_exact_band_points():
 def test_the_sources_that_the_bench_alters_exist():
     assert re.search(r"(?m)^VDD VDD VSS \{vdd\}\s*$", MISSION.read_text())
     assert re.search(r"(?m)^VSRC src VSS .*\bac \{srcac\}", BOARD.read_text())
-    block = control_block()
+    block = control_block(PSRR)
     assert re.search(r"(?m)^alter vdd acmag = 1$", block) and re.search(r"(?m)^alter vsrc acmag = 0$", block)
 
 
 def test_bench_that_prints_no_noise_figure_fails(tmp_path):
-    block, count = re.subn(r"(?m)^print vdd_noise_max_nv.*\n", "", control_block())
+    block, count = re.subn(r"(?m)^print vdd_noise_max_nv.*\n", "", control_block(PSRR))
     assert count == 1
     with pytest.raises(MeasurementError, match="0 values of vdd_noise_max_nv"):
         measure(BELOW, tmp_path, block)
 
 
 def test_supply_left_on_in_the_signal_path_is_caught(tmp_path):
-    block, count = re.subn(r"(?m)^alter vdd acmag = 0\n", "", control_block())
+    block, count = re.subn(r"(?m)^alter vdd acmag = 0\n", "", control_block(PSRR))
     assert count == 1
     with pytest.raises(AssertionError):
-        check(measure(BELOW, tmp_path, block), expected(BELOW, control_block()))
+        check(measure(BELOW, tmp_path, block), expected(BELOW, control_block(PSRR)))
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

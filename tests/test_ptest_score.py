@@ -6,20 +6,11 @@ from pathlib import Path
 
 import pytest
 
+from deck_control import MeasurementError, control_block
+
 ROOT = Path(__file__).resolve().parents[1]
 PTEST = ROOT / "benches" / "ptest.sp"
 STROBES = (1.95e-6, 3.95e-6, 5.95e-6, 6.95e-6)
-
-
-class MeasurementError(Exception):
-    pass
-
-
-def control_block():
-    blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", PTEST.read_text())
-    if len(blocks) != 1:
-        raise MeasurementError(f"{len(blocks)} .control blocks")
-    return blocks[0]
 
 
 def pwl_steps(levels, times):
@@ -46,7 +37,7 @@ def circuit(bits, done, windows, vdd=1.8):
 
 def run(bits, done, windows, tmp_path):
     deck = tmp_path / "ptest_case.sp"
-    deck.write_text("ptest known answer\n" + circuit(bits, done, windows) + "\n" + control_block() + "\n.end\n")
+    deck.write_text("ptest known answer\n" + circuit(bits, done, windows) + "\n" + control_block(PTEST) + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     log = result.stdout + result.stderr

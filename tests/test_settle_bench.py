@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from deck_control import MeasurementError, control_block
+
 ROOT = Path(__file__).resolve().parents[1]
 SETTLE = ROOT / "benches" / "settle.sp"
 
@@ -20,17 +22,6 @@ START, RETURN = 100.0, 250.0
 RUN_START, RUN_DIP = 5000.0, 5250.0
 # EN's rise in the start case, its return in the dip case
 EVENT = "({100n + 150n*dip})"
-
-
-class MeasurementError(Exception):
-    pass
-
-
-def control_block():
-    blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", SETTLE.read_text())
-    if len(blocks) != 1:
-        raise MeasurementError(f"{len(blocks)} .control blocks")
-    return blocks[0]
 
 
 def source(node, final, step=0.0, tau=100.0, glitch=None, dip_only=False):
@@ -76,7 +67,7 @@ def deck(waves=None, dead=(0, 0), stack_drop=0.5):
 
 def run(text, tmp_path, block=None):
     path = tmp_path / "settle_case.sp"
-    path.write_text(text + "\n" + (block if block is not None else control_block()) + "\n.end\n")
+    path.write_text(text + "\n" + (block if block is not None else control_block(SETTLE)) + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     log = result.stdout + result.stderr
@@ -228,12 +219,12 @@ def test_event_times_match_the_enable_source():
     assert enable, "no pwl on VEN"
     times = [float(value[:-1]) if value.endswith("n") else float(value) * 1e9 for value in enable[1].split()[0::2]]
     assert times == [0.0, START, START + 0.2, RETURN, RETURN + 0.2]
-    starts = [float(value) * 1e9 for value in re.findall(r"(?m)^let t0 = (\S+)$", control_block())]
+    starts = [float(value) * 1e9 for value in re.findall(r"(?m)^let t0 = (\S+)$", control_block(SETTLE))]
     assert starts == pytest.approx([START, RETURN])
 
 
 def test_a_deck_without_its_print_fails(tmp_path):
-    block = "\n".join(line for line in control_block().splitlines() if not line.startswith("print settle"))
+    block = "\n".join(line for line in control_block(SETTLE).splitlines() if not line.startswith("print settle"))
     with pytest.raises(MeasurementError):
         run(deck(), tmp_path, block)
 
