@@ -382,3 +382,16 @@ cut the FB2 window's sigma at ff_cold to 2.9 mV, and the second gain was set fro
 good die's margin first (4.2 mV over three sigma at ff_cold). The doubled copy then
 reads 4'b1110 at ff_cold only, and the over-fed copies that pass are listed in
 signoff/pending (doc/selftest_upper_bound.md).
+
+Power-down deck on the comparator latch's balanced solution
+-----------------------------------------------------------
+
+A first power-down deck (an op with EN low and IREF at zero, run on the cells at
+commit dae23ec and not kept) read 26 uA at tt and 57 uA at ff_cold. Reading the
+device currents showed the comparator's NOR latch at its balanced DC solution,
+both outputs near 0.9 V and 13 to 27 uA through each gate, which a real latch
+leaves at power-up. A .nodeset and a 1 uA tip on one output did not move the op off
+it at tt and ff_cold, and a power-up transient had not settled its decaps within
+4 us. With the latch resolved at ss_cold, 17 uA remained and was not traced. The
+power-down target stays open in signoff/pending until a deck resolves the latch and
+the remaining current is read.
