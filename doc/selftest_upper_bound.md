@@ -24,9 +24,13 @@ compares it with B's held NOFB peak.
 
 ALOW changes only while RSTA is high, so a gain step never lands on a charging hold
 capacitor. A run takes 66 clocks (6.6 us at 10 MHz). B is read at both FB strobes, so
-its droop (about 1 mV by the second strobe) and the comparator's kickback after the
-first FB strobe (about 2 mV) reach the second comparison, in the direction that makes
-result[3] less likely.
+its droop and the comparator's kickback after the first FB strobe reach the second
+comparison. In a probe copy of the ptest deck at tt (commit 7bbe5f3, waveform read once),
+VREFD 1 ns before the two FB strobes differs by 0.02 mV. The same run shows ALOW
+rising with the second reset at 6.05 us and falling with the run's end at 7.15 us,
+and A still charging at the second strobe: VDET rises by 13 mV over its last 200 ns,
+so A reads about 3 mV under its settled level, in the direction that makes result[3]
+less likely. The first FB strobe has the same 400 ns of charging.
 
 ## Detector A's second gain
 
