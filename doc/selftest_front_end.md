@@ -30,7 +30,7 @@ With the sequencer's schedule (doc/seq_notes.md) the four comparisons are as fol
 | FB | f(G_A A_FB) above VRD rest | f(G_B A_NOFB) above VTH rest | positive only if A_FB exceeds about 1.13 A_NOFB | 1 |
 | FB, second | f(G_A2 A_FB) above VRD rest | as above | positive only if A_FB exceeds about twice A_NOFB | 0 |
 
-Note that with equal NOFB and FB tones the FB difference is negative for any monotonic chain, because G_A is below G_B and dTH adds to B. A die whose feedback is ineffective therefore reads 4'b0010. B is read at both FB strobes, so its droop and the comparator's kickback after the first FB strobe (about 2 mV) reach the second comparison. The upper bound, what it catches and what it does not, is in doc/selftest_upper_bound.md.
+Note that with equal NOFB and FB tones the FB difference is negative for any monotonic chain, because G_A is below G_B and dTH adds to B. A die whose feedback is ineffective therefore reads 4'b0010. B is read at both FB strobes, so its droop and the comparator's kickback after the first FB strobe reach the second comparison (0.02 mV between the two strobes in the whole-circuit ptest at tt). The upper bound, what it catches and what it does not, is in doc/selftest_upper_bound.md.
 
 ## Comparator
 
@@ -61,7 +61,7 @@ The whole-circuit figures of the present circuit (tone at -23 dBm, dTH = 18 mV, 
 | load on IN at 500 MHz, A, B and A's second gain | 31, 15 and 92; 28, 15 and 80; 35, 15 and 104; 34, 14 and 104 fF | as above | tt, ss_hot, ss_cold, ff_cold |
 | supply current of lintu_pkdet from VDD, IBD apart | 36.6, 38.3, 30.5, 35.4 uA | operating point of the cell alone | tt, ss_hot, ss_cold, ff_cold |
 
-In the characterisation deck, OUT is a 40 ohm source into 1 pF that moves from 0.5 V (off) to 0.75 V (on) at the start of NOFB, and the sequencer's schedule is played from PWL sources through 100 ohm. Its tones are those of ptest at ss_hot, and VREF is exactly VDD/2. The differences are read 2 ns before each strobe. B's droop is measured from 20 ns after it starts holding. After the FB strobe, B moves by about 2 mV from the comparator's kickback. B is now read again at the second FB strobe, where this kickback and about 1 mV of droop make result[3] less likely to set; the deck was not rerun with the fourth strobe.
+In the characterisation deck, OUT is a 40 ohm source into 1 pF that moves from 0.5 V (off) to 0.75 V (on) at the start of NOFB, and the sequencer's schedule is played from PWL sources through 100 ohm. Its tones are those of ptest at ss_hot, and VREF is exactly VDD/2. The differences are read 2 ns before each strobe. B's droop is measured from 20 ns after it starts holding. After the FB strobe, B moved by about 2 mV from the comparator's kickback in this deck. B is now read again at the second FB strobe; in the whole-circuit ptest at tt (commit 7bbe5f3) VREFD differs by only 0.02 mV between the two FB strobes. This deck was not rerun with the fourth strobe.
 
 The mismatch samples were run on a copy of the ptest deck with the kit's mismatch switch on, because no row asks for ptest samples. Most of the spread of the OFF window comes from VREF, whose distance from VDD/2 varies by about 1.15 mV (sigma) with the bias block's mismatch. The detector pair's own share is what remains once that is taken out. With 3.44 mV for the comparator and 0.31 mV for the pair, three sigma is about 10.4 mV, which the OFF window (13.0 mV at ff_cold) and the other two windows clear at every corner.
 
