@@ -8,12 +8,28 @@ PTEST_FIGURES := out_nofb_pp out_fb_pp out_fb2_pp window_off_mv window_nofb_mv w
 
 include mk/seq.mk
 
-.PHONY: all setup bench test signoff kick ptest ptest-nofb ptest-overfed ptest-mc crossings plots psrr clean
+# drawn cells: layout/CELL.tcl, run by Magic with the kit's device generators, writes build/layout/CELL.gds
+LAYOUT_CELLS := lintu_cg lintu_opl lintu_buf
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all layout setup bench test signoff kick ptest ptest-nofb ptest-overfed ptest-mc crossings plots psrr clean
 
 all: seq
 
 setup:
 	bash .ci/setup
+
+# every drawn cell from its script, each in a fresh folder (Magic would reload a saved .mag)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
+	@test -f "$(MAGICRC)" || { echo "layout: no sky130A.magicrc under PDK_ROOT='$(PDK_ROOT)'" >&2; exit 1; }
+	rm -rf build/layout/$*.run $@ && mkdir -p build/layout/$*.run
+	cd build/layout/$*.run && echo 'set gds_out ../$*.gds; source ../../../layout/paint.tcl; source ../../../layout/$*.tcl; quit -noprompt' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > ../$*.log 2>&1
+	@if grep -q "^Error\|invalid command\|can't read\|wrong # args" build/layout/$*.log; then \
+	  echo "layout: Magic reported an error for $* (build/layout/$*.log)" >&2; grep "^Error\|invalid command\|can't read\|wrong # args" build/layout/$*.log >&2; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "layout: $* wrote no GDS (build/layout/$*.log)" >&2; exit 1; }
 
 # main job: the amplifier's benches at typical
 bench: seq
