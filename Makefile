@@ -4,20 +4,26 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/lintu.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold
+TWOTONE_FIGURES := iip3_low_dbm iip3_high_dbm iip2_diff_dbm iip2_sum_dbm iip3_dbm iip2_dbm fund_slope im3_low_slope im3_high_slope im2_diff_slope im2_sum_slope
 PTEST_FIGURES := out_nofb_pp out_fb_pp out_fb2_pp window_off_mv window_nofb_mv window_fb_mv window_fb2_mv result_word bit_errors
 
 include mk/seq.mk
 
 # drawn cells: layout/CELL.tcl, run by Magic with the kit's device generators, writes build/layout/CELL.gds
-LAYOUT_CELLS := lintu_cg lintu_opl lintu_buf
+LAYOUT_CELLS := lintu_buf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout setup bench test signoff kick ptest ptest-nofb ptest-overfed ptest-mc crossings plots psrr clean
+.PHONY: all layout layout-png two-tone setup bench test signoff kick ptest ptest-nofb ptest-overfed ptest-mc crossings plots psrr clean
 
 all: seq
 
 setup:
 	bash .ci/setup
+
+# a PNG of each drawn cell for the datasheet (doc/layout_CELL.png), with the kit's KLayout colours
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: layout
+	for cell in $(LAYOUT_CELLS); do $(LAYOUT_PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/layout_$$cell.png 800 || exit 1; done
 
 # every drawn cell from its script, each in a fresh folder (Magic would reload a saved .mag)
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -36,13 +42,14 @@ bench: seq
 	$(SIGNOFF) sim $(CONFIG) ac noise zin loop settle idd headroom --corner tt --samples 0 --out build/bench
 
 # the project's own tests, then the whole sign-off run and the open items
-test: seq
+test: seq layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+	for cell in $(LAYOUT_CELLS); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: seq
+signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)
 
 # start-up with OUTD kicked to each rail, every corner (results in doc/kick.md)
@@ -113,6 +120,12 @@ psrr:
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) psrr --corner $(CORNERS) --samples 0 -j 2 --out build/psrr | tee build/psrr.log
 	$(PYTHON) tools/record.py psrr build/psrr.log doc/psrr.md $(PSRR_FIGURES)
+
+# transistor two-tone at tt on the extracted core, beside the model's intercepts (doc/twotone.md)
+two-tone: seq layout
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) twotone model --corner tt --samples 0 -j 2 --out build/twotone | tee build/twotone.log
+	$(PYTHON) tools/record.py two-tone build/twotone.log doc/twotone.md $(TWOTONE_FIGURES)
 
 # datasheet curves at three corners (doc/curves.png)
 plots: seq

@@ -1,12 +1,14 @@
 * LINTU board and tester: 50 ohm source, DC block, pads, chokes, mixer load, IREF
 * Nodes: src (source EMF), INN, INP, OUT. lch is the choke inductance.
-.param lch=135n vtone=0 srcac=1
+.param lch=135n vtone=0 srcac=1 vtone2=0
 .param rch={2*3.14159265*170e6*lch/30}
 
 * source and DC block
 * RS is noiseless. The noise benches count the source's 4kT0Rs at 290 K in
 * their NF formula, whatever the corner temperature.
-VSRC src VSS dc 0 ac {srcac} sin(0 {vtone} 500e6)
+VSRC src src2 dc 0 ac {srcac} sin(0 {vtone} 500e6)
+* second tone generator in series, off unless a two-tone deck sets vtone2
+VSRC2 src2 VSS dc 0 sin(0 {vtone2} 610e6)
 RS src sdc 50 noisy=0
 CDC sdc INN 1n
 

@@ -1,4 +1,4 @@
-* lintu_ana: LINTU analog top with pre-layout wire loads
+* lintu_ana: LINTU analog top with pre-layout wire loads where a block is not drawn
 .subckt lintu_ana INN INP OUT IREF EN FBEN VTH RSTA RSTB TRKB ALOW CMPCLK CMPQ CMPQB VDD VSS
 
 XCG INN INP OUTD VMID VGN VGP VCN VBF FBEN VDD VSS lintu_cg
@@ -8,12 +8,10 @@ XBIAS IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
 XPKD OUT VRD VTH RSTA RSTB TRKB ALOW IBD VDET VREFD VDD VSS lintu_pkdet
 XCMP VDET VREFD CMPCLK CMPQ CMPQB VDD VSS lintu_cmp
 
-* pre-layout wire loads (estimates); each goes when the block at its end is drawn
-CWINN INN VSS 20f
-CWINP INP VSS 20f
-CWOUTD OUTD VSS 15f
+* pre-layout wire loads (estimates) of the wires between blocks. INN, INP, OUTD and VGP join
+* only drawn cells and the pads, so their loads now come from the extracted cells; the others
+* still run to a block that is drawn by schematic only.
 CWOUT OUT VSS 20f
-CWVGP VGP VSS 10f
 CWVGN VGN VSS 10f
 CWVCN VCN VSS 5f
 CWVBF VBF VSS 5f

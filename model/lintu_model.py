@@ -722,8 +722,9 @@ def figures(op, board, p, grids, transistor):
     to_dbm = lambda v_outd: available_power_dbm(v_outd / source_to_outd, rs)
     out["iip3_frontend_dbm"] = worst([fe["im3_low"], fe["im3_high"]])
     out["iip3_buffer_dbm"] = worst([to_dbm(buf["ip3_low_v"]), to_dbm(buf["ip3_high_v"])])
-    out["iip3_dbm"] = worst([cascade_ip3_dbm(fe["im3_low"], to_dbm(buf["ip3_low_v"])),
-                             cascade_ip3_dbm(fe["im3_high"], to_dbm(buf["ip3_high_v"]))])
+    out["iip3_low_dbm"] = cascade_ip3_dbm(fe["im3_low"], to_dbm(buf["ip3_low_v"]))
+    out["iip3_high_dbm"] = cascade_ip3_dbm(fe["im3_high"], to_dbm(buf["ip3_high_v"]))
+    out["iip3_dbm"] = worst([out["iip3_low_dbm"], out["iip3_high_dbm"]])
     out["iip2_diff_dbm"] = cascade_ip2_dbm(fe["im2_diff"], to_dbm(buf["ip2_diff_v"]))
     out["iip2_sum_dbm"] = cascade_ip2_dbm(fe["im2_sum"], to_dbm(buf["ip2_sum_v"]))
     out["iip2_dbm"] = worst([out["iip2_diff_dbm"], out["iip2_sum_dbm"]])
@@ -755,7 +756,8 @@ def main():
     print(f"parameters: gmN {p['gmn']*1e3:.2f} mS, gmP {p['gmp']*1e3:.2f} mS, gmF {p['gmf']*1e3:.2f} mS, "
           f"RL {p['rl']:.1f} ohm, rout {p['rout']/1e3:.2f} kohm, Cout {p['cout']*1e15:.0f} fF, "
           f"g/a {p['gamma_t']:.2f} (CG) {p['gamma_f']:.2f} (MF), transistor gain {transistor['tr_gain_db']:.2f} dB")
-    for name in ("gain_600_db", "gain_error_db", "nf_spec_db", "nf_full_db", "iip3_dbm", "iip2_dbm"):
+    for name in ("gain_600_db", "gain_error_db", "nf_spec_db", "nf_full_db", "iip3_dbm", "iip2_dbm",
+                 "iip3_low_dbm", "iip3_high_dbm", "iip2_diff_dbm", "iip2_sum_dbm"):
         print(f"{name} = {out[name]:.3f}")
     return 0
 

@@ -46,3 +46,12 @@ def test_table_with_a_figure_no_run_printed_fails():
 def test_mismatch_ranges_are_kept_whole():
     rows = record.parse("ptest ss_hot mismatch: bit_errors=0..1(sigma 0.3), result_word=2..6(sigma 1.2)\n")
     assert rows == [("ptest", "ss_hot mismatch", {"bit_errors": "0..1(sigma 0.3)", "result_word": "2..6(sigma 1.2)"})]
+
+
+def test_views_quote_signoff():
+    assert record.views(LOG) == ["Schematic of lintu_cg"]
+
+
+def test_log_without_views_fails():
+    with pytest.raises(ValueError):
+        record.views("kick_high tt: outd_start=1.8\\n")
