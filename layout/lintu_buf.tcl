@@ -64,7 +64,8 @@ place $inverter_n XMEI 59.5 55
 pin VSS metal1 0 0 $width 2
 pin VDD metal1 0 58 $width $height
 
-# OUTD on both bottom plates, top plates joined towards the follower gate
+# coupling capacitor: two equal squares, OUTD on both bottom plates, top plates joined
+# towards the follower gate
 rect metal3 0.395 32.2 24.605 33.6
 pin OUTD metal3 0 31 1 35
 rect metal4 21.5 12 24.2 54
@@ -72,8 +73,10 @@ rect metal4 21.5 54.55 26.85 55.6
 via via3 26.5 55.1 0.2 xy xy
 stack 26.5 55.1
 
-# follower: fingers 1 to 12 live, 0 and 13 dummies with gate, drain and source on OUT;
-# gates alternate between top and bottom pads at l=0.15
+# follower: fingers 1 to 12 live between two dummies (0 and 13) whose gate, drain and source
+# are all on OUT, so every live finger sees the same neighbours. LVS drops the dummies as
+# shorted and the extracted netlist keeps them. Gates alternate between top and bottom pads
+# at l=0.15, so both bars are joined on met2 round the left.
 set sf_x0 32.14
 rect metal1 26.3 55.16 37.805 55.39
 rect metal1 33.195 44.61 38.285 44.84
@@ -108,13 +111,18 @@ rect metal2 31.7 24 43.3 36.1
 rect metal2 38 45.3 $width 48.6
 pin OUT metal2 [expr {$width - 1}] 45.3 $width 48.6
 
-# diode and enable clamp next to the sink: IBB on the diode's left strip and top pad
+# diode next to the sink at the same l and orientation. It stays one 1 um finger against
+# the sink's 10 um ones because IBB is fixed at 20 uA, and its narrow-width threshold shift
+# sets the ratio at about 180:1 at tt rather than 140:1 (a 10 um diode gives 13.8 of 14).
+# The schematic's 3.3 mA already carries that shift, which moves over corners and mismatch.
 rect metal1 45.69 39.9 46.1 40.89
 rect metal1 45.97 40.66 46.43 42.39
 rect metal1 46.6 38.6 46.95 39.6
 rect li 43.6 39 45.4 41
-rect li 45.5 37.8 46.9 38.7
 via via1 45.805 40.0 0.13 y y
+
+# enable clamp below the diode: drain up to IBB on met2, gate from the bottom pad to enb
+rect li 45.5 37.8 46.9 38.7
 via via1 45.98 36.5 0.13 y y
 rect metal2 45.675 36.32 46.11 40.18
 via via1 46.42 36.5 0.13 y y
@@ -153,7 +161,8 @@ stack 26.8 28.0
 rect metal3 26.5 27.6 57.9 28.4
 rect metal3 57.3 27.6 57.9 29.7
 
-# VBB divider: six lower strips in series from VSS at the left to VBB at the right
+# VBB divider: upper and lower strips side by side at one width and orientation, so the
+# ratio tracks. The six lower strips run in series from VSS at the left to VBB at the right.
 set rb_x0 50.075
 set rb_top 41.8
 set rb_bottom 28.65
