@@ -395,3 +395,46 @@ it at tt and ff_cold, and a power-up transient had not settled its decaps within
 4 us. With the latch resolved at ss_cold, 17 uA remained and was not traced. The
 power-down target stays open in signoff/pending until a deck resolves the latch and
 the remaining current is read.
+
+Drawn buffer: plate side and divider widths
+-------------------------------------------
+
+The first drawing of lintu_buf needed three schematic changes. The MIM generator stops
+at 30 um a side, so the 2 pF coupling capacitor is two 22.35 um MIMs in parallel. No
+res_high_po generator draws w=1, so the VBB divider moved to w=0.69 strips with l scaled
+(VBB moved from 1.4982 to 1.4980 V at tt). The lower leg is six strips in series in both
+the schematic and the layout, so both carry the same resistor heads.
+
+The coupling capacitor's bottom plates sit on OUTD, the driven side. Extracted, they
+put 21.7 fF of OUTD on VSS, and the pad-to-OUTD gain at 900 MHz fell by 0.22 dB at tt
+(whole amplifier 19.78 to 19.49 dB lowest in the band, ``ac`` at tt in a scratch
+configuration with the buffer drawn, commit c09989a). The other side would cost about
+0.09 dB flat through gb's divider against the follower's gate. We kept the plates on
+OUTD, since the gain row keeps 4.7 dB of margin, and the loss is listed here.
+
+Layout fault: parasitics that no row sees
+-----------------------------------------
+
+The planted layout fault was to be a wiring slip of the stage (MF's gate wire beside
+INN, or OUTD the long way round). Before drawing it, each candidate's wiring was added
+to the schematic as a capacitor in scratch copies and run through ``ac``, ``zin`` and
+``noise`` at ss_cold and ff_cold (ss_hot too for the last three, no mismatch, circuit
+of f9291c7). No row moved past its limit:
+
+=========================  ==========================================================
+added capacitance          worst figure
+=========================  ==========================================================
+150 fF OUTD to VSS         gain 17.8 dB (ss_cold), S11 -11.0 dB, Re(Zin) 2.29 ohm
+100 fF OUTD to INN         gain 18.1 dB, S11 -10.4 dB (ss_cold), Re(Zin) 2.21 ohm
+50 fF gf to INN            gain 18.5 dB, S11 -10.2 dB (ss_cold), Re(Zin) 2.03 ohm
+300 fF gf to VSS           gain 17.3 dB, S11 -9.1 dB (ss_hot), NF 3.41 dB
+=========================  ==========================================================
+
+The core tolerates more wiring than a drawn slip adds, so a wiring fault is no test of
+the extracted sign-off. What the extracted netlist alone carries and LVS does not
+compare is a resistor's body: signoff's LVS matches resistors by their terminals. RL's
+two strips drawn at two thirds of the unit length gave S11 -8.66 dB at ss_hot, and at
+half length -7.80 dB at ss_hot (row s11 missed; NF 3.62 dB). That slip is the planned
+layout fault, once the stage is drawn (signoff/pending, fault-layout). In a drawing
+script the strip length also sets where its heads are, so the fault must move the heads'
+wires with it, or LVS fails first.
