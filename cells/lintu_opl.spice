@@ -26,8 +26,13 @@ XMTD IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.5
 XMT tl IBO VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMI1 dl sp tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMI2 VGP sn tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XML1 dl dl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML2 VGP dl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the pair's end dummies share a drain strip with XMI2, so they stay in the netlist (off, gate at VDD)
+XMID VGP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* mirror drawn as two 2/4 fingers each, interdigitated with the other device
+XML1 dl dl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XML2 VGP dl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* the mirror's end dummies share a drain strip with XML2 (off, gate at VSS)
+XMLD VGP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTO IBO enbuf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CGP: dominant pole and MP1's RF ground, 8.4 pF to VDD
