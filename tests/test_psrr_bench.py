@@ -212,7 +212,9 @@ def test_sweeps_hold_the_exact_band_points():
 
 def test_the_sources_that_the_bench_alters_exist():
     assert re.search(r"(?m)^VDD VDD VSS \{vdd\}\s*$", MISSION.read_text())
-    assert re.search(r"(?m)^VSRC src VSS .*\bac \{srcac\}", BOARD.read_text())
+    assert re.search(r"(?m)^VSRC src src2 .*\bac \{srcac\}", BOARD.read_text())
+    # the second tone generator in series carries no AC source of its own
+    assert re.search(r"(?m)^VSRC2 src2 VSS dc 0 sin\(", BOARD.read_text())
     block = control_block(PSRR)
     assert re.search(r"(?m)^alter vdd acmag = 1$", block) and re.search(r"(?m)^alter vsrc acmag = 0$", block)
 

@@ -26,3 +26,20 @@ def test_splice_needs_one_block(readme):
 def test_garbled_table_fails():
     with pytest.raises(ValueError):
         readme_table.block("not a table", "run")
+
+
+def test_views_split_drawn_from_schematic(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[library]\ncells = ["a", "b", "c"]\n[[cell]]\nname = "b"\nlayout = "b.gds"\n')
+    assert readme_table.views(config) == (["b"], ["a", "c"])
+
+
+def test_cell_section_needs_an_area(tmp_path):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "table.md").write_text(TABLE)
+    (tmp_path / "run" / "report.json").write_text('{"name": "x", "verdict": "PASS", "figures": {}}')
+    with pytest.raises(ValueError):
+        readme_table.cell_section(spec / "table.md")
+    (tmp_path / "run" / "report.json").write_text('{"name": "x", "verdict": "PASS", "figures": {"x.area_um2": 12.5}}')
+    assert "12.5 um2" in readme_table.cell_section(spec / "table.md")

@@ -112,13 +112,17 @@ bias lines, which the model holds as ideal RF grounds: with VGN, VGP, VCN and VB
 The noise factors leave out the buffer, the bias lines, VMID's driver and flicker noise, so they
 read lower than the noise bench (2.70 dB at tt, 3.15 dB at ss_hot).
 
-The model reads IIP3 higher than a transistor two-tone run does. A one-off run outside signoff on
-the circuit of commit 99d2865 (the loop's later change does not reach 600 MHz), with a second tone
-source in series with the board's, 600 and 610 MHz at -35, -30 and -25 dBm
-per tone, gave -11.1, -11.1, -11.3 and -9.7 dBm at -30 dBm per tone (tt, ss_hot, ff_cold,
-ss_cold), with IM3 slopes of 2.5 to 2.9 over the three levels. The model's polynomials are
-quasi-static and swept over +-0.15 V of OUTD, while two tones of -30 dBm each swing OUTD by
-about 0.3 V peak at 600 MHz. The make target for this comparison is not built yet (signoff/pending).
+The model reads IIP3 higher than a transistor two-tone run does. `make two-tone`
+(benches/twotone.sp through `signoff sim`, doc/twotone.md) puts a second tone source in series
+with the board's, at 600 and 610 MHz and -40, -35 and -30 dBm per tone, and reads the products at
+OUT by a DFT over 200 ns after 300 ns of settling; tests/test_twotone_bench.py runs the same lines
+on a polynomial amplifier with known intercepts. At tt, with the buffer drawn (commit ab2c114),
+the transistors give IIP3 -9.1 dBm (worst side) against the model's -7.6 dBm, and IIP2 +2.8 dBm
+(difference product) against the model's +0.8 dBm. The run's IM3 slopes are 3.3 rather than 3 and
+the fundamental's 0.98, so the stage is not yet purely third-order at these levels; at -50 to
+-40 dBm, the model's levels, the transient's integration error sets the floor (a scratch run at
+reltol 1e-6 read IM3 slopes of 2.6). The model's polynomials are quasi-static and swept over
++-0.15 V of OUTD, while two tones of -30 dBm each swing OUTD by about 0.3 V peak at 600 MHz.
 
 The IM2 difference product at 10 MHz includes VMID's impedance but not the operating-point loop,
 whose gain there is still about 0.2. The polynomials are quasi-static; the cascode nodes' poles
