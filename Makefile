@@ -10,7 +10,7 @@ PTEST_FIGURES := out_nofb_pp out_fb_pp out_fb2_pp window_off_mv window_nofb_mv w
 include mk/seq.mk
 
 # drawn cells: layout/CELL.tcl, run by Magic with the kit's device generators, writes build/layout/CELL.gds
-LAYOUT_CELLS := lintu_opl lintu_buf
+LAYOUT_CELLS := lintu_cg lintu_opl lintu_buf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all layout layout-png two-tone setup bench test signoff kick ptest ptest-nofb ptest-overfed ptest-mc crossings plots psrr clean

@@ -8,7 +8,8 @@ tester and returns a 4-bit word.
 
 The loop (lintu_opl) and the buffer (lintu_buf) are drawn, and every figure of the whole
 amplifier below simulates their extracted netlists with the other blocks as schematics
-(estimated wire loads between blocks); the stage (lintu_cg) is not drawn into CI yet. Each
+(estimated wire loads between blocks). The stage (lintu_cg) is drawn and passes its own
+checks, but the whole amplifier still simulates its schematic (signoff/pending, layout). Each
 table names the run that made it. Figures marked schematic come from runs before the cells
 were drawn.
 
@@ -85,11 +86,14 @@ triode at an earlier commit (4ae6ff3), with gain, S11 and NF still inside their 
 
 | cell | size | area | DRC, LVS and own row |
 |---|---|---|---|
+| lintu_cg | 55.0 x 50.2 um | 2761 um2 | pass (`signoff run signoff/lintu_cg.toml`); not yet the whole amplifier's view |
 | lintu_opl | 99.5 x 60 um | 5970 um2 | pass (`signoff run signoff/lintu_opl.toml`) |
 | lintu_buf | 65 x 60 um | 3900 um2 | pass (`signoff run signoff/lintu_buf.toml`) |
 
 doc/layout.md gives the matching as drawn, each cell's own row at three corners, schematic
 against extracted, and the wiring capacitance of the main nets.
+
+![lintu_cg as drawn](layout_lintu_cg.png)
 
 ![lintu_opl as drawn](layout_lintu_opl.png)
 

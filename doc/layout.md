@@ -12,10 +12,46 @@ on the cell alone. The PNGs here come from `make layout-png` (tools/layout_png.p
 |---|---|---|---|---|
 | lintu_opl | 99.5 x 60 um | 5970 um2 | OTA offset, at most 6 mV | drawn, in CI |
 | lintu_buf | 65 x 60 um | 3900 um2 | follower gain OUTD to OUT at 900 MHz, at least -3.3 dB | drawn, in CI |
-| lintu_cg | | | stage input conductance at 600 MHz | not in CI yet (signoff/pending, layout) |
+| lintu_cg | 55.0 x 50.2 um | 2761 um2 | Re(Yin) at INN, 600 MHz, feedback on, 9.5 to 42 mS | own configuration in CI; the whole amplifier still simulates its schematic (signoff/pending, layout) |
 
 The areas are the LVS check's figure from `signoff run signoff/CELL.toml` at the commit that
-merged each cell (e53e939).
+merged each cell (e53e939, and 01393ce for lintu_cg).
+
+## lintu_cg
+
+![lintu_cg](layout_lintu_cg.png)
+
+The input devices MN1 and MP1 sit on the pad side (left), each with its cascode beside it, and
+the two drains meet at OUTD through a short met3 link to the right edge. MN1 is 20 live fingers
+with a dummy at each end (gates and outer strips on VSS), MP1 25 with dummies on VDD, and MF four
+fingers of w=3 l=0.5, the finger of its bias replica, with dummies on VSS. The dummies share
+diffusion with live fingers, so the schematic lists them. RL's two strips and MF's four
+degeneration strips are one row of identical vertical 1.41 x 2.96 um units with a dummy strip at
+each end on VSS. CF's bottom plate is on OUTD and CN's on INN, the driven sides. RBF is an
+eight-segment snake that extracts at 104.1 um. MF's gate node and its cluster (CF, MF, RBF and
+the FBEN switch) sit away from the INN and OUTD wiring.
+
+Input conductance at INN, INP tied to it for AC, 600 MHz (row cg_gin, mS, feedback on / off):
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 20.12 / 41.87 | 21.10 / 40.66 |
+| ss_hot | 25.23 / 44.75 | 25.86 / 43.36 |
+| ff_cold | 15.64 / 40.09 | 16.95 / 39.53 |
+
+The limits are the conductances for which S11 stays at -9 dB or better against 50 ohm with the
+susceptance tuned out, 1 dB inside the s11 row. The bench biases the cell from the schematic
+bias block with an ideal, clamped stand-in for the loop (stack 3.593 mA at tt, as in the whole
+amplifier), and reads 20 mS with a 50 ohm resistor in the cell's place.
+
+With the extracted stage in a scratch configuration (tt / ss_hot / ff_cold, commit 8979001,
+pre-layout loads still in place), the whole amplifier gives gain at 600 MHz of 21.83 / 21.73 /
+21.22 dB against 22.32 / 22.18 / 21.62 dB on the schematic, S11 -11.84 / -11.03 / -11.29 dB,
+NF 2.76 / 3.28 / 2.16 dB, lowest Re(Zin) 1.99 / 2.19 / 1.78 ohm and loop phase margin 64.0 /
+71.0 / 55.3 deg (worst of ten mismatch samples). Every row holds. About 0.17 dB of the 0.49 dB
+gain loss is capacitance that Magic puts between the MIMs' plates (32.5 fF for a bare 19 um MIM,
+about 0.09 fF/um2), which the kit's MIM model may already hold; about 0.17 dB is OUTD's load from
+the cascodes' finger strips (85 fF), and the rest the extracted junctions and input strips.
 
 ## lintu_opl
 
@@ -71,9 +107,12 @@ place the bench reads -16.725 dB at 900 MHz, as computed by hand.
 
 Wiring capacitance of the drawn cells (fF, from `signoff extract`):
 
-| net | lintu_opl | lintu_buf |
-|---|---|---|
-| OUTD | 1.0 | 114 (91 to gb beside the MIMs, 21.7 to VSS from the bottom plates) |
-| VGP | 146.7 | |
-| OUT | | 62 |
-| gb | | 105 |
+| net | lintu_cg | lintu_opl | lintu_buf |
+|---|---|---|---|
+| OUTD | 163 (43.5 to gf and 33 to INN across the MIMs, 41 to p1, 17.5 to n1, 19 to VSS) | 1.0 | 114 (91 to gb beside the MIMs, 21.7 to VSS from the bottom plates) |
+| INN | 93 | | |
+| INP | 51 | | |
+| gf | 53 | | |
+| VGP | | 146.7 | |
+| OUT | | | 62 |
+| gb | | | 105 |
