@@ -447,3 +447,59 @@ findings.
        final circuit; the front end's note corrected.
      - doc/ptest.md, doc/ptest-mc.md, doc/ptest-overfed.md,
        doc/ptest-nofb.md, doc/selftest_front_end.md.
+
+Findings while drawing the core
+-------------------------------
+
+These were found while the stage, the loop and the buffer were drawn and extracted
+(doc/layout.md). They were not put to a separate reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L-1
+     - high
+     - Two planted circuit faults (mf_gate_grounded, mf_doubled) patch the
+       stage's schematic. Once the whole amplifier simulates the extracted
+       stage, neither patch would reach the simulation.
+     - None yet. The whole amplifier keeps the stage's schematic until the
+       faults move into its drawing; the stage passes its own DRC, LVS and
+       row meanwhile.
+     - signoff/pending (layout).
+   * - L-2
+     - medium
+     - Wiring slips of the stage (OUTD the long way round, MF's gate beside
+       INN) moved no row past its limit when tried on the schematic, so they
+       cannot be the planted layout fault.
+     - The candidate is RL drawn at half its unit length, which LVS does not
+       compare and which missed s11 on the schematic.
+     - doc/design_notes.rst; signoff/pending (fault-layout).
+   * - L-3
+     - medium
+     - The extracted stage lowers the gain at 600 MHz by 0.49 dB. About a
+       third is capacitance that Magic puts between the MIM plates (0.09
+       fF/um2), which the kit's MIM model may already count.
+     - Left as extracted, since every row holds; not resolved whether it is
+       counted twice.
+     - doc/layout.md.
+   * - L-4
+     - low
+     - The OTA offset limit of the loop's own row is 6 mV, the settling band
+       less two sigma of the pair; at three sigma (4 mV) the schematic misses
+       at ff_cold (4.8 mV).
+     - Held at two sigma and stated in the row's text; the settle row with
+       mismatch covers the loop as a whole.
+     - signoff/lintu_opl.toml; settle row.
+   * - L-5
+     - low
+     - The buffer's coupling capacitor has its bottom plates on OUTD, which
+       costs 0.22 dB of pad-to-OUTD gain at 900 MHz; on gb it would cost about
+       0.09 dB.
+     - Kept on OUTD, the driven side, with the gain row's margin of 4.7 dB.
+     - doc/design_notes.rst.

@@ -89,15 +89,18 @@ of signoff/lintu.limits.toml, a locked copy of the specification's limits, and
 judges each row. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The run above ends SIGNOFF PASS, but on schematics: the specification judges gain,
-noise figure, S11 and supply current on the extracted layout of the stage, the loop
-and the buffer, and nothing is drawn yet. Those parts, the layout fault and the
-transistor two-tone target are open items in signoff/pending, so no release is cut.
+The whole-amplifier run simulates the drawn loop and buffer from their extracted netlists
+and the stage, the bias block, the detectors and the comparator from their schematics. Each
+drawn cell has its own configuration (signoff/lintu_cg.toml, lintu_opl.toml, lintu_buf.toml)
+with DRC in the kit's KLayout deck and Magic's rules, LVS, and one row on the cell alone;
+`make test` runs all four. The specification judges gain, noise figure, S11 and supply current
+on the extracted stage too, and the stage is not yet that run's view; that, the layout fault,
+and the other items in signoff/pending keep a release from being cut.
 
 ## Running it
 
 On a fresh machine of the project's kind (ngspice 45, Icarus, Yosys, OpenROAD
-flow and the SKY130 kit installed), from the project root:
+flow, Magic and the SKY130 kit installed), from the project root:
 
 ```
 bash .ci/setup && make bench     # the amplifier's benches at typical
@@ -119,6 +122,8 @@ Longer runs are make targets whose results are committed in doc/:
 | make ptest-mc | self-test with 10 mismatch samples at every corner | doc/ptest-mc.md |
 | make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |
 | make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, and at fast with low passives | doc/crossings.md |
+| make two-tone | transistor two-tone IIP3 and IIP2 at 600 and 610 MHz at tt, beside the model's | doc/twotone.md |
+| make layout-png | a PNG of each drawn cell from its GDS (tools/layout_png.py) | doc/layout_CELL.png, shown in doc/datasheet.md |
 | make psrr | VDD-to-OUT gain, the out-of-band gain peak and the supply noise that NF allows, every corner | doc/psrr.md |
 
 ## Layout of the repository
@@ -126,9 +131,10 @@ Longer runs are make targets whose results are committed in doc/:
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and lintu_ana.spice, the analog top with its pre-layout wire loads |
+| layout/ | one Magic script per drawn cell (lintu_cg, lintu_opl, lintu_buf) on the kit's device generators; `make layout` writes build/layout/CELL.gds (doc/layout.md) |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks (one per sign-off figure), board.inc (board and tester), the sequencer's d_cosim wrapper |
-| signoff/ | lintu.toml (cells and benches), lintu.limits.toml (locked limits), pending (open items) |
+| signoff/ | lintu.toml (cells and benches), lintu.limits.toml (locked limits), one kind-analog configuration per drawn cell, pending (open items) |
 | tests/ | the project's own tests; tests/cases/ holds inputs written here, tests/faults/ planted bugs applied to copies |
 | model/ | the Python model (a sign-off command bench) and the front end's joint design scan (doc/design_scan.md) |
 | flow/ | the sequencer's stock OpenROAD flow script and its report parser |

@@ -3,8 +3,10 @@
 The stage, the operating-point loop and the buffer are drawn by one Magic script each
 (layout/CELL.tcl), from the kit's own device generators and a few painting words in
 layout/paint.tcl. `make layout` writes build/layout/CELL.gds, and CI builds it before the
-sign-off run. Every bench of signoff/lintu.toml then simulates the drawn cells' extracted
-netlists (capacitance only), and each drawn cell has its own configuration,
+sign-off run. Every bench of signoff/lintu.toml simulates the extracted netlists (capacitance
+only) of lintu_opl and lintu_buf; lintu_cg is still simulated there from its schematic, because
+two of the planted circuit faults patch that schematic (signoff/pending, layout). Each drawn
+cell has its own configuration,
 signoff/CELL.toml, with DRC in the kit's KLayout deck and Magic's rules, LVS, and one row
 on the cell alone. The PNGs here come from `make layout-png` (tools/layout_png.py).
 
