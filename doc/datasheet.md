@@ -6,12 +6,15 @@ with board chokes to both supplies, and drives an on-chip mixer input of about
 1 pF. A production self-test reads the amplifier with a 500 MHz tone from the
 tester and returns a 4-bit word.
 
-The loop (lintu_opl) and the buffer (lintu_buf) are drawn, and every figure of the whole
-amplifier below simulates their extracted netlists with the other blocks as schematics
-(estimated wire loads between blocks). The stage (lintu_cg) is drawn and passes its own
-checks, but the whole amplifier still simulates its schematic (signoff/pending, layout). Each
-table names the run that made it. Figures marked schematic come from runs before the cells
-were drawn.
+The loop (lintu_opl) and the buffer (lintu_buf) are drawn, and the README's results table
+(CI at commit 2b8d43f) simulates their extracted netlists with the other blocks as
+schematics (estimated wire loads between blocks). The stage (lintu_cg) is drawn and passes
+its own checks, but the whole amplifier still simulates its schematic (signoff/pending,
+layout). Each table below names the run that made it; the performance table and the supply
+currents are still those of the schematic run at 7fee3bc (signoff/pending,
+datasheet-ranges), the curves (doc/curves.png, tools/plot_curves.py) are from `make plots` at
+7bbe5f3 (schematic), and the pin levels and cell areas come from runs with the loop and buffer
+extracted.
 
 ## Pins (lintu_ana)
 
