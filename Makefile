@@ -121,7 +121,8 @@ psrr:
 	$(SIGNOFF) sim $(CONFIG) psrr --corner $(CORNERS) --samples 0 -j 2 --out build/psrr | tee build/psrr.log
 	$(PYTHON) tools/record.py psrr build/psrr.log doc/psrr.md $(PSRR_FIGURES)
 
-# transistor two-tone at tt on the extracted core, beside the model's intercepts (doc/twotone.md)
+# transistor two-tone at tt on the amplifier as signoff/lintu.toml simulates it (drawn cells
+# extracted), beside the model's intercepts (doc/twotone.md)
 two-tone: seq layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) twotone model --corner tt --samples 0 -j 2 --out build/twotone | tee build/twotone.log

@@ -11,8 +11,8 @@ REN en_t EN 100
 * whole number of periods of every product used (10, 590, 600, 610, 620 and 1210 MHz),
 * so a plain DFT at each frequency separates them; the record's closing point, which
 * repeats its first, is dropped. At -25 dBm the fundamental's slope fell to
-* 0.91 (compression), so the levels stop at -30 dBm. The tighter tolerances keep the
-* -40 dBm third-order products, near 50 uV at OUT, above the integration error.
+* 0.91 (compression), so the levels stop at -30 dBm. The tighter tolerances are for the
+* -40 dBm third-order products, about 30 uV at OUT.
 option reltol=1e-5 vntol=1e-8 abstol=1e-14
 set levels = ( -40 -35 -30 )
 let fund_db = vector(3)

@@ -119,9 +119,9 @@ OUT by a DFT over 200 ns after 300 ns of settling; tests/test_twotone_bench.py r
 on a polynomial amplifier with known intercepts. At tt, with the buffer drawn (commit ab2c114),
 the transistors give IIP3 -9.1 dBm (worst side) against the model's -7.6 dBm, and IIP2 +2.8 dBm
 (difference product) against the model's +0.8 dBm. The run's IM3 slopes are 3.3 rather than 3 and
-the fundamental's 0.98, so the stage is not yet purely third-order at these levels; at -50 to
--40 dBm, the model's levels, the transient's integration error sets the floor (a scratch run at
-reltol 1e-6 read IM3 slopes of 2.6). The model's polynomials are quasi-static and swept over
+the fundamental's 0.98, so the stage is not yet purely third-order at these levels; the model's
+levels (-50 to -40 dBm) were not run on transistors: a scratch run there at reltol 1e-6, made
+before the record's repeated end point was dropped, read IM3 slopes of 2.6 and is not trusted. The model's polynomials are quasi-static and swept over
 +-0.15 V of OUTD, while two tones of -30 dBm each swing OUTD by about 0.3 V peak at 600 MHz.
 
 The IM2 difference product at 10 MHz includes VMID's impedance but not the operating-point loop,
