@@ -31,11 +31,7 @@ XCMP VDET VREFD CMPCLK CMPQ CMPQB VDD VSS lintu_cmp
 CQ CMPQ VSS 10f
 CQB CMPQB VSS 10f
 * the analog top's wire loads, as in cells/lintu_ana.spice
-CWINN INN VSS 20f
-CWINP INP VSS 20f
-CWOUTD OUTD VSS 15f
 CWOUT OUT VSS 20f
-CWVGP VGP VSS 10f
 CWVGN VGN VSS 10f
 CWVCN VCN VSS 5f
 CWVBF VBF VSS 5f

@@ -8,14 +8,9 @@ XBIAS IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
 XPKD OUT VRD VTH RSTA RSTB TRKB ALOW IBD VDET VREFD VDD VSS lintu_pkdet
 XCMP VDET VREFD CMPCLK CMPQ CMPQB VDD VSS lintu_cmp
 
-* pre-layout wire loads (estimates); each goes once every block on its net is simulated from
-* its drawing. INN, INP, OUTD and VGP end at lintu_cg, whose schematic signoff/lintu.toml
-* still simulates.
-CWINN INN VSS 20f
-CWINP INP VSS 20f
-CWOUTD OUTD VSS 15f
+* pre-layout wire loads (estimates) of the nets that reach an undrawn block; INN, INP, OUTD
+* and VGP join drawn cells only and carry their extracted wiring instead
 CWOUT OUT VSS 20f
-CWVGP VGP VSS 10f
 CWVGN VGN VSS 10f
 CWVCN VCN VSS 5f
 CWVBF VBF VSS 5f
