@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all layout layout-png two-tone setup bench test signoff kick ptest ptest-nofb ptest-overfed ptest-mc crossings plots psrr clean
 
-all: seq
+all: seq layout
 
 setup:
 	bash .ci/setup
@@ -38,7 +38,7 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@test -s $@ || { echo "layout: $* wrote no GDS (build/layout/$*.log)" >&2; exit 1; }
 
 # main job: the amplifier's benches at typical
-bench: seq
+bench: seq layout
 	$(SIGNOFF) sim $(CONFIG) ac noise zin loop settle idd headroom --corner tt --samples 0 --out build/bench
 
 # the project's own tests, then the whole sign-off run and the open items
@@ -53,7 +53,7 @@ signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)
 
 # start-up with OUTD kicked to each rail, every corner (results in doc/kick.md)
-kick: seq
+kick: seq layout
 	$(SIGNOFF) sim $(CONFIG) kick_high kick_low --corner $(CORNERS) --samples 0 --out build/kick | tee build/kick.log
 	$(PYTHON) tools/record.py kick build/kick.log doc/kick.md stack_ratio recover_ns
 
@@ -61,15 +61,15 @@ clean:
 	rm -rf build
 
 # self-test of a die whose feedback transistor is ineffective: expected word 4'b0010 (doc/ptest-nofb.md)
-ptest-nofb: seq
+ptest-nofb: seq layout
 	rm -rf build/nofb && mkdir -p build/nofb
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/nofb
 	patch -d build/nofb -p1 < tests/faults/mf_gate_grounded.patch
-	cd build/nofb && $(MAKE) -s seq && $(SIGNOFF) sim $(CONFIG) ptest --corner tt --out build/sim | tee ../ptest-nofb.log
+	cd build/nofb && $(MAKE) -s seq layout && $(SIGNOFF) sim $(CONFIG) ptest --corner tt --out build/sim | tee ../ptest-nofb.log
 	$(PYTHON) tools/record.py ptest-nofb build/ptest-nofb.log doc/ptest-nofb.md $(PTEST_FIGURES)
 
 # the self-test's comparison windows at every corner (doc/ptest.md)
-ptest: seq
+ptest: seq layout
 	$(SIGNOFF) sim $(CONFIG) ptest --corner $(CORNERS) --out build/ptest | tee build/ptest.log
 	$(PYTHON) tools/record.py ptest build/ptest.log doc/ptest.md $(PTEST_FIGURES)
 
@@ -78,7 +78,7 @@ ptest: seq
 # with low passives at ff_cold's supply and temperature (a corner of its own in a configuration
 # under build/, since the locked corners pair ff with high passives only)
 CROSS_BENCHES := ac noise loop settle swing headroom offset ptest
-crossings: seq
+crossings: seq layout
 	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0 --out build/cross-ff | tee build/crossings.log
 	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/cross-ss | tee -a build/crossings.log
 	mkdir -p build/cross-fl
@@ -91,20 +91,20 @@ crossings: seq
 # pasted twice (the planted fault, expected to read bit 3 at ff_cold), MF alone twice as wide, and
 # MF with its degeneration three and four times
 OVERFED := tests/faults/mf_doubled.patch tests/cases/mf_wide.patch tests/cases/mf_triple.patch tests/cases/mf_quadruple.patch
-ptest-overfed: seq
+ptest-overfed: seq layout
 	rm -f build/ptest-overfed.log
 	for case in $(OVERFED); do \
 	  name=$$(basename $$case .patch); rm -rf build/overfed-$$name && mkdir -p build/overfed-$$name && \
 	  tar -c --exclude=./build --exclude=./.git . | tar -x -C build/overfed-$$name && \
 	  patch -s -d build/overfed-$$name -p1 < $$case && \
-	  (cd build/overfed-$$name && $(MAKE) -s seq && $(SIGNOFF) sim $(CONFIG) ptest --corner $(CORNERS) --out build/sim) \
+	  (cd build/overfed-$$name && $(MAKE) -s seq layout && $(SIGNOFF) sim $(CONFIG) ptest --corner $(CORNERS) --out build/sim) \
 	    | sed "s/^ptest /ptest_$$name /" | tee -a build/ptest-overfed.log || exit 1; \
 	done
 	$(PYTHON) tools/record.py ptest-overfed build/ptest-overfed.log doc/ptest-overfed.md $(PTEST_FIGURES)
 
 # self-test with 10 mismatch samples at every corner (doc/ptest-mc.md); the extra row lives in a
 # configuration under build/, so that CI's sign-off run does not take it
-ptest-mc: seq
+ptest-mc: seq layout
 	mkdir -p build/ptest-mc
 	printf '%s\n' 'include = "signoff/lintu.toml"' '' '[[spec]]' 'name = "function_mc"' \
 	  'figure = "ptest.bit_errors"' 'max = 0' 'corners = ["tt", "ss_hot", "ss_cold", "ff_cold"]' 'samples = 10' \
@@ -116,7 +116,7 @@ ptest-mc: seq
 PSRR_FIGURES := vdd_out_1m_db vdd_out_10m_db vdd_out_15m_db vdd_out_100m_db vdd_out_170m_db vdd_out_600m_db \
   vdd_out_900m_db vdd_out_band_max_db vdd_out_band_max_mhz vdd_out_max_db vdd_out_max_mhz oob_peak_db oob_peak_mhz \
   src_oob_peak_db src_oob_peak_mhz vdd_noise_max_nv vdd_noise_max_mhz
-psrr:
+psrr: layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) psrr --corner $(CORNERS) --samples 0 -j 2 --out build/psrr | tee build/psrr.log
 	$(PYTHON) tools/record.py psrr build/psrr.log doc/psrr.md $(PSRR_FIGURES)
@@ -129,7 +129,7 @@ two-tone: seq layout
 	$(PYTHON) tools/record.py two-tone build/twotone.log doc/twotone.md $(TWOTONE_FIGURES)
 
 # datasheet curves at three corners (doc/curves.png)
-plots: seq
+plots: seq layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim $(CONFIG) curves --corner tt,ss_hot,ff_cold --samples 0 --out build/plots
 	$(PYTHON) tools/plot_curves.py build/plots/spec/curves doc/curves.png tt ss_hot ff_cold

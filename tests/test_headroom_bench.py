@@ -1,4 +1,5 @@
-"""Known answers for the stack headroom bench: its own .control lines, with the device values set."""
+"""Known answers for the stack headroom bench: its own .control lines with the replica values set,
+and its replicas' wiring against the schematic."""
 
 import itertools
 import re
@@ -12,22 +13,31 @@ from deck_control import MeasurementError, control_block
 ROOT = Path(__file__).resolve().parents[1]
 HEADROOM = ROOT / "benches" / "headroom.sp"
 DEVICES = {"mn1": "nfet_01v8_lvt", "mn2": "nfet_01v8", "mp1": "pfet_01v8", "mp2": "pfet_01v8"}
+FIGURES = ("mn1_mv", "mn2_mv", "mp1_mv", "mp2_mv", "stack_ma", "margin_mv")
+MN1_FINGERS = 20
+
+
+def probe(device, parameter):
+    return f"@m.xreplica_{device}.msky130_fd_pr__{DEVICES[device]}[{parameter}]"
+
+
+# the bench must read these; the others may go
+REQUIRED = {probe(device, parameter) for device in DEVICES for parameter in ("vds", "vdsat")} | {probe("mn1", "id")}
 
 
 def with_values(block, values):
-    """The bench's lines with each device parameter replaced by a number; op runs on a resistor."""
+    """The bench's lines with each replica parameter replaced by a number; op runs on a resistor."""
     text = block
     for device, (vds, vdsat, current) in values.items():
-        model = DEVICES[device]
         for parameter, value in (("vds", vds), ("vdsat", vdsat), ("id", current)):
-            probe = f"@m.xlna.xcg.x{device}.msky130_fd_pr__{model}[{parameter}]"
-            if probe not in text and parameter != "id":
-                raise MeasurementError(f"the bench no longer reads {probe}")
-            text = text.replace(probe, f"({value})")
+            name = probe(device, parameter)
+            if name in REQUIRED and name not in text:
+                raise MeasurementError(f"the bench no longer reads {name}")
+            text = text.replace(name, f"({value})")
     return text
 
 
-def run(block, tmp_path):
+def run_figures(block, tmp_path):
     deck = tmp_path / "headroom_case.sp"
     deck.write_text("headroom known answer\nR1 a 0 1k\nV1 a 0 1\n" + block + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
@@ -35,19 +45,37 @@ def run(block, tmp_path):
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
         raise MeasurementError(f"ngspice failed: {log[-400:]}")
-    found = re.findall(r"^margin_mv\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise MeasurementError("no single margin_mv printed")
-    return float(found[0])
+    figures = {}
+    for name in FIGURES:
+        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise MeasurementError(f"no single {name} printed")
+        figures[name] = float(found[0])
+    return figures
 
 
-# nMOS: vds and vdsat positive; pMOS: the kit gives vds negative and vdsat positive
-NOMINAL = {"mn1": (0.40, 0.20, 3.6e-3), "mn2": (0.35, 0.20, 3.6e-3),
-           "mp1": (-0.50, 0.30, -3.6e-3), "mp2": (-0.45, 0.30, -3.6e-3)}
+def run(block, tmp_path):
+    return run_figures(block, tmp_path)["margin_mv"]
+
+
+# pMOS vds negative here to exercise abs(); ngspice reads it positive for this kit.
+# Currents are one finger's.
+NOMINAL = {"mn1": (0.40, 0.20, 1.8e-4), "mn2": (0.35, 0.20, 3.6e-4),
+           "mp1": (-0.50, 0.30, -1.44e-4), "mp2": (-0.45, 0.30, -1.5e-4)}
 
 
 def test_least_margin_of_the_four(tmp_path):
     assert run(with_values(control_block(HEADROOM), NOMINAL), tmp_path) == pytest.approx(150.0, abs=1e-6)
+
+
+def test_every_figure_from_the_replicas(tmp_path):
+    figures = run_figures(with_values(control_block(HEADROOM), NOMINAL), tmp_path)
+    assert figures["mn1_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["mn2_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert figures["mp1_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["mp2_mv"] == pytest.approx(150.0, abs=1e-6)
+    # MN1's finger current times its live fingers, in mA
+    assert figures["stack_ma"] == pytest.approx(MN1_FINGERS * 1.8e-4 * 1000, rel=1e-9)
 
 
 @pytest.mark.parametrize("worst", list(DEVICES))
@@ -69,9 +97,19 @@ def test_unequal_margins_in_any_order(order, tmp_path):
     assert run(with_values(control_block(HEADROOM), values), tmp_path) == pytest.approx(40.0, abs=1e-6)
 
 
+def test_pmos_reads_the_same_with_either_sign(tmp_path):
+    values = dict(NOMINAL)
+    for device in ("mp1", "mp2"):
+        vds, vdsat, current = values[device]
+        values[device] = (-vds, vdsat, -current)
+    figures = run_figures(with_values(control_block(HEADROOM), values), tmp_path)
+    assert figures["mp1_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["mp2_mv"] == pytest.approx(150.0, abs=1e-6)
+
+
 def test_a_device_in_triode_reads_negative(tmp_path):
     values = dict(NOMINAL)
-    values["mp2"] = (-0.25, 0.30, -3.6e-3)
+    values["mp2"] = (-0.25, 0.30, -1.5e-4)
     assert run(with_values(control_block(HEADROOM), values), tmp_path) == pytest.approx(-50.0, abs=1e-6)
 
 
@@ -82,7 +120,107 @@ def test_a_missing_device_fails(tmp_path):
         run(with_values(control_block(HEADROOM), values), tmp_path)
 
 
+@pytest.mark.parametrize("name", sorted(REQUIRED))
+def test_a_probe_the_bench_drops_fails(name):
+    block = control_block(HEADROOM).replace(name, "(0)")
+    with pytest.raises(MeasurementError):
+        with_values(block, NOMINAL)
+
+
 def test_a_deck_without_its_print_fails(tmp_path):
     block = "\n".join(line for line in control_block(HEADROOM).splitlines() if not line.startswith("print"))
     with pytest.raises(MeasurementError):
         run(with_values(block, NOMINAL), tmp_path)
+
+
+# replica wiring
+
+def cards(path):
+    """The netlist's cards with continuation lines joined, comments and the .control block dropped."""
+    text = re.sub(r"(?ims)^\.control\s*$.*?^\.endc\s*$", "", path.read_text())
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return [line.split() for line in lines]
+
+
+def subcircuit_ports(path, name):
+    for words in cards(path):
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.lower() for word in words[2:]]
+    raise MeasurementError(f"{path.name} has no subcircuit {name}")
+
+
+def instance_nets(path, name):
+    for words in cards(path):
+        if words[0].lower() == name:
+            return [word.lower() for word in words[1:] if "=" not in word][:-1]
+    raise MeasurementError(f"{path.name} has no instance {name}")
+
+
+def bench_name(net):
+    """A net of lintu_cg as the bench's top level names it, through XCG in lintu_ana and XLNA."""
+    net = net.lower()
+    stage_ports = subcircuit_ports(ROOT / "cells" / "lintu_cg.spice", "lintu_cg")
+    if net not in stage_ports:
+        return f"xlna.xcg.{net}"
+    outer = instance_nets(ROOT / "cells" / "lintu_ana.spice", "xcg")[stage_ports.index(net)]
+    top_ports = subcircuit_ports(ROOT / "cells" / "lintu_ana.spice", "lintu_ana")
+    if outer not in top_ports:
+        return f"xlna.{outer}"
+    return instance_nets(ROOT / "benches" / "mission.inc", "xlna")[top_ports.index(outer)]
+
+
+def schematic_devices():
+    devices = {}
+    for words in cards(ROOT / "cells" / "lintu_cg.spice"):
+        device = words[0].lower()[1:]
+        if device in DEVICES:
+            parameters = dict(word.lower().split("=") for word in words[6:])
+            devices[device] = ([bench_name(net) for net in words[1:5]], words[5].lower(), parameters)
+    return devices
+
+
+def bench_replicas():
+    driven = {}
+    replicas = {}
+    # the first card is the title
+    for words in cards(HEADROOM)[1:]:
+        if words[0][0] in "Ee":
+            if len(words) != 6:
+                raise MeasurementError(f"{words[0]} is not a linear VCVS")
+            output, reference, control, control_reference, gain = (word.lower() for word in words[1:6])
+            if reference != "0" or control_reference != "0" or float(gain) != 1.0:
+                raise MeasurementError(f"{words[0]} is not a unity copy of one net to ground")
+            driven[output] = control
+        elif words[0].lower().startswith("xreplica_"):
+            parameters = dict(word.lower().split("=") for word in words[6:])
+            replicas[words[0].lower()[len("xreplica_"):]] = (words[1:5], words[5].lower(), parameters)
+    wired = {}
+    for device, (terminals, model, parameters) in replicas.items():
+        if any(terminal.lower() not in driven for terminal in terminals):
+            raise MeasurementError(f"replica {device} has a terminal that no source drives")
+        wired[device] = ([driven[terminal.lower()] for terminal in terminals], model, parameters)
+    return wired
+
+
+@pytest.mark.parametrize("device", list(DEVICES))
+def test_each_replica_copies_its_device(device):
+    nets, model, parameters = schematic_devices()[device]
+    replica_nets, replica_model, replica_parameters = bench_replicas()[device]
+    assert replica_nets == nets
+    assert replica_model == model == f"sky130_fd_pr__{DEVICES[device]}"
+    assert replica_parameters["nf"] == "1"
+    assert float(replica_parameters["l"]) == float(parameters["l"])
+    assert float(replica_parameters["w"]) == pytest.approx(float(parameters["w"]) / int(parameters["nf"]))
+    for area in ("ad", "as", "pd", "ps"):
+        assert float(replica_parameters[area]) > 0
+
+
+def test_mn1_live_fingers_match_the_schematic():
+    nets, model, parameters = schematic_devices()["mn1"]
+    assert int(parameters["nf"]) == MN1_FINGERS
+    assert f"let stack_ma = {MN1_FINGERS}*1000*{probe('mn1', 'id')}" in control_block(HEADROOM)
