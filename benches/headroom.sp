@@ -52,5 +52,12 @@ if mp2_mv < margin_mv
   let margin_mv = mp2_mv
 end
 print mn1_mv mn2_mv mp1_mv mp2_mv stack_ma margin_mv
+
+* pin levels for the datasheet
+let inn_mv = 1000*v(inn)
+let inp_drop_mv = 1000*(v(vdd) - v(inp))
+let out_v = v(out)
+let iref_v = v(iref)
+print inn_mv inp_drop_mv out_v iref_v
 .endc
 .end

@@ -13,7 +13,7 @@ from deck_control import MeasurementError, control_block
 ROOT = Path(__file__).resolve().parents[1]
 HEADROOM = ROOT / "benches" / "headroom.sp"
 DEVICES = {"mn1": "nfet_01v8_lvt", "mn2": "nfet_01v8", "mp1": "pfet_01v8", "mp2": "pfet_01v8"}
-FIGURES = ("mn1_mv", "mn2_mv", "mp1_mv", "mp2_mv", "stack_ma", "margin_mv")
+FIGURES = ("mn1_mv", "mn2_mv", "mp1_mv", "mp2_mv", "stack_ma", "margin_mv", "inn_mv", "inp_drop_mv", "out_v", "iref_v")
 MN1_FINGERS = 20
 
 
@@ -37,9 +37,13 @@ def with_values(block, values):
     return text
 
 
+# pin levels with known answers: INN 21 mV, INP 17 mV under VDD, OUT 0.73 V, IREF 0.8 V
+PINS = "VINN inn 0 0.021\nVDDK vdd 0 1.8\nVINP inp 0 1.783\nVOUT out 0 0.73\nVIREF iref 0 0.8\n"
+
+
 def run_figures(block, tmp_path):
     deck = tmp_path / "headroom_case.sp"
-    deck.write_text("headroom known answer\nR1 a 0 1k\nV1 a 0 1\n" + block + "\n.end\n")
+    deck.write_text("headroom known answer\nR1 a 0 1k\nV1 a 0 1\n" + PINS + block + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60)
     log = result.stdout + result.stderr
@@ -224,3 +228,11 @@ def test_mn1_live_fingers_match_the_schematic():
     nets, model, parameters = schematic_devices()["mn1"]
     assert int(parameters["nf"]) == MN1_FINGERS
     assert f"let stack_ma = {MN1_FINGERS}*1000*{probe('mn1', 'id')}" in control_block(HEADROOM)
+
+
+def test_pin_levels(tmp_path):
+    figures = run_figures(with_values(control_block(HEADROOM), NOMINAL), tmp_path)
+    assert figures["inn_mv"] == pytest.approx(21.0, abs=1e-6)
+    assert figures["inp_drop_mv"] == pytest.approx(17.0, abs=1e-6)
+    assert figures["out_v"] == pytest.approx(0.73, abs=1e-9)
+    assert figures["iref_v"] == pytest.approx(0.8, abs=1e-9)
