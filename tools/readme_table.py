@@ -23,10 +23,10 @@ def block(table, run):
     return f"{BEGIN}\n{run}\n\n{table.strip()}\n{END}"
 
 
-def splice(readme, new):
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+def splice(readme, new, begin=BEGIN, end=END):
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
     if len(pattern.findall(readme)) != 1:
-        raise ValueError("README.md needs exactly one results block")
+        raise ValueError("the file needs exactly one generated block between its markers")
     return pattern.sub(lambda _: new, readme)
 
 

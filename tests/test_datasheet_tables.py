@@ -1,0 +1,86 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import datasheet_tables  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def values_file(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return datasheet_tables.read_values(path)
+
+
+def every_row(extra=()):
+    """One figure at tt for each datasheet row, and the lines given."""
+    return [f"{name},tt,1.0,dB,schematic" for name, _, _ in datasheet_tables.ROWS if name != "gain"] + list(extra)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (2, 0, 3, 1)])
+def test_extremes_and_typical_in_any_order(tmp_path, order):
+    gain = [("tt", 19.0), ("ss_hot", 19.5), ("ss_cold", 17.8), ("ff_cold", 18.4)]
+    lines = [f"gain,{gain[i][0]},{gain[i][1]},dB,schematic" for i in order]
+    table = datasheet_tables.performance_table(values_file(tmp_path, every_row(lines)), {"gain": "at least 14 dB"})
+    row = next(line for line in table.splitlines() if line.startswith("| voltage gain"))
+    assert row == "| voltage gain, pad to OUT, 170-900 MHz, lowest in the band | 17.80 dB (ss_cold) | 19.00 dB | 19.50 dB (ss_hot) | at least 14 dB |"
+
+
+def test_samples_name_their_corner_and_leave_typical_empty(tmp_path):
+    lines = ["gain,tt,19,dB,schematic", "zin_real,tt sample 1,2.2,ohm,schematic", "zin_real,ff_cold sample 8,1.88,ohm,schematic",
+             "zin_real,ss_hot sample 3,2.4,ohm,schematic"]
+    values = values_file(tmp_path, [line for line in every_row() if not line.startswith("zin_real")] + lines)
+    row = next(line for line in datasheet_tables.performance_table(values, {}).splitlines() if "Re(Zin)" in line)
+    assert "| 1.88 ohm (ff_cold) |  | 2.40 ohm (ss_hot) |" in row
+
+
+def test_a_missing_row_fails(tmp_path):
+    values = values_file(tmp_path, [line for line in every_row(["gain,tt,19,dB,schematic"]) if not line.startswith("nf,")])
+    with pytest.raises(ValueError):
+        datasheet_tables.performance_table(values, {})
+
+
+def test_garbled_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("a,b\n1,2\n")
+    with pytest.raises(ValueError):
+        datasheet_tables.read_values(path)
+
+
+def test_limit_words(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[spec]]\nname = "gain"\nmin = 14.0\nunit = "dB"\n'
+                      '[[spec]]\nname = "idd"\nmax = 9.0\nunit = "mA"\ncorners = ["tt"]\n'
+                      '[[spec]]\nname = "iip2"\nmin = 5.0\nunit = "dBm"\nstretch = true\n')
+    words = datasheet_tables.limits([config])
+    assert words == {"gain": "at least 14 dB", "idd": "at most 9 mA at tt", "iip2": "stretch: at least 5 dBm"}
+
+
+def headroom_logs(tmp_path, skip=None, garble=None):
+    for index, corner in enumerate(datasheet_tables.CORNERS):
+        if corner == skip:
+            continue
+        folder = tmp_path / "spec" / "headroom" / corner
+        folder.mkdir(parents=True)
+        text = f"inn_mv = {10 + index}\ninp_drop_mv = {20 + index}\nout_v = 0.{5 + index}\niref_v = 0.8\n"
+        if corner == garble:
+            text = text.replace("out_v", "out")
+        (folder / "run.log").write_text("margin_mv = 1\n" + text)
+
+
+def test_pin_levels(tmp_path):
+    headroom_logs(tmp_path)
+    table = datasheet_tables.pin_table(datasheet_tables.pin_levels(tmp_path))
+    assert "| INN | 10.0 mV | 11.0 mV | 12.0 mV | 13.0 mV |" in table
+    assert "| INP | VDD - 20.0 mV | VDD - 21.0 mV | VDD - 22.0 mV | VDD - 23.0 mV |" in table
+    assert "| OUT | 0.500 V | 0.600 V | 0.700 V | 0.800 V |" in table
+
+
+@pytest.mark.parametrize("skip, garble", [("ss_cold", None), (None, "ff_cold")])
+def test_missing_or_garbled_pin_log_fails(tmp_path, skip, garble):
+    headroom_logs(tmp_path, skip, garble)
+    with pytest.raises(ValueError):
+        datasheet_tables.pin_levels(tmp_path)

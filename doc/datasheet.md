@@ -6,24 +6,22 @@ with board chokes to both supplies, and drives an on-chip mixer input of about
 1 pF. A production self-test reads the amplifier with a 500 MHz tone from the
 tester and returns a 4-bit word.
 
-The loop (lintu_opl) and the buffer (lintu_buf) are drawn, and the README's results table
-(CI at commit 2b8d43f) simulates their extracted netlists with the other blocks as
-schematics (estimated wire loads between blocks). The stage (lintu_cg) is drawn and passes
-its own checks, but the whole amplifier still simulates its schematic (signoff/pending,
-layout). Each table below names the run that made it; the performance table and the supply
-currents are still those of the schematic run at 7fee3bc (signoff/pending,
-datasheet-ranges), the curves (doc/curves.png, tools/plot_curves.py) are from `make plots` at
-7bbe5f3 (schematic), and the pin levels and cell areas come from runs with the loop and buffer
-extracted.
+The core of the amplifier is drawn: the stage (lintu_cg), the operating-point loop
+(lintu_opl) and the buffer (lintu_buf). Every figure below says the run that made it. The
+performance table and the pin levels are generated from one CI run of `signoff run
+signoff/lintu.toml`, which simulates the extracted netlists of the three drawn cells and the
+schematics of the bias block, the detectors and the comparator, with estimated wire loads on
+the nets that reach those. The curves (doc/curves.png, tools/plot_curves.py) come from
+`make plots` at the commit named under them.
 
 ## Pins (lintu_ana)
 
-| pin | direction | description | DC level |
-|---|---|---|---|
-| INN | in | RF input, source of the nMOS common-gate device; choke to VSS on the board | 13 to 27 mV |
-| INP | in | RF input companion, source of the pMOS common-gate device; 1 nF to INN and choke to VDD on the board | VDD - 24 mV to VDD - 12 mV |
-| OUT | out | buffered RF output to the mixer (about 1 pF) | 0.51 V (ss_cold) to 0.95 V (ff_cold), 0.73 V at tt |
-| IREF | in | 20 uA bias reference into the pin; removing it powers the detectors' references down | 0.78 to 0.82 V |
+| pin | direction | description |
+|---|---|---|
+| INN | in | RF input, source of the nMOS common-gate device; choke to VSS on the board |
+| INP | in | RF input companion, source of the pMOS common-gate device; 1 nF to INN and choke to VDD on the board |
+| OUT | out | buffered RF output to the mixer (about 1 pF) |
+| IREF | in | 20 uA bias reference into the pin; removing it powers the detectors' references down |
 | EN | in | amplifier enable (sequencer's amp_en), 1.8 V logic |
 | FBEN | in | feedback-transistor enable (sequencer's fb_en); low turns MF off |
 | VTH | in | self-test threshold from the tester, VDD/2 + dTH |
@@ -31,12 +29,12 @@ extracted.
 | ALOW | in | selects detector A's lower gain for the second FB strobe (sequencer's alow); low in mission mode |
 | CMPCLK | in | comparator strobe from the sequencer |
 | CMPQ, CMPQB | out | comparator decision and its complement, to the sequencer |
-| VDD, VSS | supply | 1.62-1.98 V | |
+| VDD, VSS | supply | 1.62-1.98 V |
 
 The digital inputs (EN, FBEN, RSTA, RSTB, TRKB, ALOW, CMPCLK) swing from VSS to VDD, and VTH
-sits at VDD/2 + dTH (the tester sets dTH; 0.835 to 1.015 V in mission mode, where the board holds it at VDD/2 + 25 mV). The DC levels
-are an operating point in mission mode with no signal at tt, ss_hot, ss_cold and ff_cold
-(`signoff sim` of a scratch deck at commit e53e939, loop and buffer extracted).
+sits at VDD/2 + dTH (the tester sets dTH; 0.835 to 1.015 V in mission mode, where the board
+holds it at VDD/2 + 25 mV). The DC levels of the analog pins at each corner are in the table
+under Performance.
 
 ## Operating conditions
 
@@ -52,24 +50,15 @@ The sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives low),
 ss_cold (1.62 V, -40 C, passives high) and ff_cold (1.98 V, -40 C, passives high).
 Rows marked with mismatch take ten fixed-seed samples at each corner.
 
-| parameter | min | typ (tt) | max | limit |
-|---|---|---|---|---|
-| voltage gain, pad to OUT, 170-900 MHz, lowest in the band | 18.7 dB (ss_cold) | 19.8 dB | 20.0 dB (ss_hot) | at least 14 dB |
-| noise figure, 200-900 MHz, highest in the band | 2.18 dB (ff_cold) | 2.73 dB | 3.22 dB (ss_hot) | at most 4.0 dB; stretch 3.0 dB at tt |
-| S11, 170-900 MHz, highest in the band | -11.9 dB (ff_cold) | -11.6 dB | -10.9 dB (ss_cold) | at most -8 dB |
-| lowest Re(Zin), 1 MHz-10 GHz, with mismatch | 2.00 ohm (ff_cold) | | 2.52 ohm | positive |
-| IIP3 at 600 MHz (model) | -10.4 dBm (ss_hot) | -7.8 dBm | -7.8 dBm (tt) | at least -14 dBm |
-| IIP2 (model) | -7.9 dBm (ss_hot) | +1.0 dBm | +1.0 dBm (tt) | stretch +5 dBm, not met |
-| operating-point loop phase margin, with mismatch | 56.8 deg (ff_cold) | | 75.4 deg | at least 50 deg |
-| settling from enable, and after a 150 ns disable, with mismatch (OUTD, OUT, the follower's gate and the bias nodes) | 416 ns | | 756 ns (ss_cold) | at most 1 us |
-| stack margin, least vds - vdsat of MN1, MN2, MP1, MP2 | 89 mV (ss_hot) | 145 mV | 152 mV (ff_cold) | at least 50 mV (project row) |
-| comparator offset sigma, 30 samples | | 3.44 mV | | at most 5 mV |
+<!-- performance: generated by tools/datasheet_tables.py, do not edit by hand -->
+<!-- end of performance -->
 
-Supply current, feedback on, no signal (idd bench):
+Supply current, feedback on, no signal (`signoff sim signoff/lintu.toml idd` at every corner,
+commit c48ae6d, stage, loop and buffer extracted; CI takes it at tt alone):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| supply current | 8.55 mA | 10.39 mA | 6.94 mA | 7.29 mA |
+| supply current | 8.55 mA | 10.33 mA | 6.88 mA | 7.35 mA |
 
 The limit is 9 mA at tt. The stack current rises at ss_hot because the constant-gm
 core holds gm*RL. With ten mismatch samples at tt the supply current runs from 8.0 to
@@ -89,7 +78,7 @@ triode at an earlier commit (4ae6ff3), with gain, S11 and NF still inside their 
 
 | cell | size | area | DRC, LVS and own row |
 |---|---|---|---|
-| lintu_cg | 55.0 x 50.2 um | 2761 um2 | pass (`signoff run signoff/lintu_cg.toml`); not yet the whole amplifier's view |
+| lintu_cg | 55.0 x 50.2 um | 2761 um2 | pass (`signoff run signoff/lintu_cg.toml`) |
 | lintu_opl | 99.5 x 60 um | 5970 um2 | pass (`signoff run signoff/lintu_opl.toml`) |
 | lintu_buf | 65 x 60 um | 3900 um2 | pass (`signoff run signoff/lintu_buf.toml`) |
 
