@@ -60,11 +60,12 @@ kick: seq layout
 clean:
 	rm -rf build
 
-# self-test of a die whose feedback transistor is ineffective: expected word 4'b0010 (doc/ptest-nofb.md)
+# self-test of a die whose feedback transistor gets no signal (CF's via missing): expected word 4'b0010
+# (doc/ptest-nofb.md)
 ptest-nofb: seq layout
 	rm -rf build/nofb && mkdir -p build/nofb
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/nofb
-	patch -d build/nofb -p1 < tests/faults/mf_gate_grounded.patch
+	patch -d build/nofb -p1 < tests/faults/cf_via_missing.patch
 	cd build/nofb && $(MAKE) -s seq layout && $(SIGNOFF) sim $(CONFIG) ptest --corner tt --out build/sim | tee ../ptest-nofb.log
 	$(PYTHON) tools/record.py ptest-nofb build/ptest-nofb.log doc/ptest-nofb.md $(PTEST_FIGURES)
 
@@ -87,9 +88,9 @@ crossings: seq layout
 	$(SIGNOFF) sim build/cross-fl/crossings.toml $(CROSS_BENCHES) --corner ff_passives_low --samples 0 --out build/cross-fl/out | tee -a build/crossings.log
 	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db margin_mv vos_mv result_word
 
-# self-test of over-fed copies at every corner (doc/ptest-overfed.md): MF and its degeneration
-# pasted twice (the planted fault, expected to read bit 3 at ff_cold), MF alone twice as wide, and
-# MF with its degeneration three and four times
+# self-test of over-fed copies at every corner (doc/ptest-overfed.md), each drawn: MF and its
+# degeneration pasted twice (the planted fault mf_doubled), MF alone twice as wide, and MF with its
+# degeneration three and four times
 OVERFED := tests/faults/mf_doubled.patch tests/cases/mf_wide.patch tests/cases/mf_triple.patch tests/cases/mf_quadruple.patch
 ptest-overfed: seq layout
 	rm -f build/ptest-overfed.log
