@@ -438,3 +438,18 @@ half length -7.80 dB at ss_hot (row s11 missed; NF 3.62 dB). That slip is the pl
 layout fault, once the stage is drawn (signoff/pending, fault-layout). In a drawing
 script the strip length also sets where its heads are, so the fault must move the heads'
 wires with it, or LVS fails first.
+
+Headroom bench blind to the extracted stage
+-------------------------------------------
+
+With lintu_cg's layout key in signoff/lintu.toml, the ``headroom`` bench stopped with
+"no such device": it read vds and vdsat of MN1, MN2, MP1 and MP2 by instance name, and
+the extracted stage is one renumbered device a finger. The bench now reads a one-finger
+replica of each device, driven at its four terminals by unity VCVS copies of the stage's
+nets, and takes the stack current as 20 times the replica MN1's. On the schematic the new
+bench agrees with the old one within 0.9 mV per device at tt, ss_hot, ss_cold and ff_cold;
+on the extracted stage the replicas read the same vds, vdsat and id as a real finger to
+every printed digit (scratch copies, this commit's circuit). The replicas take mismatch
+draws of their own, so the row must not gain samples without another method. A known-answer
+test (tests/test_replica_probe.py) holds a replica to a biased kit transistor at tt, ss
+and ff.
