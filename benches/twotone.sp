@@ -12,8 +12,9 @@ REN en_t EN 100
 * so a plain DFT at each frequency separates them; the record's closing point, which
 * repeats its first, is dropped. At -25 dBm the fundamental's slope fell to
 * 0.91 (compression), so the levels stop at -30 dBm. The tighter tolerances are for the
-* -40 dBm third-order products, about 30 uV at OUT.
-option reltol=1e-5 vntol=1e-8 abstol=1e-14
+* -40 dBm third-order products, about 30 uV at OUT. With abstol at 1e-14 the extracted core's
+* run stopped on a timestep too small at 1.5 ns; 1e-12 moved the schematic's IIP3 by 0.005 dB.
+option reltol=1e-5 vntol=1e-8 abstol=1e-12
 set levels = ( -40 -35 -30 )
 let fund_db = vector(3)
 let im3_low_db = vector(3)
