@@ -431,13 +431,22 @@ added capacitance          worst figure
 =========================  ==========================================================
 
 The core tolerates more wiring than a drawn slip adds, so a wiring fault is no test of
-the extracted sign-off. What the extracted netlist alone carries and LVS does not
-compare is a resistor's body: signoff's LVS matches resistors by their terminals. RL's
-two strips drawn at two thirds of the unit length gave S11 -8.66 dB at ss_hot, and at
-half length -7.80 dB at ss_hot (row s11 missed; NF 3.62 dB). That slip is the planned
-layout fault, once the stage is drawn (signoff/pending, fault-layout). In a drawing
-script the strip length also sets where its heads are, so the fault must move the heads'
-wires with it, or LVS fails first.
+the extracted sign-off. We then read signoff's LVS as blind to a resistor's length,
+since its help says that resistor bodies are not compared. That was wrong: the body is
+the resistor's third terminal, and LVS compares w and l within 1 %. RL's units drawn at
+l=1.48 failed LVS (``signoff run signoff/lintu_cg.toml --only drc,lvs`` on a scratch
+copy), and the extraction then writes no netlist. Since RL and RF share one generator
+row, that slip would also have halved RF, and S11 reached only -8.47 dB at ss_hot in the
+scratch ``sim``, which passes.
+
+What LVS does not see is a resistor split into a chain: it merges series strips and sums
+their lengths, while the kit's model puts its end resistance (about 255 ohm) in every
+strip. RL drawn as two chains of four l=0.74 strips matches LVS and comes out near
+1.7 kohm a chain against 0.94 kohm for one unit. On the extracted stage S11 is -3.3 dB at
+ff_cold and -8.1 to -8.5 dB at the other corners (``ac`` at the four corners in a scratch
+copy, circuit of 29a38d8). That is the planted layout fault
+(tests/faults/rl_short_strips.patch, row s11). The stage's own row, cg_gin, still passes
+on that copy (11.7 mS at ff_cold), so only the whole amplifier's S11 sees it.
 
 Headroom bench blind to the extracted stage
 -------------------------------------------
@@ -453,3 +462,19 @@ every printed digit (scratch copies, this commit's circuit). The replicas take m
 draws of their own, so the row must not gain samples without another method. A known-answer
 test (tests/test_replica_probe.py) holds a replica to a biased kit transistor at tt, ss
 and ff.
+
+Over-fed stage passed by the self-test once extracted
+-----------------------------------------------------
+
+With the stage extracted, the planted copy with MF and its strips pasted twice (drawn as a
+second MF and a second row of strips) reads 4'b0110 at ff_cold, where the schematic read
+4'b1110. Its FB2 window is -11.1 mV against +15.1 mV on the schematic, and the good die's
+is -30.6 mV against -17.7 mV (``ptest`` at tt and ff_cold in scratch copies, circuit
+of 29a38d8). The extracted stage's feedback raises OUT less at 500 MHz than the
+schematic's, for the good and the doubled die alike, so the second gain of detector A,
+set on the schematic at ff_cold, is now too low to separate them. The copy's input
+resistance is -408 ohm at ff_cold without mismatch, so the fault is now judged on row
+zin_real, and the self-test's miss is listed in signoff/pending (selftest-upper-bound).
+Raising A's second gain to catch it again would be tuning the test to one copy without a
+budget; it needs the window budget of doc/selftest_upper_bound.md redone on the extracted
+core with mismatch first.

@@ -191,12 +191,14 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - A second FB strobe against A at 0.47 of B's gain sets result[3], which
        a good die reads 0 (4'b0110); the sequencer's FB state is 26 clocks.
        The second gain was set from the good die's three-sigma margin with
-       mismatch at ff_cold. It catches MF and its degeneration pasted twice at
-       ff_cold only. With the changed front end, MF twice as wide with its
+       mismatch at ff_cold. On the schematic it caught MF and its degeneration
+       pasted twice at ff_cold only, and with the stage extracted it no longer
+       catches that copy at any corner (L-7). With the changed front end, MF
+       twice as wide with its
        strips kept meets S11 and keeps Re(Zin) positive, and no threshold
        separates it (doc/selftest_upper_bound.md).
-     - Rows function_tt and function; the planted fault mf_doubled (row
-       function); make ptest-overfed (doc/ptest-overfed.md) and make ptest-mc
+     - Rows function_tt and function; the planted fault mf_doubled (now on
+       row zin_real); make ptest-overfed (doc/ptest-overfed.md) and make ptest-mc
        (doc/ptest-mc.md); the sequencer's bench and reset test cover the new
        bit and ALOW. What it does not catch is listed in signoff/pending
        (selftest-upper-bound).
@@ -394,8 +396,8 @@ findings.
        to flip that one patch.
      - The gain now follows from the good die's margin (UB-1). The misses at
        tt, ss_hot and ss_cold are stated in the datasheet and listed.
-     - [[fault]] mf_doubled on row function; signoff/pending row
-       selftest-upper-bound.
+     - [[fault]] mf_doubled, on row zin_real since the stage is extracted
+       (L-7); signoff/pending row selftest-upper-bound.
    * - UB-4
      - medium
      - A's second gain depended on the ALOW switch's on-resistance (about
@@ -465,21 +467,24 @@ These were found while the stage, the loop and the buffer were drawn and extract
      - covered by
    * - L-1
      - high
-     - Two planted circuit faults (mf_gate_grounded, mf_doubled) patch the
-       stage's schematic. Once the whole amplifier simulates the extracted
-       stage, neither patch would reach the simulation.
-     - None yet. The whole amplifier keeps the stage's schematic until the
-       faults move into its drawing; the stage passes its own DRC, LVS and
-       row meanwhile.
-     - signoff/pending (layout).
+     - Two planted circuit faults (MF's coupling capacitor to VSS, MF doubled)
+       patched the stage's schematic only. Once the whole amplifier simulates
+       the extracted stage, neither patch reaches the simulation.
+     - Both stage faults now patch the schematic and the drawing together,
+       so LVS matches in the fault's copy and its build writes the GDS again.
+       MF's signal loss is now CF's via3 to MF's gate left out
+       (cf_via_missing); the doubled MF is a second MF and row of strips.
+     - [[fault]] cf_via_missing (row function_tt), mf_doubled (row zin_real),
+       make ptest-nofb and make ptest-overfed on the drawn copies.
    * - L-2
      - medium
      - Wiring slips of the stage (OUTD the long way round, MF's gate beside
-       INN) moved no row past its limit when tried on the schematic, so they
-       cannot be the planted layout fault.
-     - The candidate is RL drawn at half its unit length, which LVS does not
-       compare and which missed s11 on the schematic.
-     - doc/design_notes.rst; signoff/pending (fault-layout).
+       INN) moved no row past its limit when tried on the schematic, and RL at
+       half its unit length fails LVS, which compares a resistor's w and l.
+     - The layout fault is RL drawn as two chains of four short strips: LVS
+       sums their lengths, while every strip brings its end resistance, so RL
+       rises by about 80 % and S11 reaches -3.3 dB at ff_cold.
+     - [[fault]] rl_short_strips (row s11); doc/design_notes.rst.
    * - L-3
      - medium
      - The extracted stage lowers the gain at 600 MHz by 0.49 dB. About a
@@ -503,3 +508,21 @@ These were found while the stage, the loop and the buffer were drawn and extract
        0.09 dB.
      - Kept on OUTD, the driven side, with the gain row's margin of 4.7 dB.
      - doc/design_notes.rst.
+   * - L-6
+     - medium
+     - The headroom bench read MN1, MN2, MP1 and MP2 by instance name, which
+       the extracted stage (one renumbered device a finger) does not have.
+     - One-finger replicas driven from the stage's nets by unity VCVS; within
+       0.9 mV of the old reading on the schematic, and equal to a real
+       extracted finger.
+     - Row stack_headroom; tests/test_headroom_bench.py and
+       tests/test_replica_probe.py.
+   * - L-7
+     - high
+     - With the stage extracted, MF and its strips pasted twice read 4'b0110
+       at every corner run (ff_cold FB2 window -11.1 mV, +15.1 mV on the
+       schematic), although its input resistance is -408 ohm at ff_cold.
+     - None yet: detector A's second gain would need its budget redone on the
+       extracted core with mismatch. The fault is judged on row zin_real.
+     - [[fault]] mf_doubled; make ptest-overfed (doc/ptest-overfed.md);
+       signoff/pending rows selftest-upper-bound and selftest-budget.

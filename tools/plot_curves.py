@@ -10,6 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from readme_table import views  # noqa: E402
+
 
 def read_columns(path, count):
     """wrdata writes (x, y) pairs per vector; returns x and the y columns."""
@@ -35,7 +37,9 @@ def main(run_folder, out, *corners):
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].legend(fontsize=8)
     axes[2].set_xlabel("frequency (MHz)")
-    axes[0].set_title("LINTU, schematic with wire loads (dashed: the specification's limits)", fontsize=9)
+    drawn, _ = views("signoff/lintu.toml")
+    view = f"{', '.join(drawn)} extracted" if drawn else "schematic with wire loads"
+    axes[0].set_title(f"LINTU, {view} (dashed: the specification's limits)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -107,13 +107,13 @@ of signoff/lintu.limits.toml, a locked copy of the specification's limits, and
 judges each row. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The whole-amplifier run simulates the drawn loop and buffer from their extracted netlists
-and the stage, the bias block, the detectors and the comparator from their schematics. Each
+The whole-amplifier run simulates the drawn stage, loop and buffer from their extracted
+netlists, and the bias block, the detectors and the comparator from their schematics. Each
 drawn cell has its own configuration (signoff/lintu_cg.toml, lintu_opl.toml, lintu_buf.toml)
 with DRC in the kit's KLayout deck and Magic's rules, LVS, and one row on the cell alone;
-`make test` runs all four. The specification judges gain, noise figure, S11 and supply current
-on the extracted stage too, and the stage is not yet that run's view; that, the layout fault,
-and the other items in signoff/pending keep a release from being cut.
+`make test` runs all four. The planted faults of the stage patch its schematic and its drawing
+together, and the layout fault (tests/faults/rl_short_strips.patch) its drawing alone. The
+items in signoff/pending keep a release from being cut.
 
 ## Running it
 
@@ -135,12 +135,12 @@ Longer runs are make targets whose results are committed in doc/:
 |---|---|---|
 | make kick | operating-point loop released with OUTD at each rail, every corner | doc/kick.md |
 | make ptest | self-test at every corner with its comparison windows | doc/ptest.md |
-| make ptest-nofb | self-test of a copy whose MF gets no signal (expected 4'b0010) | doc/ptest-nofb.md |
-| make ptest-overfed | self-test of over-fed copies at every corner: MF with its degeneration pasted twice (the planted fault), three and four times, and MF alone twice as wide | doc/ptest-overfed.md |
+| make ptest-nofb | self-test of a copy whose MF gets no signal, CF's via missing (expected 4'b0010) | doc/ptest-nofb.md |
+| make ptest-overfed | self-test of over-fed copies, drawn, at every corner: MF with its degeneration pasted twice (the planted fault), three and four times, and MF alone twice as wide | doc/ptest-overfed.md |
 | make ptest-mc | self-test with 10 mismatch samples at every corner | doc/ptest-mc.md |
 | make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |
 | make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, and at fast with low passives | doc/crossings.md |
-| make two-tone | transistor two-tone IIP3 and IIP2 at 600 and 610 MHz at tt, beside the model's | doc/twotone.md |
+| make two-tone | transistor two-tone IIP3 and IIP2 at 600 and 610 MHz at tt on the extracted core, beside the model's | doc/twotone.md |
 | make layout-png | a PNG of each drawn cell from its GDS (tools/layout_png.py) | doc/layout_CELL.png, shown in doc/datasheet.md |
 | make psrr | VDD-to-OUT gain, the out-of-band gain peak and the supply noise that NF allows, every corner | doc/psrr.md |
 

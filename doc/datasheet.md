@@ -65,7 +65,7 @@ core holds gm*RL. With ten mismatch samples at tt the supply current runs from 8
 9.2 mA (doc/bias_notes.md, commit 7e54753), so a few parts in a hundred may exceed
 9 mA; no row holds it with mismatch.
 
-Outside the sign-off corners, doc/crossings.md (make crossings at 7bbe5f3) has fast and
+Outside the sign-off corners, doc/crossings.md (make crossings at 7bbe5f3, schematic) has fast and
 hot at 1.62 V (gain 16.8 dB, S11 -10.9 dB, NF 3.56 dB, MP2 29 mV above its vdsat),
 slow with high passives at 85 C, and fast with low passives, all within the
 specification's limits. At fast, 1.98 V and 85 C, the pMOS cascode MP2 ran 73 mV into
@@ -73,6 +73,8 @@ triode at an earlier commit (4ae6ff3), with gain, S11 and NF still inside their 
 (signoff/pending).
 
 ![gain, S11 and noise figure at tt, ss_hot and ff_cold](curves.png)
+
+The curves are from `make plots` at commit ef74269, with the stage, loop and buffer extracted.
 
 ## Drawn cells
 
@@ -104,13 +106,14 @@ done set.
 | 4'b0010 | the feedback transistor gets no signal (doc/ptest-nofb.md) |
 | 4'b1110 | the feedback is too strong |
 
-Every corner reads 4'b0110, also in ten mismatch samples a corner, and each comparison
-window clears three sigma of the comparator and the window's own spread
-(doc/ptest-mc.md, doc/selftest_upper_bound.md). The upper bound (bit 3) is partial.
-It catches a feedback transconductor twice the design's at ff_cold only, so a
-production test at room temperature passes such a part, and a part with MF twice as
-wide but its degeneration kept reads 4'b0110 everywhere (doc/ptest-overfed.md). The
-tone at -23 dBm keeps the stage out of compression in FB.
+With the core extracted every corner reads 4'b0110 (make ptest, doc/ptest.md, commit
+ef74269). The mismatch budget of the windows, ten samples a corner with each window clear of
+three sigma, was taken on the schematic (make ptest-mc at 7bbe5f3, doc/ptest-mc.md,
+doc/selftest_upper_bound.md) and has not been repeated on the extracted core. The upper
+bound (bit 3) is partial: on the extracted core it catches only a stage with four times the
+design's feedback, which oscillates in FB. Twice and three times the feedback, and MF twice
+as wide with its degeneration kept, read 4'b0110 at every corner (doc/ptest-overfed.md).
+The tone at -23 dBm keeps the stage out of compression in FB.
 
 ## Supply rejection
 

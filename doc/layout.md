@@ -4,17 +4,15 @@ The stage, the operating-point loop and the buffer are drawn by one Magic script
 (layout/CELL.tcl), from the kit's own device generators and a few painting words in
 layout/paint.tcl. `make layout` writes build/layout/CELL.gds, and CI builds it before the
 sign-off run. Every bench of signoff/lintu.toml simulates the extracted netlists (capacitance
-only) of lintu_opl and lintu_buf; lintu_cg is still simulated there from its schematic, because
-two of the planted circuit faults patch that schematic (signoff/pending, layout). Each drawn
-cell has its own configuration,
-signoff/CELL.toml, with DRC in the kit's KLayout deck and Magic's rules, LVS, and one row
-on the cell alone. The PNGs here come from `make layout-png` (tools/layout_png.py).
+only) of all three. Each drawn cell has its own configuration, signoff/CELL.toml, with DRC in
+the kit's KLayout deck and Magic's rules, LVS, and one row on the cell alone. The PNGs here
+come from `make layout-png` (tools/layout_png.py).
 
 | cell | size | area | own row | state |
 |---|---|---|---|---|
 | lintu_opl | 99.5 x 60 um | 5970 um2 | OTA offset, at most 6 mV | drawn, in CI |
 | lintu_buf | 65 x 60 um | 3900 um2 | follower gain OUTD to OUT at 900 MHz, at least -3.3 dB | drawn, in CI |
-| lintu_cg | 55.0 x 50.2 um | 2761 um2 | Re(Yin) at INN, 600 MHz, feedback on, 9.5 to 42 mS | own configuration in CI; the whole amplifier still simulates its schematic (signoff/pending, layout) |
+| lintu_cg | 55.0 x 50.2 um | 2761 um2 | Re(Yin) at INN, 600 MHz, feedback on, 9.5 to 42 mS | drawn, in CI |
 
 The areas are the LVS check's figure from `signoff run signoff/CELL.toml` at the commit that
 merged each cell (e53e939, and 01393ce for lintu_cg).
@@ -46,14 +44,22 @@ susceptance tuned out, 1 dB inside the s11 row. The bench biases the cell from t
 bias block with an ideal, clamped stand-in for the loop (stack 3.593 mA at tt, as in the whole
 amplifier), and reads 20 mS with a 50 ohm resistor in the cell's place.
 
-With the extracted stage in a scratch configuration (tt / ss_hot / ff_cold, commit 8979001,
-pre-layout loads still in place), the whole amplifier gives gain at 600 MHz of 21.83 / 21.73 /
-21.22 dB against 22.32 / 22.18 / 21.62 dB on the schematic, S11 -11.84 / -11.03 / -11.29 dB,
-NF 2.76 / 3.28 / 2.16 dB, lowest Re(Zin) 1.99 / 2.19 / 1.78 ohm and loop phase margin 64.0 /
-71.0 / 55.3 deg (worst of ten mismatch samples). Every row holds. About 0.17 dB of the 0.49 dB
-gain loss is capacitance that Magic puts between the MIMs' plates (32.5 fF for a bare 19 um MIM,
-about 0.09 fF/um2), which the kit's MIM model may already hold; about 0.17 dB is OUTD's load from
-the cascodes' finger strips (85 fF), and the rest the extracted junctions and input strips.
+With the stage extracted in the whole amplifier as well, `signoff run signoff/lintu.toml
+--only spec` at commit c48ae6d met every row; the README's table has the CI run's figures.
+Against the earlier run with only the loop and buffer drawn (README at 2b8d43f), the lowest
+gain in the band fell from 18.38 to 17.82 dB (ss_cold), the worst NF rose from 3.25 to
+3.29 dB (ss_hot), and the worst S11 moved from -11.11 to -11.07 dB (ss_hot). About a third of
+the gain loss at 600 MHz is capacitance that Magic puts between the MIMs' plates (32.5 fF for
+a bare 19 um MIM, about 0.09 fF/um2), which the kit's MIM model may already hold; about as
+much is OUTD's load from the cascodes' finger strips (85 fF), and the rest the extracted
+junctions and input strips. The pre-layout loads of INN, INP, OUTD and VGP are gone from
+cells/lintu_ana.spice and benches/loop.sp.
+
+The stage's planted faults patch this script: the via3 from CF's top plate to MF's gate left
+out (cf_via_missing, the schematic carries the same open plate), a second MF with its own row
+of strips (mf_doubled), and the layout fault, RL drawn as two chains of four short strips
+(rl_short_strips), which LVS merges while the extracted netlist keeps every strip's end
+resistance (doc/design_notes.rst).
 
 ## lintu_opl
 

@@ -128,38 +128,42 @@ most with the bias core's mismatch. Every sample of every corner read 4'b0110.
 
 ## What it catches
 
-make ptest-overfed runs the whole self-test on copies of the circuit at every corner
-(doc/ptest-overfed.md, commit 7bbe5f3):
+make ptest-overfed runs the whole self-test on drawn copies of the stage at every corner
+(each patch changes the schematic and the drawing together, and the copy is extracted). The
+table is doc/ptest-overfed.md at commit ef74269, with the design's row from make ptest
+(doc/ptest.md) at the same commit, FB2 window beside each word:
 
 | copy | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| design (make ptest) | 4'b0110, FB2 -55.9 mV | 4'b0110, -81.7 mV | 4'b0110, -68.3 mV | 4'b0110, -17.7 mV |
-| MF twice as wide, strips kept | 4'b0110, -43.8 mV | 4'b0110, -68.8 mV | 4'b0110, -58.7 mV | 4'b0110, -7.6 mV |
-| MF and strips twice (planted fault) | 4'b0110, -24.1 mV | 4'b0110, -51.1 mV | 4'b0110, -42.2 mV | 4'b1110, +15.1 mV |
-| MF and strips three times | 4'b0110, -27.8 mV | 4'b0110, -41.3 mV | 4'b0110, -53.0 mV | 4'b1110, +6.9 mV |
-| MF and strips four times | 4'b1110, +212 mV | 4'b0110, -6.7 mV | 4'b1110, +144 mV | 4'b1110, +362 mV |
+| design (make ptest) | 4'b0110, FB2 -64.9 mV | 4'b0110, -86.1 mV | 4'b0110, -80.6 mV | 4'b0110, -30.6 mV |
+| MF twice as wide, strips kept | 4'b0110, -57.0 mV | 4'b0110, -76.7 mV | 4'b0110, -75.1 mV | 4'b0110, -24.6 mV |
+| MF and strips twice (planted fault) | 4'b0110, -44.7 mV | 4'b0110, -64.5 mV | 4'b0110, -65.4 mV | 4'b0110, -11.1 mV |
+| MF and strips three times | 4'b0110, -53.0 mV | 4'b0110, -61.0 mV | 4'b0110, -80.1 mV | 4'b0110, -24.9 mV |
+| MF and strips four times | 4'b1110, +259 mV | 4'b1110, +20.8 mV | 4'b1110, +165 mV | 4'b1110, +376 mV |
 
-With four times the feedback the stage oscillates in FB at tt, ss_cold and ff_cold
-(OUT swings 1.2 to 1.5 V peak-to-peak against 0.57 V for the design), which the upper
-bound catches. Between twice and four times, the ratio has already turned down, so the
-catch rests on ff_cold alone, and three times the feedback clears the comparator's
-three sigma (10.3 mV) by too little to count on.
+With four times the feedback the stage oscillates in FB (OUT swings 0.77 to 1.5 V
+peak-to-peak against 0.44 to 0.53 V for the design), which the upper bound catches at every
+corner. Nothing weaker is caught. On the schematic (the same target at commit 7bbe5f3) the
+doubled and tripled copies read 4'b1110 at ff_cold, with FB2 windows of +15.1 and +6.9 mV;
+on the extracted stage the feedback raises OUT less at 500 MHz, for the design as well
+(FB2 -30.6 mV against -17.7 mV at ff_cold), and the second gain of A, set on the schematic,
+no longer separates them (doc/design_notes.rst).
 
-The planted fault (tests/faults/mf_doubled.patch, [[fault]] mf_doubled on the row
-function) is the doubled copy, which the upper bound catches at ff_cold, the corner
-where its input resistance is most negative (-269 ohm).
+The planted fault (tests/faults/mf_doubled.patch) is the doubled copy. Its input
+resistance is negative at ff_cold (-408 ohm without mismatch), so signoff's faults check
+judges it on row zin_real, not on the self-test.
 
 ## What it does not catch
 
-- The doubled copy at tt, ss_hot and ss_cold reads 4'b0110. A production test at room
-  temperature would pass it, although its S11 is -1 dB at tt.
+- MF and its strips twice or three times the design's read 4'b0110 at every corner,
+  although the doubled copy's input resistance is -408 ohm at ff_cold.
 - MF twice as wide with its strips kept reads 4'b0110 at every corner.
-- Copies with three and four times the feedback read as in the table above; where they
-  read 4'b0110, only the s11 and zin rows would reject them.
 
 These are listed in signoff/pending (row selftest-upper-bound). A real bound on the
 input conductance would need the tester to measure the reflection in the FB state, or a
-second tone frequency; neither is in the specification's tester conditions.
+second tone frequency; neither is in the specification's tester conditions. A second gain
+of A nearer the design's FB level would need the budget above redone with mismatch on the
+extracted core, whose windows at ff_cold differ from the schematic's by 13 mV.
 
 ## Not run
 
@@ -167,3 +171,5 @@ second tone frequency; neither is in the specification's tester conditions.
   at corners other than tt.
 - Thirty or more mismatch samples where a window's margin is under four sigma.
 - The detector's step against gate amplitude at the ptest amplitudes (UB-5).
+- The budget table above with the stage extracted: make ptest-mc was last recorded at
+  7bbe5f3, on the schematic.
