@@ -478,3 +478,14 @@ zin_real, and the self-test's miss is listed in signoff/pending (selftest-upper-
 Raising A's second gain to catch it again would be tuning the test to one copy without a
 budget; it needs the window budget of doc/selftest_upper_bound.md redone on the extracted
 core with mismatch first.
+
+Two-tone transient stopped on the extracted core
+------------------------------------------------
+
+The first ``make two-tone`` with the stage extracted stopped at 1.5 ns with "timestep too
+small" (ngspice named node cmpclk), so no figure came out. The bench ran at abstol 1e-14 A,
+far below any current that its smallest products carry (about 30 uV at OUT into
+kilohm-level nodes). Method gear did not help (it stopped at 18 ns). At abstol 1e-12 the
+extracted core runs, and on the schematic the two tolerances give IIP3 -9.796 and
+-9.801 dBm and IIP2 +2.759 and +2.758 dBm (scratch ``signoff sim --schematic`` at tt,
+commit e68bdf1), so the bench now uses 1e-12.
