@@ -45,7 +45,7 @@ bias block with an ideal, clamped stand-in for the loop (stack 3.593 mA at tt, a
 amplifier), and reads 20 mS with a 50 ohm resistor in the cell's place.
 
 With the stage extracted in the whole amplifier as well, `signoff run signoff/lintu.toml
---only spec` at commit c48ae6d met every row; the README's table has the CI run's figures.
+--only spec` at commit d9fcf10 met every row; the README's table has the CI run's figures.
 Against the earlier run with only the loop and buffer drawn (README at 2b8d43f), the lowest
 gain in the band fell from 18.38 to 17.82 dB (ss_cold), the worst NF rose from 3.25 to
 3.29 dB (ss_hot), and the worst S11 moved from -11.11 to -11.07 dB (ss_hot). About a third of
