@@ -1,6 +1,7 @@
 """A bench deck's .control block, which the known-answer tests run on small circuits of their own."""
 
 import re
+import subprocess
 
 
 class MeasurementError(Exception):
@@ -12,3 +13,19 @@ def control_block(path):
     if len(blocks) != 1:
         raise MeasurementError(f"{path.name}: {len(blocks)} .control blocks")
     return blocks[0]
+
+
+def printed_figures(deck, names, timeout=60):
+    """Runs ngspice on a deck file and returns each named figure, printed once as 'name = value'."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                            timeout=timeout)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
+        raise MeasurementError(f"ngspice failed: {log[-400:]}")
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise MeasurementError(f"no single {name} printed")
+        figures[name] = float(found[0])
+    return figures

@@ -3,12 +3,11 @@ and its replicas' wiring against the schematic."""
 
 import itertools
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from deck_control import MeasurementError, control_block
+from deck_control import MeasurementError, control_block, printed_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 HEADROOM = ROOT / "benches" / "headroom.sp"
@@ -44,18 +43,7 @@ PINS = "VINN inn 0 0.021\nVDDK vdd 0 1.8\nVINP inp 0 1.783\nVOUT out 0 0.73\nVIR
 def run_figures(block, tmp_path):
     deck = tmp_path / "headroom_case.sp"
     deck.write_text("headroom known answer\nR1 a 0 1k\nV1 a 0 1\n" + PINS + block + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=60)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise MeasurementError(f"ngspice failed: {log[-400:]}")
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-        if len(found) != 1:
-            raise MeasurementError(f"no single {name} printed")
-        figures[name] = float(found[0])
-    return figures
+    return printed_figures(deck, FIGURES)
 
 
 def run(block, tmp_path):

@@ -3,13 +3,11 @@ biased through resistors, and a one-finger replica driven from its nets by unity
 
 import functools
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from deck_control import MeasurementError
+from deck_control import MeasurementError, printed_figures
 
 # kind -> (bulk, gate in V); the nMOS sinks from VDD through 2k with 100 ohm at its source,
 # the pMOS sources into 2k to ground with 100 ohm from VDD
@@ -63,17 +61,7 @@ def simulate(process, temp, with_replicas, folder):
     text, names = deck(process, temp, with_replicas)
     path = folder / f"replica_{process}_{int(with_replicas)}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise MeasurementError(f"ngspice failed: {log[-400:]}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-        if len(found) != 1:
-            raise MeasurementError(f"no single {name} printed")
-        values[name] = float(found[0])
-    return values
+    return printed_figures(path, names, timeout=120)
 
 
 @pytest.fixture(scope="module")
