@@ -154,21 +154,21 @@ this section gives the figures and the decoupling that this takes.
 ### VDD to OUT
 
 The table comes from `make psrr` (benches/psrr.sp through `signoff sim
-signoff/lintu.toml psrr` at tt, ss_hot, ss_cold and ff_cold, schematic) at commit
-7bbe5f3, and doc/psrr.md holds every figure of that run. The bench drives the VDD pin
+signoff/lintu.toml psrr` at tt, ss_hot, ss_cold and ff_cold, stage, loop and buffer
+extracted) at commit 7a5587a, and doc/psrr.md holds every figure of that run. The bench drives the VDD pin
 with the source's AC off, and OUT drives the 1 pF mixer load.
 
 | VDD to OUT (dB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1 MHz | -2.1 | -2.0 | -2.6 | -2.1 |
-| 10 MHz | +18.0 | +15.8 | +19.0 | +17.6 |
-| 15 MHz | +18.0 | +15.6 | +18.8 | +19.1 |
-| 100 MHz | +10.1 | +8.5 | +11.0 | +10.6 |
-| 170 MHz | +9.2 | +7.6 | +10.0 | +9.3 |
-| 600 MHz | +6.1 | +5.2 | +6.2 | +5.4 |
-| 900 MHz | +4.0 | +3.5 | +3.9 | +3.3 |
-| highest in the band, 170-900 MHz | +9.2 (170 MHz) | +7.6 (170 MHz) | +10.0 (170 MHz) | +9.3 (170 MHz) |
-| highest from 1 MHz to 3 GHz | +18.9 (11.8 MHz) | +16.4 (11.8 MHz) | +19.7 (11.8 MHz) | +19.6 (12.7 MHz) |
+| 1 MHz | -2.2 | -2.1 | -2.8 | -2.2 |
+| 10 MHz | +18.1 | +15.8 | +19.0 | +18.2 |
+| 15 MHz | +17.8 | +15.5 | +18.5 | +19.0 |
+| 100 MHz | +9.9 | +8.3 | +10.7 | +10.5 |
+| 170 MHz | +8.8 | +7.4 | +9.6 | +9.0 |
+| 600 MHz | +5.2 | +4.5 | +5.3 | +4.5 |
+| 900 MHz | +3.0 | +2.6 | +2.9 | +2.3 |
+| highest in the band, 170-900 MHz | +8.8 (170 MHz) | +7.4 (170 MHz) | +9.6 (170 MHz) | +9.0 (170 MHz) |
+| highest from 1 MHz to 3 GHz | +18.8 (11.5 MHz) | +16.4 (11.5 MHz) | +19.6 (11.5 MHz) | +19.7 (12.4 MHz) |
 
 We split the paths in scratch copies of an earlier run's netlists (commit 8f38cc0, before
 the follower's gate feed and the bias core changed; all four corners, run with ngspice
@@ -198,16 +198,16 @@ from the source EMF to OUT.
 
 | outside the band | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| INN pad to OUT, highest | 30.5 dB (17.5 MHz) | 29.3 dB (17.5 MHz) | 31.8 dB (17.5 MHz) | 30.0 dB (17.5 MHz) |
-| source EMF to OUT, highest | 18.6 dB (139 MHz) | 16.9 dB (136 MHz) | 19.4 dB (124 MHz) | 19.3 dB (149 MHz) |
+| INN pad to OUT, highest | 30.4 dB (17.1 MHz) | 29.2 dB (17.5 MHz) | 31.6 dB (17.5 MHz) | 30.0 dB (17.1 MHz) |
+| source EMF to OUT, highest | 18.4 dB (130 MHz) | 16.7 dB (130 MHz) | 19.1 dB (119 MHz) | 19.1 dB (139 MHz) |
 
 The 1 nF coupling capacitor and the two 135 nH chokes form a series loop through the
 supply. Near 17 MHz INP swings 1.45 times as far as INN (scratch copy at tt), and
-both pads drive the stack in the same sense, so the pad gain rises to 30.5 dB at tt,
+both pads drive the stack in the same sense, so the pad gain rises to 30.4 dB at tt,
 well above its value at 170 MHz. Seen from the antenna there is no peak. INN's choke
 (14 ohm at 17 MHz) holds the pad to 0.12 of the EMF, and the EMF-to-OUT gain at 17 MHz
 was 12.7 dB against 18.8 dB at 170 MHz (tt, scratch copy at 8f38cc0). The highest
-out-of-band EMF gain lies on the band's lower skirt (124-149 MHz), close to the gain
+out-of-band EMF gain lies on the band's lower skirt (119-139 MHz), close to the gain
 at 170 MHz, so from
 the antenna nothing outside the band gains noticeably more than the band edge.
 
@@ -221,17 +221,17 @@ the largest density that this allows.
 
 | largest VDD noise density | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| at the pin, 170-900 MHz | 0.53 nV/rtHz | 0.55 nV/rtHz | 0.48 nV/rtHz | 0.54 nV/rtHz |
+| at the pin, 170-900 MHz | 0.52 nV/rtHz | 0.54 nV/rtHz | 0.47 nV/rtHz | 0.53 nV/rtHz |
 
 Every corner is tightest at 900 MHz, because the signal gain falls across the band a
 little faster than the supply gain. As an example (figures of the run at 8f38cc0, which
-gave the same 0.48 nV/rtHz), at ss_cold F is 2.21 dB (1.663)
+gave 0.48 nV/rtHz against 0.47 nV/rtHz with the core extracted), at ss_cold F is 2.21 dB (1.663)
 there, so 0.1 dB allows (10^0.01 - 1) x 1.663 = 0.0387 of added F. Referred to the EMF that is
 sqrt(0.0387) x 0.895 = 0.176 nV/rtHz. The EMF reaches OUT with 12.5 dB of gain and
 the pin with 3.8 dB, 8.7 dB (2.71 times) apart, so the pin may carry 0.176 x 2.71 =
 0.48 nV/rtHz. That is the thermal noise of 14 ohm at 290 K. The resistive part of the
 supply's impedance at the pin must stay well under 14 ohm over the band, and any
-regulator or digital noise must be filtered below 0.48 nV/rtHz.
+regulator or digital noise must be filtered below 0.47 nV/rtHz, the extracted run's figure.
 
 A network that meets this is a ferrite bead from the regulator and three capacitors
 at the pin. We simulated it in scratch copies of the netlists at 8f38cc0 with the ideal
@@ -271,7 +271,7 @@ with -34.9 dB or less over 10-20 MHz, so a regulator may ripple up to about 1 V 
 there. Below the bench's 1 MHz start, a scratch sweep at tt (8f38cc0) gave -2.3 dB from
 VDD to OUT at 0.1 MHz, nearly all of it through the buffer, whose gate bias is 0.84 VDD
 below its coupling corner (now 3.2 MHz, so the same holds up to about 1 MHz, where the
-bench reads -2.0 to -2.6 dB). Ripple there reaches OUT at about its own size.
+bench reads -2.1 to -2.8 dB). Ripple there reaches OUT at about its own size.
 
 The psrr run takes no mismatch samples, and no transient with a ripple tone was run,
 so the ripple figures are small-signal gains. The network's parts are generic models,
