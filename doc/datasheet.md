@@ -91,9 +91,9 @@ core holds gm*RL. With ten mismatch samples at tt the supply current runs from 8
 9.2 mA (doc/bias_notes.md, commit 7e54753), so a few parts in a hundred may exceed
 9 mA; no row holds it with mismatch.
 
-Outside the sign-off corners, doc/crossings.md (make crossings at 7bbe5f3, schematic) has fast and
-hot at 1.62 V (gain 16.8 dB, S11 -10.9 dB, NF 3.56 dB, MP2 29 mV above its vdsat),
-slow with high passives at 85 C, and fast with low passives, all within the
+Outside the sign-off corners, doc/crossings.md (make crossings at 69a4df3, core extracted)
+has fast and hot at 1.62 V (gain 16.0 dB, S11 -10.7 dB, NF 3.64 dB, MP2 29 mV above its
+vdsat), slow with high passives at 85 C, and fast with low passives, all within the
 specification's limits. At fast, 1.98 V and 85 C, the pMOS cascode MP2 ran 73 mV into
 triode at an earlier commit (4ae6ff3), with gain, S11 and NF still inside their limits
 (signoff/pending).
