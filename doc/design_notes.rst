@@ -475,9 +475,10 @@ schematic's, for the good and the doubled die alike, so the second gain of detec
 set on the schematic at ff_cold, is now too low to separate them. The copy's input
 resistance is -408 ohm at ff_cold without mismatch, so the fault is now judged on row
 zin_real, and the self-test's miss is listed in signoff/pending (selftest-upper-bound).
-Raising A's second gain to catch it again would be tuning the test to one copy without a
-budget; it needs the window budget of doc/selftest_upper_bound.md redone on the extracted
-core with mismatch first.
+With the window budget redone on the extracted core (make ptest-mc at f27a763), the good
+die's FB2 window at ff_cold has 18.4 mV of room under its three sigma (12.2 mV), and the
+doubled copy would need its window raised by 23 mV to sit three sigma above zero. No
+second gain of A does both, so A's second gain stays as it is.
 
 Two-tone transient stopped on the extracted core
 ------------------------------------------------

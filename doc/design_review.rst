@@ -522,7 +522,9 @@ These were found while the stage, the loop and the buffer were drawn and extract
      - With the stage extracted, MF and its strips pasted twice read 4'b0110
        at every corner run (ff_cold FB2 window -11.1 mV, +15.1 mV on the
        schematic), although its input resistance is -408 ohm at ff_cold.
-     - None yet: detector A's second gain would need its budget redone on the
-       extracted core with mismatch. The fault is judged on row zin_real.
+     - None: with the budget redone on the extracted core (make ptest-mc at
+       f27a763), lifting the doubled copy's FB2 window three sigma above zero
+       at ff_cold needs 23 mV more, while the good die has 18.4 mV of room, so
+       no second gain separates them. The fault is judged on row zin_real.
      - [[fault]] mf_doubled; make ptest-overfed (doc/ptest-overfed.md);
        signoff/pending rows selftest-upper-bound and selftest-budget.

@@ -133,9 +133,9 @@ done set.
 | 4'b1110 | the feedback is too strong |
 
 With the core extracted every corner reads 4'b0110 (make ptest, doc/ptest.md, commit
-ef74269). The mismatch budget of the windows, ten samples a corner with each window clear of
-three sigma, was taken on the schematic (make ptest-mc at 7bbe5f3, doc/ptest-mc.md,
-doc/selftest_upper_bound.md) and has not been repeated on the extracted core. The upper
+ef74269), also in ten mismatch samples a corner, and each comparison window clears three
+sigma of the comparator and the window's own spread (make ptest-mc at f27a763,
+doc/ptest-mc.md, doc/selftest_upper_bound.md). The upper
 bound (bit 3) is partial: on the extracted core it catches only a stage with four times the
 design's feedback, which oscillates in FB. Twice and three times the feedback, and MF twice
 as wide with its degeneration kept, read 4'b0110 at every corner (doc/ptest-overfed.md).

@@ -95,34 +95,36 @@ extraction (scratch decks as above, cells at commit 4b32e9e). Its r lies within 
 
 ## Budget
 
-The second gain was set from the good die first: at ff_cold, where the design's FB2
-window is highest, it must stay below three sigma of the comparator offset (3.44 mV)
-and of the window's own spread over the mismatch samples. The windows below are
-VDET - VREFD 1 ns before each strobe, from make ptest-mc at commit 7bbe5f3 (doc/ptest-mc.md,
-ten samples a corner). Three sigma combines the window's spread over the samples with
+The second gain was set from the good die first, on the schematic: at ff_cold, where the
+design's FB2 window is highest, it must stay below three sigma of the comparator offset
+(3.44 mV) and of the window's own spread over the mismatch samples. The windows below are
+VDET - VREFD 1 ns before each strobe, from make ptest-mc at commit f27a763 with the core
+extracted (doc/ptest-mc.md, ten samples a corner); the schematic's run at 7bbe5f3 gave FB2
+at ff_cold -17.7 mV, 4.2 mV over its three sigma. Three sigma combines the window's spread over the samples with
 the comparator's 3.44 mV, and a window must clear it on its own side.
 
 | corner | window | design | ten samples | sigma | three sigma | margin over it |
 |---|---|---|---|---|---|---|
-| tt | OFF (below) | -13.2 mV | -14.8 to -11.9 mV | 0.84 mV | 10.6 mV | +2.6 mV |
-| tt | NOFB (above) | 170.9 mV | 161.3 to 175.8 mV | 4.17 mV | 16.2 mV | +154.7 mV |
-| tt | FB (above) | 132.4 mV | 122.9 to 139.8 mV | 5.53 mV | 19.5 mV | +112.8 mV |
-| tt | FB2 (below) | -55.9 mV | -59.4 to -52.1 mV | 2.72 mV | 13.2 mV | +42.8 mV |
-| ss_hot | OFF (below) | -14.7 mV | -16.2 to -13.6 mV | 0.76 mV | 10.6 mV | +4.2 mV |
-| ss_hot | NOFB (above) | 159.7 mV | 146.8 to 168.5 mV | 6.69 mV | 22.6 mV | +137.1 mV |
-| ss_hot | FB (above) | 74.2 mV | 62.5 to 83.2 mV | 6.75 mV | 22.7 mV | +51.5 mV |
-| ss_hot | FB2 (below) | -81.7 mV | -87.1 to -76.4 mV | 3.33 mV | 14.4 mV | +67.4 mV |
-| ss_cold | OFF (below) | -14.7 mV | -16.3 to -13.6 mV | 0.79 mV | 10.6 mV | +4.1 mV |
-| ss_cold | NOFB (above) | 238.3 mV | 219.3 to 244.6 mV | 7.25 mV | 24.1 mV | +214.2 mV |
-| ss_cold | FB (above) | 125.3 mV | 86.6 to 155.6 mV | 21.20 mV | 64.4 mV | +60.9 mV |
-| ss_cold | FB2 (below) | -68.3 mV | -75.7 to -50.1 mV | 7.17 mV | 23.9 mV | +44.4 mV |
-| ff_cold | OFF (below) | -12.0 mV | -13.7 to -10.6 mV | 0.94 mV | 10.7 mV | +1.3 mV |
-| ff_cold | NOFB (above) | 152.6 mV | 144.0 to 154.5 mV | 3.60 mV | 14.9 mV | +137.6 mV |
-| ff_cold | FB (above) | 188.9 mV | 176.8 to 195.1 mV | 6.33 mV | 21.6 mV | +167.3 mV |
-| ff_cold | FB2 (below) | -17.7 mV | -21.5 to -12.2 mV | 2.89 mV | 13.5 mV | +4.2 mV |
+| tt | OFF (below) | -13.2 mV | -14.9 to -11.7 mV | 1.01 mV | 10.8 mV | +2.4 mV |
+| tt | NOFB (above) | 164.3 mV | 155.8 to 172.5 mV | 5.74 mV | 20.1 mV | +144.2 mV |
+| tt | FB (above) | 112.6 mV | 104.4 to 119.0 mV | 4.46 mV | 16.9 mV | +95.7 mV |
+| tt | FB2 (below) | -64.9 mV | -67.5 to -61.7 mV | 1.94 mV | 11.9 mV | +53.1 mV |
+| ss_hot | OFF (below) | -14.7 mV | -16.2 to -13.3 mV | 0.91 mV | 10.7 mV | +4.1 mV |
+| ss_hot | NOFB (above) | 153.4 mV | 142.6 to 159.9 mV | 6.06 mV | 20.9 mV | +132.5 mV |
+| ss_hot | FB (above) | 62.1 mV | 54.3 to 66.9 mV | 4.44 mV | 16.9 mV | +45.3 mV |
+| ss_hot | FB2 (below) | -86.1 mV | -90.6 to -80.7 mV | 2.70 mV | 13.1 mV | +73.0 mV |
+| ss_cold | OFF (below) | -14.7 mV | -16.1 to -13.3 mV | 0.90 mV | 10.7 mV | +4.0 mV |
+| ss_cold | NOFB (above) | 228.7 mV | 211.2 to 232.1 mV | 7.39 mV | 24.5 mV | +204.3 mV |
+| ss_cold | FB (above) | 114.3 mV | 77.5 to 130.7 mV | 16.60 mV | 50.9 mV | +63.5 mV |
+| ss_cold | FB2 (below) | -80.6 mV | -89.6 to -67.4 mV | 7.65 mV | 25.2 mV | +55.5 mV |
+| ff_cold | OFF (below) | -12.0 mV | -13.8 to -10.3 mV | 1.06 mV | 10.8 mV | +1.2 mV |
+| ff_cold | NOFB (above) | 147.1 mV | 140.2 to 152.6 mV | 4.60 mV | 17.2 mV | +129.9 mV |
+| ff_cold | FB (above) | 160.3 mV | 151.8 to 164.7 mV | 4.82 mV | 17.8 mV | +142.6 mV |
+| ff_cold | FB2 (below) | -30.6 mV | -34.2 to -27.5 mV | 2.17 mV | 12.2 mV | +18.4 mV |
 
-Every window clears three sigma at every corner. The tightest are the OFF window at
-ff_cold (1.3 mV over) and the FB2 window at ff_cold (4.2 mV over). The FB window's
+Every window clears three sigma at every corner. The tightest is the OFF window at ff_cold
+(1.2 mV over); FB2 at ff_cold now clears by 18.4 mV, which is the room that the extracted
+stage left between the good die and the second gain. The FB window's
 largest spread is at ss_cold, where the stage is slowest and its operating point moves
 most with the bias core's mismatch. Every sample of every corner read 4'b0110.
 
@@ -171,5 +173,3 @@ extracted core, whose windows at ff_cold differ from the schematic's by 13 mV.
   at corners other than tt.
 - Thirty or more mismatch samples where a window's margin is under four sigma.
 - The detector's step against gate amplitude at the ptest amplitudes (UB-5).
-- The budget table above with the stage extracted: make ptest-mc was last recorded at
-  7bbe5f3, on the schematic.
