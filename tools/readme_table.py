@@ -30,6 +30,10 @@ def splice(readme, new, begin=BEGIN, end=END):
     return pattern.sub(lambda _: new, readme)
 
 
+def commit_stamp():
+    return subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip() or "unknown"
+
+
 def views(config_path):
     """(drawn, schematic) cell lists of a configuration: drawn cells are those with a layout key."""
     config = tomllib.loads(pathlib.Path(config_path).read_text())
@@ -54,7 +58,7 @@ def cell_section(table_path):
 
 
 def main(table_path, readme_path="README.md", *cell_tables):
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip() or "unknown"
+    commit = commit_stamp()
     drawn, schematic = views("signoff/lintu.toml")
     run = (f"From `signoff run signoff/lintu.toml` (spec/table.md) at commit {commit}, {datetime.date.today()}. "
            f"Rows on transistors simulate the extracted netlists of the drawn cells ({', '.join(drawn) or 'none'}) "
