@@ -75,23 +75,33 @@ ptest: seq layout
 	$(PYTHON) tools/record.py ptest build/ptest.log doc/ptest.md $(PTEST_FIGURES)
 
 # crossings outside the sign-off corners, each block's shortest bench once (doc/crossings.md):
-# fast and hot at low supply, slow transistors with high passives at 85 C, and fast transistors
-# with low passives at ff_cold's supply and temperature (a corner of its own in a configuration
-# under build/, since the locked corners pair ff with high passives only)
+# fast and hot at low supply, slow transistors with high passives at 85 C, fast transistors with
+# low passives at ff_cold's supply and temperature, typical and fast at 85 C with 1.98 V (with the
+# model's IIP3), the skewed corners sf and fs, and the long benches with the board choke's series
+# resistance at 0.2 ohm. Corners that the locked file does not have live in a configuration under
+# build/.
 CROSS_BENCHES := ac noise loop settle swing headroom offset ptest
+CROSS_CONFIG := build/cross/crossings.toml
+CROSS_FIGURES := gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db margin_mv vos_mv result_word bit_errors iip3_dbm gain_error_db
 crossings: seq layout
-	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0 --out build/cross-ff | tee build/crossings.log
-	$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/cross-ss | tee -a build/crossings.log
-	mkdir -p build/cross-fl
-	printf '%s\n' 'include = "signoff/lintu.toml"' '' '[[corner]]' 'name = "ff_passives_low"' 'process = "ff"' \
-	  'vdd = 1.98' 'temp = -40' 'res = "low"' 'cap = "low"' > build/cross-fl/crossings.toml
-	$(SIGNOFF) sim build/cross-fl/crossings.toml $(CROSS_BENCHES) --corner ff_passives_low --samples 0 --out build/cross-fl/out | tee -a build/crossings.log
-	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db margin_mv vos_mv result_word
+	rm -rf build/cross && mkdir -p build/cross
+	printf '%s\n' 'include = "signoff/lintu.toml"' '' \
+	  '[[corner]]' 'name = "ff_passives_low"' 'process = "ff"' 'vdd = 1.98' 'temp = -40' 'res = "low"' 'cap = "low"' '' \
+	  '[[corner]]' 'name = "sf"' 'process = "sf"' 'vdd = 1.8' 'temp = 27' '' \
+	  '[[corner]]' 'name = "fs"' 'process = "fs"' 'vdd = 1.8' 'temp = 27' > $(CROSS_CONFIG)
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0 --out build/cross/ff-hot-low | tee build/crossings.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/cross/ss-hot | tee -a build/crossings.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner ff_passives_low --samples 0 --out build/cross/ff-low | tee -a build/crossings.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) model --corner tt,ff_cold --at temp=85 --at vdd=1.98 --samples 0 --out build/cross/hot-high | tee -a build/crossings.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner sf,fs --samples 0 --out build/cross/skew | tee -a build/crossings.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) headroom --corner sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --samples 0 --out build/cross/skew-range | tee -a build/crossings.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) settle ptest model --corner $(CORNERS) --at rch=0.2 --samples 0 --out build/cross/choke | tee -a build/crossings.log
+	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md $(CROSS_FIGURES)
 
 # self-test of over-fed copies at every corner (doc/ptest-overfed.md), each drawn: MF and its
-# degeneration pasted twice (the planted fault mf_doubled), MF alone twice as wide, and MF with its
-# degeneration three and four times
-OVERFED := tests/faults/mf_doubled.patch tests/cases/mf_wide.patch tests/cases/mf_triple.patch tests/cases/mf_quadruple.patch
+# degeneration pasted twice (the planted fault mf_doubled), MF alone twice as wide, MF with its
+# degeneration three and four times, and CN left open
+OVERFED := tests/faults/mf_doubled.patch tests/cases/mf_wide.patch tests/cases/mf_triple.patch tests/cases/mf_quadruple.patch tests/cases/cn_open.patch
 ptest-overfed: seq layout
 	rm -f build/ptest-overfed.log
 	for case in $(OVERFED); do \

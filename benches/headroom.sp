@@ -27,7 +27,7 @@ EMP1B mp1_b 0 VDD 0 1
 XREPLICA_MP1 mp1_d mp1_g mp1_s mp1_b sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=1.65 as=1.65 pd=10.33 ps=10.33
 
 EMP2D mp2_d 0 xlna.outd 0 1
-EMP2G mp2_g 0 VSS 0 1
+EMP2G mp2_g 0 xlna.vcp 0 1
 EMP2S mp2_s 0 xlna.xcg.p1 0 1
 EMP2B mp2_b 0 VDD 0 1
 XREPLICA_MP2 mp2_d mp2_g mp2_s mp2_b sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=1.65 as=1.65 pd=10.33 ps=10.33

@@ -1,46 +1,40 @@
-lintu_cg alone: input conductance at the pads' node, 600 MHz, feedback on and off
-* The bias block sets VGN, VCN, VBF and VMID as on the chip. The operating-point loop and the
-* board are ideal here (a characterisation fixture): BOP holds OUTD at VREF through VGP, the
-* chokes are 1 H with the board's DC resistance, and 1 F ties INP to INN for AC.
-* Known answer: a 50 ohm resistor from INN to VSS in place of XDUT reads gin_fb_ms = 20 at tt and ff_cold.
+lintu_cg alone: input conductance of the stage at INN on the board, 600 MHz, feedback on and off
+* Known answer: a 50 ohm resistor from inn_pin to VSS in place of XDUT reads gin_fb_ms = 20
+* at tt and ff_cold (tests/test_cg_alone_bench.py).
 .include ../cells/lintu_bias.spice
-.param rch={2*3.14159265*170e6*135n/30}
+.include ../cells/lintu_opl.spice
+.include ../cells/lintu_buf.spice
+.include board.inc
 
 VVSS VSS 0 0
 VDD VDD VSS {vdd}
-IREF VSS IREF 20u
 VEN EN VSS {vdd}
 VFB FBEN VSS {vdd}
-XBIAS IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
 
-* mirror outputs of the other blocks, held near their working voltages
-VIBO VDD IBO 0.6
-VIBB IBB VSS 0.6
+XBIAS IREF EN INN VGN VCN VCP VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
+XOPL OUTD VREF VGP VGPP EN IBO VDD VSS lintu_opl
+
+* The whole buffer is kept, with the mixer (board.inc) and the detectors' 0.2 pF on OUT, because
+* its input load on OUTD changes what MF and CN feed back to INN (1.8 mS of gin_fb_ms at tt).
+XBUF OUTD OUT EN IBB VDD VSS lintu_buf
+CPKD OUT VSS 0.2p
+
+* detectors' bleed near its working voltage
 VIBD IBD VSS 0.6
 
-* operating-point loop, open at RF; the swing is limited so that the solver cannot park VGP
-* tens of volts below ground, where the pMOS model folds back
-BOP vgpx VSS V = v(VGPP) + 0.6 * tanh(200 * (v(OUTD) - v(VREF)))
-RGP vgpx VGP 1k
-CGP VGP VSS 1u
-
-* input: AC drive at INN, chokes to the rails, INP tied to INN
-VIN drive VSS dc 0 ac 1
-CIN drive INN 1
-LCHN INN lchn 1
-RCHN lchn VSS {rch}
-CC INN INP 1
-LCHP INP lchp 1
-RCHP lchp VDD {rch}
-XDUT INN INP OUTD VMID VGN VGP VCN VBF FBEN VDD VSS lintu_cg
+* Probes at the stage's own pins: the board's pads, chokes and CC carry their currents outside them.
+* Both pins count, since with feedback on INN alone reads about 1 mS and INP the rest.
+VPRN INN inn_pin 0
+VPRP INP inp_pin 0
+XDUT inn_pin inp_pin OUTD VMID VGN VGP VCN VCP VBF FBEN VDD VSS lintu_cg
 
 .control
 ac lin 1 600e6 600e6
-let gin = 1000 * real(-i(vin) / v(drive))
+let gin = 1000 * real((i(vprn) + i(vprp)) / v(inn))
 echo "gin_fb_ms = $&gin"
 alter vfb dc = 0
 ac lin 1 600e6 600e6
-let gin = 1000 * real(-i(vin) / v(drive))
+let gin = 1000 * real((i(vprn) + i(vprp)) / v(inn))
 echo "gin_nofb_ms = $&gin"
 .endc
 .end

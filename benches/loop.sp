@@ -22,10 +22,10 @@ RVTH vth_t VTH 1k
 * lintu_ana's netlist, with OUTD broken between the stage and the loop's sense input.
 * The sense input is 10 kohm into about 0.46 pF against OUTD's 480 ohm, so the DC path
 * through VINJ keeps the operating point and both injections see the true loads.
-XCG INN INP OUTD VMID VGN VGP VCN VBF FBEN VDD VSS lintu_cg
+XCG INN INP OUTD VMID VGN VGP VCN VCP VBF FBEN VDD VSS lintu_cg
 XOPL OUTDS VREF VGP VGPP EN IBO VDD VSS lintu_opl
 XBUF OUTD OUT EN IBB VDD VSS lintu_buf
-XBIAS IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
+XBIAS IREF EN INN VGN VCN VCP VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
 XPKD OUT VRD VTH RSTA RSTB TRKB ALOW IBD VDET VREFD VDD VSS lintu_pkdet
 XCMP VDET VREFD CMPCLK CMPQ CMPQB VDD VSS lintu_cmp
 CQ CMPQ VSS 10f
@@ -54,8 +54,10 @@ alterparam vac=0
 alterparam iac=1
 reset
 ac dec 40 10e3 1e9
+* i(vinj) is the current from OUTDS through VINJ back into the stage at OUTD, and ib the rest of
+* IINJ's unit current, into the sense input. Ti is their ratio, positive for negative feedback.
 let ib = 1 - i(vinj)
-let ti = -i(vinj)/ib
+let ti = i(vinj)/ib
 let tt = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(tt)
 let tph = cph(tt)*180/pi

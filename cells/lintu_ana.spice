@@ -1,10 +1,10 @@
 * lintu_ana: LINTU analog top with pre-layout wire loads where a block is not drawn
 .subckt lintu_ana INN INP OUT IREF EN FBEN VTH RSTA RSTB TRKB ALOW CMPCLK CMPQ CMPQB VDD VSS
 
-XCG INN INP OUTD VMID VGN VGP VCN VBF FBEN VDD VSS lintu_cg
+XCG INN INP OUTD VMID VGN VGP VCN VCP VBF FBEN VDD VSS lintu_cg
 XOPL OUTD VREF VGP VGPP EN IBO VDD VSS lintu_opl
 XBUF OUTD OUT EN IBB VDD VSS lintu_buf
-XBIAS IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
+XBIAS IREF EN INN VGN VCN VCP VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
 XPKD OUT VRD VTH RSTA RSTB TRKB ALOW IBD VDET VREFD VDD VSS lintu_pkdet
 XCMP VDET VREFD CMPCLK CMPQ CMPQB VDD VSS lintu_cmp
 

@@ -1,5 +1,5 @@
 * lintu_bias: constant-gm core, cascode and replica biases, VMID driver, VREF and VRD
-.subckt lintu_bias IREF EN VGN VCN VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS
+.subckt lintu_bias IREF EN INN VGN VCN VCP VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS
 
 * enable
 XMEI enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,14 +34,14 @@ XMSN st vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 p
 XMSU vpc st VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEC st enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VGN: a 2.5x copy of MNA drives 2.8 kohm and 8.4 pF (7 MHz), which would slow the core if hung on vgc;
-* the cap is MN1's RF ground. MNA2 at 15 um holds its mismatch against MN1 to 3% of the stack's
-* current (one sigma at tt) for 0.22 mA more supply current.
-XMPA2 vgr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
-XMNA2 vgr vgr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=17.9 ps=21.48
+* VGN: MNA2, a 1:45 replica of MN1 at its density, with its source on INN like MN1's, so that the
+* stack current does not follow the IR drop of the board's choke. Its gate and drain reach INN's
+* RF only through XRGN and CGN, which keeps its noise and XMPA2's mostly off the input (0.12 dB of
+* NF at tt); a larger replica matches better but costs more NF.
+XMPA2 vgr vpc VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19
+XMNA2 vgr vgr INN VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.15 nf=2 ad=0.638 as=1.276 pd=4.98 ps=9.96
 XMEB2 vgr enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.8 kohm rather than 5.3: VGN took 220 to 260 ns to come within 1%, long after VGP's preset,
-* and OUTD swung further while the stack was out of balance
+* 2.8 kohm and 8.4 pF (7 MHz): VGN within 1% shortly after VGP's preset; the cap is MN1's RF ground
 XRGN vgr VGN VSS sky130_fd_pr__res_high_po w=1 l=7.5
 XCGN VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
@@ -60,6 +60,18 @@ XRCN ncr VSS VSS sky130_fd_pr__res_high_po w=1 l=14
 * 5 kohm and 2 pF: the cascode gate needs less RF grounding than MN1's, and settles faster
 XRVN vcnr VCN VSS sky130_fd_pr__res_high_po w=1 l=15
 XCCN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+
+* VCP, MP2's gate: VDD less the drop on XRQ, MP2's Vsg (XMQR at MP2's density, 45 uA at tt) and
+* XMQF's Vgs. That leaves MP1 about 0.1 V plus an lvt Vgs, and MP2 all the rest of the room above
+* OUTD, which grows with VDD and temperature. Where the chain asks for less than 0 V (slow, low
+* supply) XMQF turns off and XMQT holds VCP at VSS.
+XRQ VDD q VSS sky130_fd_pr__res_high_po w=1 l=6
+XMQR m m q VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQS m vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMQF VDD m VCP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQT VCP vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MP2's RF ground, 4.2 pF to VDD: p1 rides on INP, which the choke holds to VDD
+XCCP VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=4 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * VGPP: MP1 replica at 20 uA/um (MP1 runs at 9 to 22 uA/um over the corners); 100 uA so that
 * the preset slews CGP in about 100 ns
@@ -81,6 +93,11 @@ XMOO IBO virf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 * self-test's OFF state, where the amplifier is disabled. Power-down removes IREF.
 XMRK irokb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP irokb VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* power-down: VREF to VDD while IREF is absent. The loop parks VGP at VDD, and with VREF at VSS its
+* pair conducts backwards from VGP into the tail and on into the mirror (30 to 90 uA).
+XMRI irok irokb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRJ irok irokb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRU VREF irok VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * IBD: 5 uA sourced
 XMIN2 vpd IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD2 vpd vpd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,7 +109,9 @@ XMOD IBD vpd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 XMSW1 dt1 irokb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRR1 dt1 VRD VSS sky130_fd_pr__res_high_po w=1 l=138
 XRR3 VRD VREF VSS sky130_fd_pr__res_high_po w=1 l=27.6
-XRR2 VREF VSS VSS sky130_fd_pr__res_high_po w=1 l=110.4
+XRR2 VREF db VSS sky130_fd_pr__res_high_po w=1 l=110.4
+* bottom switch, so that VREF can be parked at VDD in power-down; about 60 ohm against the leg's 41 kohm
+XMSB db irok VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XCRF VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 XCRD VSS VRD VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 

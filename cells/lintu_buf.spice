@@ -34,8 +34,8 @@ XCBB VSS VBB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.1
 * does not divide the gate signal
 XCB1 gb OUTD sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 XCB2 gb OUTD sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-* 21 kohm feed, 3.2 MHz high-pass: XCB's voltage moves by up to 2.5 V at enable, and with
-* 215 kohm gb took 2.1 to 3.6 us to recover. It adds about 1% to OUT's noise at 200 MHz.
+* 21 kohm feed, 3.2 MHz high-pass: XCB's voltage moves by up to 2.5 V at enable and gb must
+* recover within the settling time. It adds about 1% to OUT's noise at 200 MHz.
 XRGB VBB gb VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * follower: lvt at 27 uA/um, 3.3 mA at tt

@@ -19,10 +19,10 @@ XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * enough that its Vsg leaves the tail in saturation at ss_cold. The mirror is kept moderate, since
 * its pole sits above the loop UGF at ss_cold (16 um2 at L=4). A standard-Vt mirror puts dl near 0.65 V,
 * the middle of VGP's range, so the pair's drain voltages stay close: the pair's DIBL turns a
-* drain imbalance into input offset (13 mV at ff_cold with an lvt mirror)
+* drain imbalance into input offset
 XMTD IBO IBO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* tail 1.9 uA, 3/8 of IBO: about 5 MHz loop UGF at tt against CGP with RL at 480 ohm; less tail current
-* slews VGP too slowly back from a rail (OUTD released from VSS took over 4 us at 1.25 uA)
+* tail 1.9 uA, 3/8 of IBO: about 5 MHz loop UGF at tt against CGP with RL at 480 ohm, and fast
+* enough a slew to bring VGP back from a rail
 XMT tl IBO VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMI1 dl sp tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMI2 VGP sn tl VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
@@ -45,8 +45,7 @@ XMPK VGP enbuf VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 * trips at 0.4 VDD, where XCDL has only 0.5 to 1.3 pF of its 1.6 pF.
 XRDL enbuf dly VSS sky130_fd_pr__res_high_po w=0.35 l=194
 XCDL VSS dly VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* re-arm: after a 150 ns disable XRDL alone left dly at 0.9 to 1.3 V, above the inverter's
-* threshold, so the preset did not repeat. A minimum device empties XCDL to 10% within 10 ns.
+* re-arm: empties XCDL to 10% within 10 ns of a disable, so that a short disable repeats the preset
 XMRA dly enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long-channel inverter: the slow ramp on dly draws little crowbar current
 XMD1 dlb dly VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -159,12 +159,13 @@ foreach x [xs $xmp1 27 $p {2 4}] { via_column via2 $x [half $yp -1] }
 rect metal3 0 [expr {$yp - 3.7}] 4.0 [expr {$yp - 1.8}]
 strip_bar [concat [xs $xmp1 27 $p [range 2 26 2]] [xs $xmp2 24 $p [range 0 24 2]]] [half $yp 1]
 
-# MP2: gate bars joined on the right, gate dropped to MN2's ring (VSS)
+# MP2: gate bars joined on the right, VCP down in met2 past MN2 to the bottom edge
 rect metal1 [expr {[gx $xmp2 24 $p 1] - 0.145}] [expr {$yp + 5.205}] [expr {$xmp2 + 6.26}] [expr {$yp + 5.435}]
 rect metal1 [expr {[gx $xmp2 24 $p 0] - 0.145}] [expr {$yp - 5.435}] [expr {$xmp2 + 6.26}] [expr {$yp - 5.205}]
 rect metal1 [expr {$xmp2 + 6.03}] [expr {$yp - 5.435}] [expr {$xmp2 + 6.26}] [expr {$yp + 5.435}]
-set g0 [gx $xmp2 24 $p 0]
-rect metal1 [expr {$g0 - 0.145}] [expr {$yn + 5.67}] [expr {$g0 + 0.145}] [expr {$yp - 5.205}]
+via via1 [expr {$xmp2 + 6.145}] [expr {$yp - 5.32}] 0.13 x x
+rect metal2 26.0 [expr {$yp - 5.45}] [expr {$xmp2 + 6.315}] [expr {$yp - 5.19}]
+rect metal2 26.0 0 26.3 [expr {$yp - 5.19}]
 
 # unit strips: centres and head heights
 set pitch_unit 1.89
@@ -295,6 +296,7 @@ pin OUTD metal3 [expr {$xcf + 11.93}] 38.0 $width 40.0
 pin VGP metal2 0.45 0 0.75 1.0
 pin VGN metal2 1.23 0 1.57 1.0
 pin VCN metal2 22.2 0 22.5 1.0
+pin VCP metal2 26.0 0 26.3 1.0
 pin VMID metal2 32.5 0 33.5 1.0
 pin VBF metal2 [expr {$xrbf - 3.075}] 0 [expr {$xrbf - 2.735}] 1.0
 pin FBEN metal2 49.85 0 50.15 1.0

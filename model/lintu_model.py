@@ -426,7 +426,7 @@ def check_log(log, returncode, name):
 
 # decks
 
-OP_NODES = ["inn", "inp", "outd", "vmid", "vgn", "vgp", "vcn", "vbf", "fben", "vdd"]
+OP_NODES = ["inn", "inp", "outd", "vmid", "vgn", "vgp", "vcn", "vcp", "vbf", "fben", "vdd"]
 
 
 def ac_bench_circuit(root, open_top=False):
@@ -454,7 +454,17 @@ def ac_bench_circuit(root, open_top=False):
     lines = list(bench_lines(root / "benches/ac.sp", 1))
     if open_top and not any(line.endswith("lintu_ana_open") for line in lines):
         raise ModelError("the ac bench has no lintu_ana instance")
+    # a choke resistance from the run (signoff's SIGNOFF_RCH) must follow board.inc's own .param
+    rch = choke_resistance()
+    if rch is not None:
+        lines.append(f".param rch={rch}")
     return "\n".join(lines)
+
+
+def choke_resistance():
+    """The board choke's series resistance set for this run, or None for board.inc's own."""
+    text = os.environ.get("SIGNOFF_RCH")
+    return None if text is None else spice_number(text)
 
 
 def amplifier_deck(env, root):
@@ -480,7 +490,7 @@ print tr_gain_db tr_gain_outd_db
 def cg_deck(env, op, ports, workdir):
     """lintu_cg alone, every port held at the amplifier's operating point."""
     nodes = {"INN": "inn", "INP": "inp", "OUTD": "outd", "VMID": "vmid", "VGN": "vgn", "VGP": "vgp",
-             "VCN": "vcn", "VBF": "vbf", "FBEN": "fben", "VDD": "vdd_cell", "VSS": "0"}
+             "VCN": "vcn", "VCP": "vcp", "VBF": "vbf", "FBEN": "fben", "VDD": "vdd_cell", "VSS": "0"}
     unknown = [p for p in ports if p.upper() not in nodes]
     if unknown:
         raise ModelError(f"lintu_cg has ports that the model does not know: {unknown}")
@@ -502,6 +512,7 @@ RVDD vdd_s vdd_cell {SENSE_OHM} noisy=0
 VVGN vgn 0 dc {op['vgn']}
 VVGP vgp 0 dc {op['vgp']}
 VVCN vcn 0 dc {op['vcn']}
+VVCP vcp 0 dc {op['vcp']}
 VVBF vbf 0 dc {vbf}
 VFBEN fben 0 dc {op['fben']}
 .control
@@ -693,6 +704,9 @@ def board_values(text):
         raise ModelError(f"board element missing: {missing}")
     if "2*3.14159265*170e6*lch/30" not in text.replace(" ", ""):
         raise ModelError("board choke resistance is no longer Q = 30 at 170 MHz")
+    rch = choke_resistance()
+    if rch is not None:
+        values["rch"] = rch
     return values
 
 

@@ -31,18 +31,29 @@ each end on VSS. CF's bottom plate is on OUTD and CN's on INN, the driven sides.
 eight-segment snake that extracts at 104.1 um. MF's gate node and its cluster (CF, MF, RBF and
 the FBEN switch) sit away from the INN and OUTD wiring.
 
-Input conductance at INN, INP tied to it for AC, 600 MHz (row cg_gin, mS, feedback on / off):
+Input conductance of the stage at INN on the board, 600 MHz (row cg_gin, mS, feedback on / off):
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 20.12 / 41.87 | 21.10 / 40.66 |
-| ss_hot | 25.23 / 44.75 | 25.86 / 43.36 |
-| ff_cold | 15.64 / 40.09 | 16.95 / 39.53 |
+| tt | 22.67 / 42.51 | 23.45 / 41.35 |
+| ss_hot | 27.63 / 45.48 | 28.12 / 44.14 |
+| ff_cold | 18.11 / 40.51 | 19.25 / 39.96 |
 
 The limits are the conductances for which S11 stays at -9 dB or better against 50 ohm with the
-susceptance tuned out, 1 dB inside the s11 row. The bench biases the cell from the schematic
-bias block with an ideal, clamped stand-in for the loop (stack 3.593 mA at tt, as in the whole
-amplifier), and reads 20 mS with a 50 ohm resistor in the cell's place.
+susceptance tuned out, 1 dB inside the s11 row. The bench (benches/lintu_cg_alone.sp) places the
+cell with the schematic bias block, operating-point loop and buffer on the board of
+benches/board.inc. The figure is the current into the cell's INN and INP pins over the INN
+voltage, read through 0 V probes, so the pads, chokes and CC stay out of it. Both pins are
+needed because with feedback on INN alone carries about 1 mS at tt and INP the rest. The
+buffer moves the figure by 1.8 mS at tt through its load on OUTD, so it is kept. A 50 ohm
+resistor in the cell's place reads 20 mS at tt and ff_cold (tests/test_cg_alone_bench.py).
+
+The same deck with the loop and buffer extracted as well (a scratch configuration that includes
+signoff/lintu.toml) reads 24.51, 29.03 and 20.36 mS at tt, ss_hot and ff_cold, within 0.02 mS
+of the stage's share of the pad admittance in the whole amplifier read with the same probes.
+Under signoff/lintu_cg.toml those two blocks are schematics, which reads 0.9 to 1.1 mS lower.
+The previous bench, with an ideal clamped loop, 1 H chokes and INP tied to INN by 1 F, read
+21.10, 25.86 and 16.95 mS on the extracted cell.
 
 With the stage extracted in the whole amplifier as well, `signoff run signoff/lintu.toml
 --only spec` at commit d9fcf10 met every row; the README's table has the CI run's figures.
