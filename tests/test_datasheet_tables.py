@@ -17,7 +17,7 @@ def values_file(tmp_path, lines):
 
 def every_row(extra=()):
     """One figure at tt for each datasheet row, and the lines given."""
-    return [f"{name},tt,1.0,dB,schematic" for name, _, _ in datasheet_tables.ROWS if name != "gain"] + list(extra)
+    return [f"{name},tt,1.0,dB,schematic" for name, *_ in datasheet_tables.ROWS if name != "gain"] + list(extra)
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (2, 0, 3, 1)])
@@ -25,8 +25,16 @@ def test_extremes_and_typical_in_any_order(tmp_path, order):
     gain = [("tt", 19.0), ("ss_hot", 19.5), ("ss_cold", 17.8), ("ff_cold", 18.4)]
     lines = [f"gain,{gain[i][0]},{gain[i][1]},dB,schematic" for i in order]
     table = datasheet_tables.performance_table(values_file(tmp_path, every_row(lines)), {"gain": "at least 14 dB"})
-    row = next(line for line in table.splitlines() if line.startswith("| voltage gain"))
-    assert row == "| voltage gain, pad to OUT, 170-900 MHz, lowest in the band | 17.80 dB (ss_cold) | 19.00 dB | 19.50 dB (ss_hot) | at least 14 dB |"
+    row = next(line for line in table.splitlines() if line.startswith("| voltage gain, pad to OUT | 170"))
+    assert row == "| voltage gain, pad to OUT | 170-900 MHz, lowest in the band | 17.80 dB (ss_cold) | 19.00 dB | 19.50 dB (ss_hot) | at least 14 dB |"
+
+
+def test_a_swept_row_takes_typical_at_the_nominal_conditions(tmp_path):
+    lines = ["stack_headroom,tt rch=4.8 temp=27 vdd=1.8,180,mV,schematic", "stack_headroom,tt rch=0.2 temp=85 vdd=1.98,170,mV,schematic",
+             "stack_headroom,ss_hot rch=4.8 temp=85 vdd=1.62,94,mV,schematic"]
+    values = values_file(tmp_path, [line for line in every_row(["gain,tt,19,dB,schematic"]) if not line.startswith("stack_headroom")] + lines)
+    row = next(line for line in datasheet_tables.performance_table(values, {}).splitlines() if "stack margin" in line)
+    assert "| 94 mV (ss_hot rch=4.8 temp=85 vdd=1.62) | 180 mV | 180 mV (tt rch=4.8 temp=27 vdd=1.8) |" in row
 
 
 def test_samples_name_their_corner_and_leave_typical_empty(tmp_path):
@@ -59,14 +67,18 @@ def test_limit_words(tmp_path):
     assert words == {"gain": "at least 14 dB", "idd": "at most 9 mA at tt", "iip2": "stretch: at least 5 dBm"}
 
 
+CONDITIONS = ("tt_rch_4.8_temp_27_vdd_1.8", "ss_hot_rch_4.8_temp_85_vdd_1.62", "ss_cold_rch_0.2_temp_-40_vdd_1.98",
+              "ff_cold_rch_0.2_temp_85_vdd_1.62")
+
+
 def headroom_logs(tmp_path, skip=None, garble=None):
-    for index, corner in enumerate(datasheet_tables.CORNERS):
-        if corner == skip:
+    for index, name in enumerate(CONDITIONS):
+        if name == skip:
             continue
-        folder = tmp_path / "spec" / "headroom" / corner
+        folder = tmp_path / "spec" / "headroom" / name
         folder.mkdir(parents=True)
         text = f"inn_mv = {10 + index}\ninp_drop_mv = {20 + index}\nout_v = 0.{5 + index}\niref_v = 0.8\n"
-        if corner == garble:
+        if name == garble:
             text = text.replace("out_v", "out")
         (folder / "run.log").write_text("margin_mv = 1\n" + text)
 
@@ -74,13 +86,29 @@ def headroom_logs(tmp_path, skip=None, garble=None):
 def test_pin_levels(tmp_path):
     headroom_logs(tmp_path)
     table = datasheet_tables.pin_table(datasheet_tables.pin_levels(tmp_path))
-    assert "| INN | 10.0 mV | 11.0 mV | 12.0 mV | 13.0 mV |" in table
-    assert "| INP | VDD - 20.0 mV | VDD - 21.0 mV | VDD - 22.0 mV | VDD - 23.0 mV |" in table
-    assert "| OUT | 0.500 V | 0.600 V | 0.700 V | 0.800 V |" in table
+    assert "| INN | 10.0 mV (tt, 27 C, 1.8 V, choke 4.8 ohm) | 10.0 mV | 13.0 mV (ff_cold, 85 C, 1.62 V, choke 0.2 ohm) |" in table
+    assert "| INP | VDD - 23.0 mV (ff_cold, 85 C, 1.62 V, choke 0.2 ohm) | VDD - 20.0 mV | VDD - 20.0 mV (tt, 27 C, 1.8 V, choke 4.8 ohm) |" in table
+    assert "| OUT | 0.500 V (tt, 27 C, 1.8 V, choke 4.8 ohm) | 0.500 V | 0.800 V (ff_cold, 85 C, 1.62 V, choke 0.2 ohm) |" in table
 
 
-@pytest.mark.parametrize("skip, garble", [("ss_cold", None), (None, "ff_cold")])
-def test_missing_or_garbled_pin_log_fails(tmp_path, skip, garble):
+@pytest.mark.parametrize("skip, garble", [(CONDITIONS[0], None), (None, CONDITIONS[3])])
+def test_missing_typical_or_garbled_pin_log_fails(tmp_path, skip, garble):
     headroom_logs(tmp_path, skip, garble)
     with pytest.raises(ValueError):
+        datasheet_tables.pin_table(datasheet_tables.pin_levels(tmp_path))
+
+
+def test_no_headroom_runs_fail(tmp_path):
+    with pytest.raises(ValueError):
         datasheet_tables.pin_levels(tmp_path)
+
+
+def test_tilt_needs_every_corner(tmp_path):
+    for corner in datasheet_tables.CORNERS:
+        folder = tmp_path / "spec" / "ac" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("gain_170_db = 25.8\ngain_900_db = 19.0\ntilt_db = 6.8\n")
+    assert "| tilt | 6.8 dB | 6.8 dB | 6.8 dB | 6.8 dB |" in datasheet_tables.tilt_table(tmp_path)
+    (tmp_path / "spec" / "ac" / "ss_cold" / "run.log").unlink()
+    with pytest.raises(ValueError):
+        datasheet_tables.tilt_table(tmp_path)

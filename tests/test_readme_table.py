@@ -43,3 +43,33 @@ def test_cell_section_needs_an_area(tmp_path):
         readme_table.cell_section(spec / "table.md")
     (tmp_path / "run" / "report.json").write_text('{"name": "x", "verdict": "PASS", "figures": {"x.area_um2": 12.5}}')
     assert "12.5 um2" in readme_table.cell_section(spec / "table.md")
+
+
+ROWS = [{"name": "nf", "figure": "noise.nf_db", "about": "noise figure"},
+        {"name": "function_tt", "figure": "ptest.bits", "about": "self-test bits", "corners": ["tt"]},
+        {"name": "function", "figure": "ptest.bits", "about": "self-test bits"},
+        {"name": "nf_typ", "figure": "noise.nf_db", "corners": ["tt"], "stretch": True}]
+OWN = ("| Row | Limit |\n|---|---|\n| noise figure | at most 4 |\n| self-test bits | at most 0 |\n"
+       "| self-test bits | at most 0 |\n| nf_typ | at most 3 |\n")
+
+
+def test_every_row_gets_its_own_text():
+    lines = readme_table.own_texts(OWN, ROWS).splitlines()
+    assert lines[2] == "| noise figure | at most 4 |"
+    assert lines[3] == "| self-test bits, at tt only | at most 0 |"
+    assert lines[4] == "| self-test bits, at every corner | at most 0 |"
+    assert lines[5] == "| noise figure, at tt only | at most 3 |"
+    assert len(set(line.split("|")[1] for line in lines[2:])) == 4
+
+
+@pytest.mark.parametrize("rows", [ROWS[:3], ROWS[1:] + ROWS[:1]])
+def test_rows_out_of_step_with_the_configuration_fail(rows):
+    with pytest.raises(ValueError):
+        readme_table.own_texts(OWN, rows)
+
+
+def test_config_rows_put_included_rows_first(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "locked.toml").write_text('[[spec]]\nname = "a"\nfigure = "x.y"\n')
+    (tmp_path / "own.toml").write_text('include = "locked.toml"\n[[spec]]\nname = "b"\nfigure = "x.z"\n')
+    assert [row["name"] for row in readme_table.config_rows("own.toml")] == ["a", "b"]

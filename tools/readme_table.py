@@ -42,6 +42,43 @@ def views(config_path):
     return drawn, [c for c in cells if c not in drawn]
 
 
+def config_rows(config_path):
+    """The [[spec]] rows of a configuration in signoff's order: included files first."""
+    config_path = pathlib.Path(config_path)
+    config = tomllib.loads(config_path.read_text())
+    includes = config.get("include", [])
+    rows = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        rows += config_rows(include)
+    return rows + config.get("spec", [])
+
+
+def own_texts(table, rows):
+    """The table with a text of its own in every row's first cell.
+
+    signoff's first cell is the row's about text, or its name where it has none. Where two rows
+    share a text, or a row has none, the text (or that of the row with the same figure) gains the
+    corners that the row holds at.
+    """
+    lines = table.strip().splitlines()
+    body = lines[2:]
+    if len(body) != len(rows):
+        raise ValueError(f"the table has {len(body)} rows and the configuration {len(rows)}")
+    texts = [row.get("about", row["name"]) for row in rows]
+    for line, text in zip(body, texts):
+        if not line.startswith(f"| {text} |"):
+            raise ValueError(f"table row {line[:60]!r} is not configuration row {text[:60]!r}")
+    out = lines[:2]
+    for line, row, text in zip(body, rows, texts):
+        if texts.count(text) > 1 or "about" not in row:
+            base = row.get("about") or next(
+                (other["about"] for other in rows if other["figure"] == row["figure"] and "about" in other), row["name"])
+            where = "at tt only" if row.get("corners") == ["tt"] else "at every corner"
+            line = f"| {base}, {where} |" + line[len(f"| {text} |"):]
+        out.append(line)
+    return "\n".join(out)
+
+
 def cell_section(table_path):
     """A drawn cell's own table, headed by its name and the area that its run recorded."""
     table_path = pathlib.Path(table_path)
@@ -63,7 +100,7 @@ def main(table_path, readme_path="README.md", *cell_tables):
     run = (f"From `signoff run signoff/lintu.toml` (spec/table.md) at commit {commit}, {datetime.date.today()}. "
            f"Rows on transistors simulate the extracted netlists of the drawn cells ({', '.join(drawn) or 'none'}) "
            f"and the schematics, with estimated wire loads between blocks, of the others ({', '.join(schematic)}).")
-    text = pathlib.Path(table_path).read_text()
+    text = own_texts(pathlib.Path(table_path).read_text(), config_rows("signoff/lintu.toml"))
     for table in cell_tables:
         text = text.rstrip() + "\n\n" + cell_section(table)
     readme = pathlib.Path(readme_path)
