@@ -1,6 +1,8 @@
 * LINTU board and tester: 50 ohm source, DC block, pads, chokes, mixer load, IREF
 * Nodes: src (source EMF), INN, INP, OUT. lch is the choke inductance.
 .param lch=135n vtone=0 srcac=1 vtone2=0
+* pad and ESD capacitance, 0.4 to 0.6 pF over the pad's tolerance
+.param cpad=0.5p
 .param rch={2*3.14159265*170e6*lch/30}
 
 * source and DC block
@@ -13,8 +15,8 @@ RS src sdc 50 noisy=0
 CDC sdc INN 1n
 
 * pads (pad and ESD), coupling capacitor between the two
-CPADN INN VSS 0.5p
-CPADP INP VSS 0.5p
+CPADN INN VSS {cpad}
+CPADP INP VSS {cpad}
 CC INN INP 1n
 
 * chokes, Q of 30 at 170 MHz

@@ -454,10 +454,11 @@ def ac_bench_circuit(root, open_top=False):
     lines = list(bench_lines(root / "benches/ac.sp", 1))
     if open_top and not any(line.endswith("lintu_ana_open") for line in lines):
         raise ModelError("the ac bench has no lintu_ana instance")
-    # a choke resistance from the run (signoff's SIGNOFF_RCH) must follow board.inc's own .param
-    rch = choke_resistance()
-    if rch is not None:
-        lines.append(f".param rch={rch}")
+    # board parameters set for the run (signoff's SIGNOFF_<NAME>) must follow board.inc's own .param
+    board_text = (root / "benches/board.inc").read_text()
+    names = set(board_params(board_text)) | {"rch"}
+    lines += [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in sorted(names)
+              if f"SIGNOFF_{name.upper()}" in os.environ]
     return "\n".join(lines)
 
 
@@ -687,18 +688,35 @@ def extract(env, root, workdir):
     return op, board, p, grids, transistor
 
 
+def board_params(text):
+    """Numeric .param values of the board file, each overridden by this run's SIGNOFF_<NAME>."""
+    params = {}
+    for line in text.splitlines():
+        if line.strip().lower().startswith(".param"):
+            for name, value in re.findall(r"\b(\w+)\s*=\s*([-+0-9.][^\s{}]*)(?=\s|$)", line):
+                params[name.lower()] = spice_number(value)
+    for name in params:
+        override = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if override is not None:
+            params[name] = spice_number(override)
+    return params
+
+
 def board_values(text):
     """Board elements and choke from the bench's board file."""
-    params = dict(re.findall(r"\b(lch)\s*=\s*([0-9.eE+-]+[a-zA-Z]*)", text))
+    params = board_params(text)
     if "lch" not in params:
         raise ModelError("board has no lch parameter")
-    lch = spice_number(params["lch"])
+    lch = params["lch"]
     values = {"lch": lch, "rch": 2 * math.pi * 170e6 * lch / 30}
     wanted = {"RS": "rs", "CDC": "cdc", "CPADN": "cpadn", "CPADP": "cpadp", "CC": "cc"}
     for line in text.splitlines():
         fields = line.split()
         if len(fields) >= 4 and fields[0].upper() in wanted:
-            values[wanted[fields[0].upper()]] = spice_number(fields[3])
+            name = re.fullmatch(r"\{(\w+)\}", fields[3])
+            if name and name.group(1).lower() not in params:
+                raise ModelError(f"{fields[0]} takes parameter {name.group(1)}, which the board does not set")
+            values[wanted[fields[0].upper()]] = params[name.group(1).lower()] if name else spice_number(fields[3])
     missing = [v for v in wanted.values() if v not in values]
     if missing:
         raise ModelError(f"board element missing: {missing}")

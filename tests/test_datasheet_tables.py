@@ -40,7 +40,7 @@ def test_a_swept_row_takes_typical_at_the_nominal_conditions(tmp_path):
 def test_samples_name_their_corner_and_leave_typical_empty(tmp_path):
     lines = ["gain,tt,19,dB,schematic", "zin_real,tt sample 1,2.2,ohm,schematic", "zin_real,ff_cold sample 8,1.88,ohm,schematic",
              "zin_real,ss_hot sample 3,2.4,ohm,schematic"]
-    values = values_file(tmp_path, [line for line in every_row() if not line.startswith("zin_real")] + lines)
+    values = values_file(tmp_path, [line for line in every_row() if not line.startswith("zin_real,")] + lines)
     row = next(line for line in datasheet_tables.performance_table(values, {}).splitlines() if "Re(Zin)" in line)
     assert "| 1.88 ohm (ff_cold) |  | 2.40 ohm (ss_hot) |" in row
 

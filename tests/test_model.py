@@ -344,10 +344,17 @@ ac dec 50 100e6 2e9
 """
 
 
-def test_ac_bench_circuit(tmp_path):
+def test_ac_bench_circuit(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches/ac.sp").write_text(AC_BENCH)
+    (tmp_path / "benches/board.inc").write_text(BOARD)
+    for name in ("LCH", "VTONE", "SRCAC", "RCH"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     text = m.ac_bench_circuit(tmp_path)
+    assert ".param lch" not in text
+    monkeypatch.setenv("SIGNOFF_RCH", "0.2")
+    assert m.ac_bench_circuit(tmp_path).endswith("\n.param rch=0.2")
+    monkeypatch.delenv("SIGNOFF_RCH")
     assert f".include {(tmp_path / 'cells/lintu_ana.spice').resolve()}" in text
     assert "XLNA INN INP OUT VDD VSS lintu_ana" in text
     assert "title" not in text and ".control" not in text and "ac dec" not in text
@@ -389,3 +396,17 @@ def test_ac_bench_circuit_without_the_top_fails(tmp_path):
     (benches / "ac.sp").write_text("title\nVEN en_t VSS 1\n.control\n.endc\n")
     with pytest.raises(m.ModelError):
         m.ac_bench_circuit(tmp_path, open_top=True)
+
+
+def test_board_pads_from_a_parameter_and_the_run(monkeypatch):
+    text = BOARD.replace(".param lch=150n", ".param cpad=0.5p\n.param lch=150n").replace(
+        "CPADN INN VSS 0.5p", "CPADN INN VSS {cpad}").replace("CPADP INP VSS 0.6p", "CPADP INP VSS {cpad}")
+    monkeypatch.delenv("SIGNOFF_CPAD", raising=False)
+    monkeypatch.delenv("SIGNOFF_RCH", raising=False)
+    assert m.board_values(text)["cpadn"] == pytest.approx(0.5e-12)
+    monkeypatch.setenv("SIGNOFF_CPAD", "0.4p")
+    monkeypatch.setenv("SIGNOFF_RCH", "0.2")
+    board = m.board_values(text)
+    assert (board["cpadn"], board["cpadp"], board["rch"]) == pytest.approx((0.4e-12, 0.4e-12, 0.2))
+    with pytest.raises(m.ModelError):
+        m.board_values(text.replace(".param cpad=0.5p\n", ""))
