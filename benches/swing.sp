@@ -6,7 +6,7 @@ VDD VDD VSS {vdd}
 * OUTD as the stage drives it: 0.4 VDD through RL, 600 MHz tone of amplitude {aout}
 .param aout=0.35
 VOD od_t VSS dc {0.4*vdd} sin({0.4*vdd} {aout} 600e6)
-ROD od_t OUTD 320
+ROD od_t OUTD 480
 CWOUTD OUTD VSS 15f
 VEN en_t VSS {vdd}
 REN en_t EN 100

@@ -394,7 +394,8 @@ leaves at power-up. A .nodeset and a 1 uA tip on one output did not move the op 
 it at tt and ff_cold, and a power-up transient had not settled its decaps within
 4 us. With the latch resolved at ss_cold, 17 uA remained and was not traced. The
 power-down target stays open in signoff/pending until a deck resolves the latch and
-the remaining current is read.
+the remaining current is read. The transient deck and the current that remained are in the section on
+the loop's pair below.
 
 Drawn buffer: plate side and divider widths
 -------------------------------------------
@@ -490,3 +491,106 @@ kilohm-level nodes). Method gear did not help (it stopped at 18 ns). At abstol 1
 extracted core runs, and on the schematic the two tolerances give IIP3 -9.796 and
 -9.801 dBm and IIP2 +2.759 and +2.758 dBm (scratch ``signoff sim --schematic`` at tt,
 commit e68bdf1), so the bench now uses 1e-12.
+
+Stack current riding on the choke's resistance (review case R4-1)
+-----------------------------------------------------------------
+
+Seen in the review of the drawn core (main at 12315ea): MN1's source sits at INN,
+which the board choke holds up by the stack current times its series resistance,
+while VGN's replica MNA2 had its source on VSS. With a 0.3 ohm choke instead of the
+board model's 4.8 ohm, the stack went from 3.59 to 4.54 mA at tt and the supply
+current from 8.55 to 9.52 mA, over the 9 mA row. MN1's gm/I is about 15 per volt, so
+the 17 mV on INN was worth a quarter of its current.
+
+MNA2's source now sits on INN itself. Both devices see the same source voltage, and
+MNA2's own 80 uA adds a fraction of a millivolt to INN. At tt the stack carries
+3.60 mA with the 4.8 ohm choke and 3.68 mA with 0.2 ohm (headroom bench, tree of
+5df4466), the rest being MN1's DIBL against the diode's. Three attempts led there, all
+at tt:
+
+* MNA2 at 19 um (340 uA) on INN: NF rose from 2.77 to 3.15 dB. MNA2's gate and
+  drain are isolated from RF only by XRGN and CGN, so XMPA2's channel noise passes
+  through the diode into INN; it was 37 % of the output noise voltage.
+* MNA2 at 4.4 um (80 uA, a 1:45 replica): NF 2.93 dB. XMPA2 still made 16 %.
+* The same with 2 kohm and 5 pF between XMPA2 and MNA2: NF 2.95 dB. The filter
+  lowered vgr's RF impedance, so MNA2's own noise and the filter resistor's reached
+  INN instead.
+
+The 1:45 replica without the filter is kept: NF 2.89 dB at tt and 3.41 dB at ss_hot
+(spec run on the tree of 5df4466), 0.12 dB above the former stage at both. Two
+circuits that keep the replica off INN were worked through and dropped. A pMOS level
+shift that puts MNA2's source at INN's low-passed level would need vgr at 1.59 V at
+ss_cold, with 1.62 V of supply. An amplifier that servos the replica's source to
+that level must sink the replica's current at 1 to 30 mV above VSS, where its output
+device is deep in triode and the loop gain falls to near zero at the low end. The
+smaller replica matches MN1 less well than the former 15 um; its mismatch is
+recorded with the supply current in doc/bias_notes.md.
+
+Cascode out of saturation at heat and high supply (review case R4-2)
+--------------------------------------------------------------------
+
+Seen in the review's headroom runs at 12315ea: with MP2's gate on VSS, p1 sat one
+Vsg above VSS while OUTD sits at 0.4 VDD, and the constant-gm core raises the stack
+current from 2.3 mA at -40 C to 3.9 mA at 85 C (tt, 1.62 V). MP2 was 3 mV below its
+vdsat at tt, 85 C and 1.98 V, and 80 mV below at ff, 85 C and 1.98 V, while MP1 had
+500 to 600 mV to spare there.
+
+MP2's gate is now VCP from lintu_bias: VDD less a resistor drop, the Vsg of an MP2
+replica at MP2's density and an lvt follower's Vgs. MP1 keeps about 0.4 V, and MP2
+takes the rest of the room, which grows with VDD. Where the chain asks for less
+than 0 V (slow, 1.62 V) the follower turns off and VCP rests on VSS as before. On the
+extracted stage, over -40, 27 and 85 C and 1.62, 1.8 and 1.98 V, the least margin of
+the four devices is 94 mV (MN2 at ss_hot, 85 C, 1.62 V, the spec run above); at the
+skewed corners sf and fs it is 75 mV (MP2, fs, 85 C, 1.62 V, scratch runs on the
+same tree). The first cut of the chain had no resistor and left MP1 69 mV at ss_hot,
+85 C, 1.62 V; 2.2 kohm moved 0.1 V from MP2 to MP1. An enable switch that pulled the
+replica's node to VSS drew 200 uA through the replica in power-down and was removed.
+
+Loop bench's current-injection sign (review case R4-3)
+------------------------------------------------------
+
+The double-injection bench took the current loop gain as -i(vinj)/ib. ngspice's
+current through VINJ runs from OUTDS back into the stage at OUTD, so the ratio is
++i(vinj)/ib for negative feedback. On a loop of known T = 4.545 (5 mS into 1 kohm
+against 10 kohm) the old formula read 5.80. The phase margin moved by 0.3 to 0.6 deg
+at the four corners (66.6 to 66.1 deg at tt on the circuit of 1135ea3), because the
+current loop gain is far larger than the voltage loop gain there.
+tests/test_loop_bench.py runs the bench's own formula on three loops from ideal
+parts and fails on either sign flipped (tests/cases/loop_ti_sign.patch and
+loop_tv_sign.patch).
+
+Power-down current through the loop's pair
+-------------------------------------------
+
+The transient deck (benches/pdown.sp) resolves the comparator's latch, but its first
+runs, on a copy of 1135ea3, read 30 uA at tt, 51 uA at ss_cold and 90 uA at
+ff_cold. With EN low the loop parks VGP at VDD, and with IREF gone VREF falls to VSS.
+XMI2 then conducts backwards from VGP into the pair's tail, and XMI1 passes the
+current into the mirror, since OUTD floats well below VDD on leakage. VREF is now
+parked at VDD while IREF is absent (a pull-up, with a switch at the bottom of the
+divider so that the pull-up draws nothing), which turns XMI2 off. The row power_down
+reads 0.01 to 2.2 uA over -40 and 85 C and 1.62 and 1.98 V at the four corners, the
+highest at ff, 85 C, 1.98 V, where subthreshold leakage of the larger switches
+remains.
+
+Stage bench with ideal stand-ins (review case R4-4)
+---------------------------------------------------
+
+benches/lintu_cg_alone.sp held OUTD with a tanh source in place of lintu_opl, with
+1 H chokes and 1 F between INP and INN. It now places the stage with the real loop,
+the buffer and the board, and reads the current into the stage's two pins through
+0 V probes, so the pads, chokes and coupling capacitor stay outside the figure.
+Both pins must be counted: with feedback on, INN alone carries about 1 mS of the
+22 mS at tt. A 50 ohm resistor in place of the stage reads 20.000 mS at tt and
+ff_cold (tests/test_cg_alone_bench.py).
+
+Values once kept in the netlists' comments
+------------------------------------------
+
+Figures from earlier cuts that explained a choice now live here, and the netlists
+keep the reason alone. Without MF's degeneration strips, IIP3 was -14.5 dBm at
+ff_cold, because MF's gate swings with OUTD. An lvt mirror in the loop's OTA gave 13 mV of
+input offset at ff_cold, through the pair's DIBL on unequal drain voltages.
+With a 1.25 uA tail the loop took over 4 us to bring OUTD back from VSS. The buffer
+gate's feed and the one-shot's re-arm are in the sections on review cases R3-6 and
+R3-7, and VGN's low-pass in the section after them.

@@ -47,8 +47,8 @@ a row is still missed, it is listed in signoff/pending with its figure.
      - high
      - A fixed bias current left gm within +-20% while RL moves +-14%; at
        ff_cold the match failed and at ss_hot gain and NF fell.
-     - A constant-gm core whose resistor is one strip type with RL (RL is five
-       units in parallel, the core's resistor two in series) sets MN1 and MF.
+     - A constant-gm core whose resistor is one strip type with RL (RL is two
+       units in parallel, the core's resistor five in series) sets MN1 and MF.
      - Rows s11, gain and nf at ss_hot and ff_cold; settle covers the core's
        start-up.
    * - DR-4

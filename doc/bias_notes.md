@@ -125,3 +125,20 @@ core, so five units were kept. Those two were judged on operating points only.
 The planted fault vcn_decap_missing still applies (11 lines lower) and still fails its row. On a
 patched copy, `signoff sim signoff/lintu.toml model --corner tt --samples 0` gives a model gain
 error of 2.613 dB.
+
+## Replica on INN
+
+MNA2 now has its source on INN, like MN1, and is a 1:45 replica (4.4 um, about 80 uA) instead
+of 1:13 (15 um): a larger replica on INN passes more of XMPA2's noise into the input (doc/design_notes.rst,
+review case R4-1). With ten mismatch samples at tt (`signoff sim signoff/lintu.toml idd headroom
+--corner tt --samples 10`, circuit of f0cc373):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| stack current (mA) | 3.50 | 3.20 | 3.61 | 3.30 | 3.33 | 3.42 | 4.13 | 3.17 | 3.64 | 3.86 |
+| supply current (mA) | 8.46 | 8.24 | 8.65 | 7.97 | 8.03 | 7.83 | 8.78 | 7.80 | 8.01 | 8.63 |
+| stack margin (mV) | 178 | 210 | 182 | 187 | 194 | 172 | 187 | 177 | 172 | 150 |
+
+Without mismatch the stack carries 3.60 mA and the supply 8.36 mA. The stack's spread is now -12
+to +15 %, against -10 to +8 % with the 15 um replica on VSS, and the supply current stays under
+9 mA in every sample. No row holds the supply current with mismatch.
