@@ -35,10 +35,10 @@ section 2.
 
 | block | file | what it does |
 |---|---|---|
-| lintu_cg | cells/lintu_cg.spice | MN1/MN2 and MP1/MP2 cascode CG pair (MP2's gate at VSS), RL to VMID, MF degenerated with its gate AC-coupled from OUTD, CN from OUTD to INN |
+| lintu_cg | cells/lintu_cg.spice | MN1/MN2 and MP1/MP2 cascode CG pair (MP2's gate on VCP), RL to VMID, MF degenerated with its gate AC-coupled from OUTD, CN from OUTD to INN |
 | lintu_opl | cells/lintu_opl.spice | five-transistor OTA holding OUTD at VREF through MP1's gate, with preset and park |
 | lintu_buf | cells/lintu_buf.spice | AC-coupled nMOS follower into the mixer |
-| lintu_bias | cells/lintu_bias.spice | constant-gm core, cascode and replica biases, VMID driver, VREF (0.4 VDD, the loop's) and VRD (VDD/2, the detectors'), mirror currents |
+| lintu_bias | cells/lintu_bias.spice | constant-gm core, MN1's replica with its source on INN (VGN), cascode biases (VCN, and VCP a fixed drop below VDD), VMID driver, VREF (0.4 VDD, the loop's, parked at VDD in power-down) and VRD (VDD/2, the detectors'), mirror currents |
 | lintu_pkdet | cells/lintu_pkdet.spice | self-test peak detectors A (two switched gains) and B on one shared chain |
 | lintu_cmp | cells/lintu_cmp.spice | StrongARM comparator with SR latch |
 | lintu_seq | rtl/lintu_seq.sv | production-test sequencer (mission mode and OFF, NOFB, FB states, four result bits) |
@@ -107,6 +107,13 @@ of signoff/lintu.limits.toml, a locked copy of the specification's limits, and
 judges each row. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
+The locked corners never combine heat with a high supply and keep the board at its
+nominal parts, so signoff/lintu.toml adds project rows that do: the stack's margin over
+-40 to 85 C, 1.62 to 1.98 V and the chokes' 0.2 to 4.8 ohm at every corner, the short
+benches' rows (gain, S11, NF, Re(Zin), loop phase margin, supply current) with the chokes
+at 0.2 and 4.8 ohm and the pads at 0.4 and 0.6 pF, and the power-down current over the
+supply and temperature range. make crossings takes the long benches to the same cases.
+
 The whole-amplifier run simulates the drawn stage, loop and buffer from their extracted
 netlists, and the bias block, the detectors and the comparator from their schematics. Each
 drawn cell has its own configuration (signoff/lintu_cg.toml, lintu_opl.toml, lintu_buf.toml)
@@ -136,10 +143,10 @@ Longer runs are make targets whose results are committed in doc/:
 | make kick | operating-point loop released with OUTD at each rail, every corner | doc/kick.md |
 | make ptest | self-test at every corner with its comparison windows | doc/ptest.md |
 | make ptest-nofb | self-test of a copy whose MF gets no signal, CF's via missing (expected 4'b0010) | doc/ptest-nofb.md |
-| make ptest-overfed | self-test of over-fed copies, drawn, at every corner: MF with its degeneration pasted twice (the planted fault), three and four times, and MF alone twice as wide | doc/ptest-overfed.md |
+| make ptest-overfed | self-test of over-fed and mismatched copies, drawn, at every corner: MF with its degeneration pasted twice (the planted fault), three and four times, MF alone twice as wide, and CN left open | doc/ptest-overfed.md |
 | make ptest-mc | self-test with 10 mismatch samples at every corner | doc/ptest-mc.md |
 | make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |
-| make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, and at fast with low passives | doc/crossings.md |
+| make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, at fast with low passives, at typical and fast at 85 C with 1.98 V (with the model), and at sf and fs; and the long benches (settle, ptest, model) with the chokes at 0.2 ohm | doc/crossings.md |
 | make two-tone | transistor two-tone IIP3 and IIP2 at 600 and 610 MHz at tt on the extracted core, beside the model's | doc/twotone.md |
 | make layout-png | a PNG of each drawn cell from its GDS (tools/layout_png.py) | doc/layout_CELL.png, shown in doc/datasheet.md |
 | make psrr | VDD-to-OUT gain, the out-of-band gain peak and the supply noise that NF allows, every corner | doc/psrr.md |

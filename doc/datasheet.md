@@ -21,7 +21,7 @@ the nets that reach those. The curves (doc/curves.png, tools/plot_curves.py) com
 | INN | in | RF input, source of the nMOS common-gate device; choke to VSS on the board |
 | INP | in | RF input companion, source of the pMOS common-gate device; 1 nF to INN and choke to VDD on the board |
 | OUT | out | buffered RF output to the mixer (about 1 pF) |
-| IREF | in | 20 uA bias reference into the pin; removing it powers the detectors' references down |
+| IREF | in | 20 uA bias reference into the pin; removing it with EN low powers the part down |
 | EN | in | amplifier enable (sequencer's amp_en), 1.8 V logic |
 | FBEN | in | feedback-transistor enable (sequencer's fb_en); low turns MF off |
 | VTH | in | self-test threshold from the tester, VDD/2 + dTH |
@@ -33,8 +33,8 @@ the nets that reach those. The curves (doc/curves.png, tools/plot_curves.py) com
 
 The digital inputs (EN, FBEN, RSTA, RSTB, TRKB, ALOW, CMPCLK) swing from VSS to VDD, and VTH
 sits at VDD/2 + dTH (the tester sets dTH; 0.835 to 1.015 V in mission mode, where the board
-holds it at VDD/2 + 25 mV). The DC levels of the analog pins at each corner are in the table
-under Performance.
+holds it at VDD/2 + 25 mV). The DC levels of the analog pins over the supply, temperature and
+choke range are in the table under Performance.
 
 ## Operating conditions
 
@@ -42,7 +42,8 @@ under Performance.
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
-| board | 50 ohm source, 1 nF DC block, 0.5 pF per pad, chokes of 135 nH with Q of 30 at 170 MHz (benches/board.inc) |
+| board | 50 ohm source, 1 nF DC block, pads of 0.4 to 0.6 pF (0.5 pF nominal), chokes of 135 nH with 0.2 to 4.8 ohm of series resistance (4.8 ohm, a Q of 30 at 170 MHz, nominal; benches/board.inc) |
+| power-down | EN low and IREF removed |
 
 ## Performance
 
@@ -80,16 +81,18 @@ Pin levels in mission mode with no signal, from the headroom bench's operating p
 <!-- end of performance -->
 
 Supply current, feedback on, no signal (`signoff sim signoff/lintu.toml idd` at every corner,
-commit c48ae6d, stage, loop and buffer extracted; CI takes it at tt alone):
+commit 887f872, stage, loop and buffer extracted; CI takes it at tt alone):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| supply current | 8.55 mA | 10.33 mA | 6.88 mA | 7.35 mA |
+| supply current | 8.36 mA | 10.21 mA | 6.77 mA | 7.05 mA |
 
 The limit is 9 mA at tt. The stack current rises at ss_hot because the constant-gm
-core holds gm*RL. With ten mismatch samples at tt the supply current runs from 8.0 to
-9.2 mA (doc/bias_notes.md, commit 7e54753), so a few parts in a hundred may exceed
-9 mA; no row holds it with mismatch.
+core holds gm*RL. With ten mismatch samples at tt the supply current runs from 7.80 to
+8.78 mA (doc/bias_notes.md, circuit of f0cc373); no row holds it with mismatch. The
+stack current does not follow the chokes' series resistance: MN1's bias replica has its
+source on INN too, so 0.2 ohm instead of 4.8 ohm moves the supply current at tt by
+0.1 mA (row idd_board).
 
 Outside the sign-off corners, doc/crossings.md (make crossings at 69a4df3, core extracted)
 has fast and hot at 1.62 V (gain 16.0 dB, S11 -10.7 dB, NF 3.64 dB, MP2 29 mV above its
