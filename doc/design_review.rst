@@ -528,3 +528,89 @@ These were found while the stage, the loop and the buffer were drawn and extract
        no second gain separates them. The fault is judged on row zin_real.
      - [[fault]] mf_doubled; make ptest-overfed (doc/ptest-overfed.md);
        signoff/pending rows selftest-upper-bound and selftest-budget.
+
+Review of the drawn core
+------------------------
+
+The landed core (main at 12315ea) was run from a clean clone as a new user would, over the
+whole supply and temperature range at three process corners, with a real choke's
+resistance, the input open and shorted, and slow and fast supply ramps, with the stage,
+loop and buffer extracted. Rows R4 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R4-1
+     - high
+     - The stack current rode on the board choke's series resistance: MN1's
+       source sits 17 mV up on INN with the 4.8 ohm model while its gate
+       replica returned to VSS. With 0.3 ohm the stack went from 3.59 to
+       4.54 mA at tt and the supply current to 9.52 mA, over its row.
+     - MN1's replica (MNA2, now 1:45) has its source on INN. At tt the stack
+       carries 3.60 mA with 4.8 ohm and 3.68 mA with 0.2 ohm. NF rises by
+       0.12 dB, since XMPA2's noise reaches INN through the replica
+       (doc/design_notes.rst, three attempts).
+     - Rows gain_board, s11_board, nf_board, zin_real_board, loop_pm_board,
+       idd_board (chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF) and
+       stack_headroom; make crossings for settle, ptest and the model at
+       0.2 ohm.
+   * - R4-2
+     - high
+     - MP2's gate on VSS put p1 one Vsg up while OUTD sits at 0.4 VDD and the
+       stack current rises 20 % from 27 to 85 C: MP2 was 3 mV into triode at
+       tt, 85 C, 1.98 V and 80 mV at ff, 85 C, 1.98 V.
+     - MP2's gate on VCP, a replica chain that holds p1 a fixed drop below
+       VDD and rests on VSS where the chain would go below it. Least stack
+       margin 94 mV over -40 to 85 C, 1.62 to 1.98 V and both chokes.
+     - Row stack_headroom with that range at every corner; make crossings
+       (sf and fs, and the model's IIP3 and buf_swing at 85 C, 1.98 V).
+   * - R4-3
+     - medium
+     - The loop bench took the current loop gain with the wrong sign: on a
+       loop of known T = 4.545 it read 5.80.
+     - Sign fixed (+i(vinj)/ib); the phase margin moved by 0.3 to 0.6 deg.
+     - tests/test_loop_bench.py: three known loops through the bench's own
+       formula, failing on either sign flipped.
+   * - R4-4
+     - medium
+     - The drawn stage's own row held OUTD with an ideal tanh source, 1 H
+       chokes and 1 F from INP to INN.
+     - The bench places the real lintu_opl, the buffer and the board, and
+       reads the current into the stage's two pins.
+     - Row cg_gin (signoff/lintu_cg.toml); tests/test_cg_alone_bench.py keeps
+       the 50 ohm known answer at 20 mS.
+   * - R4-5
+     - medium
+     - The README's main command stopped on a clean clone for want of the
+       drawn cells' GDS.
+     - Every simulating target builds the layout first; CI runs the README's
+       main command and its test command, each from a clean tree.
+     - .ci/run.
+   * - R4-6
+     - medium
+     - A die with CN open (one via missing on its plate) has S11 of -5.6 dB at
+       tt, yet its self-test read 4'b0110.
+     - CN_OPEN_RESULT
+     - make ptest-overfed (tests/cases/cn_open.patch, doc/ptest-overfed.md);
+       signoff/pending row selftest-match.
+   * - R4-7
+     - low
+     - The gain tilts across the band (25.8 dB at 170 MHz and 19.0 dB at
+       900 MHz at tt) and the datasheet gave no figure.
+     - The datasheet's generated tables give the gain at both band edges and
+       the tilt at each corner. A flatter response is not attempted here.
+     - ac bench (gain_170_db, gain_900_db, tilt_db); tools/datasheet_tables.py.
+   * - R4-8
+     - low
+     - README and datasheet figures came from different runs; two README rows
+       shared a text and nf_typ had none; DR-3 swapped RL's and RB's units;
+       the swing bench drove OUTD from 320 ohm against RL's 480.
+     - README and datasheet tables from one CI run; every README row gets its
+       own text (tools/readme_table.py); DR-3 and the swing bench corrected.
+     - tests/test_readme_table.py; the generated blocks name their run.

@@ -28,16 +28,18 @@ fingers of w=3 l=0.5, the finger of its bias replica, with dummies on VSS. The d
 diffusion with live fingers, so the schematic lists them. RL's two strips and MF's four
 degeneration strips are one row of identical vertical 1.41 x 2.96 um units with a dummy strip at
 each end on VSS. CF's bottom plate is on OUTD and CN's on INN, the driven sides. RBF is an
-eight-segment snake that extracts at 104.1 um. MF's gate node and its cluster (CF, MF, RBF and
+eight-segment snake that extracts at 104.1 um. MP2's gate bars run in met2 past MN2 to the VCP
+pin on the bottom edge. MF's gate node and its cluster (CF, MF, RBF and
 the FBEN switch) sit away from the INN and OUTD wiring.
 
-Input conductance of the stage at INN on the board, 600 MHz (row cg_gin, mS, feedback on / off):
+Input conductance of the stage's pins on the board, 600 MHz (row cg_gin, mS, feedback on / off;
+`signoff sim signoff/lintu_cg.toml alone`, with and without `--schematic`, circuit of d4d7efd):
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 22.67 / 42.51 | 23.45 / 41.35 |
-| ss_hot | 27.63 / 45.48 | 28.12 / 44.14 |
-| ff_cold | 18.11 / 40.51 | 19.25 / 39.96 |
+| tt | 22.54 / 42.15 | 23.32 / 40.97 |
+| ss_hot | 27.72 / 45.60 | 28.21 / 44.25 |
+| ff_cold | 17.45 / 38.79 | 18.58 / 38.35 |
 
 The limits are the conductances for which S11 stays at -9 dB or better against 50 ohm with the
 susceptance tuned out, 1 dB inside the s11 row. The bench (benches/lintu_cg_alone.sp) places the
@@ -48,10 +50,10 @@ needed because with feedback on INN alone carries about 1 mS at tt and INP the r
 buffer moves the figure by 1.8 mS at tt through its load on OUTD, so it is kept. A 50 ohm
 resistor in the cell's place reads 20 mS at tt and ff_cold (tests/test_cg_alone_bench.py).
 
-The same deck with the loop and buffer extracted as well (a scratch configuration that includes
-signoff/lintu.toml) reads 24.51, 29.03 and 20.36 mS at tt, ss_hot and ff_cold, within 0.02 mS
+On the circuit of 1135ea3, before MP2's gate moved to VCP, the same deck with the loop and
+buffer extracted as well (a scratch configuration that includes signoff/lintu.toml) read 24.51, 29.03 and 20.36 mS at tt, ss_hot and ff_cold, within 0.02 mS
 of the stage's share of the pad admittance in the whole amplifier read with the same probes.
-Under signoff/lintu_cg.toml those two blocks are schematics, which reads 0.9 to 1.1 mS lower.
+Under signoff/lintu_cg.toml those two blocks are schematics, which read 0.9 to 1.1 mS lower.
 The previous bench, with an ideal clamped loop, 1 H chokes and INP tied to INN by 1 F, read
 21.10, 25.86 and 16.95 mS on the extracted cell.
 
