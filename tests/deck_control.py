@@ -1,6 +1,7 @@
 """A bench deck's .control block, which the known-answer tests run on small circuits of their own."""
 
 import re
+import shutil
 import subprocess
 
 
@@ -29,3 +30,16 @@ def printed_figures(deck, names, timeout=60):
             raise MeasurementError(f"no single {name} printed")
         figures[name] = float(found[0])
     return figures
+
+
+def patched_bench(bench, patch, folder):
+    """A copy of a bench under folder/copy/benches with a deliberate test bug patched in."""
+    if shutil.which("patch") is None:
+        raise AssertionError("patch is not on PATH")
+    copy = folder / "copy"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copy(bench, copy / "benches" / bench.name)
+    done = subprocess.run(["patch", "-d", str(copy), "-p1", "--batch", "-i", str(patch)],
+                          capture_output=True, text=True, timeout=30)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy / "benches" / bench.name

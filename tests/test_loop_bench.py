@@ -2,14 +2,13 @@
 
 import difflib
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from deck_control import MeasurementError, control_block, printed_figures
+from deck_control import MeasurementError, control_block, patched_bench, printed_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 LOOP = ROOT / "benches" / "loop.sp"
@@ -153,15 +152,7 @@ def check(case, folder, deck=LOOP):
 
 def planted(name, folder):
     """The bench with a deliberate test bug, patched in a copy."""
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not on PATH")
-    copy = folder / "copy"
-    (copy / "benches").mkdir(parents=True)
-    shutil.copy(LOOP, copy / "benches" / "loop.sp")
-    done = subprocess.run(["patch", "-d", str(copy), "-p1", "--batch", "-i", str(CASES / name)],
-                          capture_output=True, text=True, timeout=30)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return copy / "benches" / "loop.sp"
+    return patched_bench(LOOP, CASES / name, folder)
 
 
 # tests
@@ -207,21 +198,13 @@ def test_planted_sign_bug_is_caught(tmp_path, patch, name):
         check(KNOWN[name], tmp_path, deck)
 
 
-def test_bench_that_prints_no_margin_fails(tmp_path):
+@pytest.mark.parametrize("line, named", [(r"(?m)^print pm_deg\n", "pm_deg"), (r"(?m)^IINJ .*\n", "IINJ")])
+def test_bench_without_a_needed_line_fails(tmp_path, line, named):
     deck = tmp_path / "loop.sp"
-    text, count = re.subn(r"(?m)^print pm_deg\n", "", LOOP.read_text())
+    text, count = re.subn(line, "", LOOP.read_text())
     assert count == 1
     deck.write_text(text)
-    with pytest.raises(MeasurementError, match="pm_deg"):
-        measure(STIFF_RETURN, tmp_path, deck)
-
-
-def test_bench_without_the_current_injection_fails(tmp_path):
-    deck = tmp_path / "loop.sp"
-    text, count = re.subn(r"(?m)^IINJ .*\n", "", LOOP.read_text())
-    assert count == 1
-    deck.write_text(text)
-    with pytest.raises(MeasurementError, match="IINJ"):
+    with pytest.raises(MeasurementError, match=named):
         measure(STIFF_RETURN, tmp_path, deck)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from deck_control import MeasurementError, control_block
+from deck_control import MeasurementError, control_block, patched_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 NOISE = ROOT / "benches" / "noise.sp"
@@ -216,15 +216,7 @@ def test_garbled_figure_fails(log):
 
 @pytest.mark.parametrize("name", sorted(KNOWN_ANSWERS))
 def test_doubled_normalisation_is_caught(tmp_path, name):
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not on PATH")
-    copy = tmp_path / "copy"
-    (copy / "benches").mkdir(parents=True)
-    shutil.copy(NOISE, copy / "benches" / "noise.sp")
-    done = subprocess.run(["patch", "-d", str(copy), "-p1", "--batch", "-i", str(DOUBLED)],
-                          capture_output=True, text=True, timeout=30)
-    assert done.returncode == 0, done.stdout + done.stderr
-    patched = copy / "benches" / "noise.sp"
+    patched = patched_bench(NOISE, DOUBLED, tmp_path)
     assert patched.read_text() != NOISE.read_text()
 
     with pytest.raises(AssertionError):
