@@ -2,7 +2,7 @@
 
 import difflib
 import re
-import subprocess
+import shutil
 from pathlib import Path
 
 import numpy as np
