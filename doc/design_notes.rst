@@ -594,3 +594,29 @@ input offset at ff_cold, through the pair's DIBL on unequal drain voltages.
 With a 1.25 uA tail the loop took over 4 us to bring OUTD back from VSS. The buffer
 gate's feed and the one-shot's re-arm are in the sections on review cases R3-6 and
 R3-7, and VGN's low-pass in the section after them.
+
+Loop's amplifier out of range at ff, 85 C, 1.98 V
+-------------------------------------------------
+
+With MP2 on VCP the stack has room at the hot, high-supply crossing, but make crossings at
+04b44db shows the loop there leaving OUTD 13.9 mV above VREF, outside the 10 mV band of the
+settle bench, so settling never completes. VGP must sit at INP less MP1's Vsg, 1.14 V with
+MP1's low threshold, and the lvt pMOS pair's tail is only VREF plus the pair's Vsg (1.23 V)
+above it, so XMI2 is 97 mV from triode and its drain voltage, far from the mirror diode's,
+turns the pair's DIBL into offset. The error grows with VDD at every corner (2 to 5 mV at
+1.98 V elsewhere). Raising VREF at high supply is the only lever outside lintu_opl, and MP2's
+headroom at 1.62 V and 85 C bounds it, since VREF is a fixed fraction of VDD (probe decks and
+``headroom`` on scratch copies of 887f872):
+
+=============================  ===========================  ==================================
+VREF, XRQ                      OUTD error, ff 85 C 1.98 V   least stack margin, 85 C 1.62 V
+=============================  ===========================  ==================================
+0.40 VDD, 2.2 kohm (kept)      13.9 mV                      75 mV (MP2, fs)
+0.42 VDD, 1.65 kohm            9.3 mV                       58 mV (MP2, fs)
+0.45 VDD, 1.1 kohm             7.0 mV                       31 mV (MP2, fs)
+=============================  ===========================  ==================================
+
+The two earlier attempts (section on stack headroom at ff, 1.98 V, 85 C) lowered VREF and
+failed the same way. A loop amplifier whose output reaches VDD less MP1's Vsg at fast and hot
+(a second stage, or a pair whose tail does not sit on VREF) is a change to the drawn lintu_opl
+and is left open in signoff/pending with its figure.

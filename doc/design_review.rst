@@ -596,7 +596,10 @@ loop and buffer extracted. Rows R4 are its findings.
      - medium
      - A die with CN open (one via missing on its plate) has S11 of -5.6 dB at
        tt, yet its self-test read 4'b0110.
-     - CN_OPEN_RESULT
+     - None in the self-test yet. The copy is recorded: it reads 4'b0110 at
+       tt, ss_hot and ss_cold and 4'b1110 at ff_cold, with S11 of -5.1 to
+       -5.4 dB (make ptest-overfed at d4d7efd). A check of the match is
+       future work.
      - make ptest-overfed (tests/cases/cn_open.patch, doc/ptest-overfed.md);
        signoff/pending row selftest-match.
    * - R4-7

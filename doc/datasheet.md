@@ -94,16 +94,20 @@ stack current does not follow the chokes' series resistance: MN1's bias replica 
 source on INN too, so 0.2 ohm instead of 4.8 ohm moves the supply current at tt by
 0.1 mA (row idd_board).
 
-Outside the sign-off corners, doc/crossings.md (make crossings at 69a4df3, core extracted)
-has fast and hot at 1.62 V (gain 16.0 dB, S11 -10.7 dB, NF 3.64 dB, MP2 29 mV above its
-vdsat), slow with high passives at 85 C, and fast with low passives, all within the
-specification's limits. At fast, 1.98 V and 85 C, the pMOS cascode MP2 ran 73 mV into
-triode at an earlier commit (4ae6ff3), with gain, S11 and NF still inside their limits
-(signoff/pending).
+Outside the sign-off corners, doc/crossings.md (make crossings at 04b44db, core extracted)
+takes each block's shortest bench to fast and hot at 1.62 V, slow with high passives at 85 C,
+fast with low passives, typical and fast at 85 C with 1.98 V, and the skewed corners sf and
+fs, and the long benches (settling, self-test, model) to the chokes' 0.2 ohm. Every row is
+met there except one. The worst figures are gain 15.9 dB, S11 -10.6 dB and NF 3.82 dB, all at
+fast and hot with 1.62 V, and IIP3 -9.1 dBm (model, ss_hot with 0.2 ohm chokes). The stack
+keeps 73 mV above vdsat at sf and fs over -40 to 85 C and 1.62 to 1.98 V. At fast, 85 C and
+1.98 V the operating-point loop leaves OUTD 13.9 mV above VREF, outside the settling band of
+10 mV, because its amplifier's output reaches its ceiling there; gain, S11, NF, IIP3 and the
+self-test are within their limits at that point (signoff/pending, row ff-hot-high-supply).
 
 ![gain, S11 and noise figure at tt, ss_hot and ff_cold](curves.png)
 
-The curves are from `make plots` at commit ef74269, with the stage, loop and buffer extracted.
+The curves are from `make plots` at commit 04b44db, with the stage, loop and buffer extracted.
 
 ## Drawn cells
 
@@ -158,20 +162,20 @@ this section gives the figures and the decoupling that this takes.
 
 The table comes from `make psrr` (benches/psrr.sp through `signoff sim
 signoff/lintu.toml psrr` at tt, ss_hot, ss_cold and ff_cold, stage, loop and buffer
-extracted) at commit 7a5587a, and doc/psrr.md holds every figure of that run. The bench drives the VDD pin
+extracted) at commit 04b44db, and doc/psrr.md holds every figure of that run. The bench drives the VDD pin
 with the source's AC off, and OUT drives the 1 pF mixer load.
 
 | VDD to OUT (dB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1 MHz | -2.2 | -2.1 | -2.8 | -2.2 |
-| 10 MHz | +18.1 | +15.8 | +19.0 | +18.2 |
-| 15 MHz | +17.8 | +15.5 | +18.5 | +19.0 |
-| 100 MHz | +9.9 | +8.3 | +10.7 | +10.5 |
-| 170 MHz | +8.8 | +7.4 | +9.6 | +9.0 |
-| 600 MHz | +5.2 | +4.5 | +5.3 | +4.5 |
-| 900 MHz | +3.0 | +2.6 | +2.9 | +2.3 |
-| highest in the band, 170-900 MHz | +8.8 (170 MHz) | +7.4 (170 MHz) | +9.6 (170 MHz) | +9.0 (170 MHz) |
-| highest from 1 MHz to 3 GHz | +18.8 (11.5 MHz) | +16.4 (11.5 MHz) | +19.6 (11.5 MHz) | +19.7 (12.4 MHz) |
+| 1 MHz | -1.6 | -1.7 | -2.3 | -1.7 |
+| 10 MHz | +14.2 | +11.8 | +15.4 | +13.7 |
+| 15 MHz | +14.7 | +11.9 | +15.7 | +15.4 |
+| 100 MHz | +10.0 | +8.4 | +10.8 | +10.4 |
+| 170 MHz | +9.4 | +8.0 | +10.2 | +9.7 |
+| 600 MHz | +6.0 | +5.2 | +5.9 | +5.6 |
+| 900 MHz | +3.6 | +3.1 | +3.3 | +3.2 |
+| highest in the band, 170-900 MHz | +9.4 (170 MHz) | +8.0 (170 MHz) | +10.2 (170 MHz) | +9.7 (170 MHz) |
+| highest from 1 MHz to 3 GHz | +15.3 (12.4 MHz) | +12.5 (12.1 MHz) | +16.4 (12.1 MHz) | +15.8 (12.9 MHz) |
 
 We split the paths in scratch copies of an earlier run's netlists (commit 8f38cc0, before
 the follower's gate feed and the bias core changed; all four corners, run with ngspice
@@ -201,12 +205,12 @@ from the source EMF to OUT.
 
 | outside the band | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| INN pad to OUT, highest | 30.4 dB (17.1 MHz) | 29.2 dB (17.5 MHz) | 31.6 dB (17.5 MHz) | 30.0 dB (17.1 MHz) |
-| source EMF to OUT, highest | 18.4 dB (130 MHz) | 16.7 dB (130 MHz) | 19.1 dB (119 MHz) | 19.1 dB (139 MHz) |
+| INN pad to OUT, highest | 30.7 dB (16.7 MHz) | 29.3 dB (16.7 MHz) | 31.8 dB (16.7 MHz) | 30.1 dB (16.3 MHz) |
+| source EMF to OUT, highest | 18.3 dB (127 MHz) | 16.7 dB (124 MHz) | 19.1 dB (116 MHz) | 19.0 dB (136 MHz) |
 
 The 1 nF coupling capacitor and the two 135 nH chokes form a series loop through the
 supply. Near 17 MHz INP swings 1.45 times as far as INN (scratch copy at tt), and
-both pads drive the stack in the same sense, so the pad gain rises to 30.4 dB at tt,
+both pads drive the stack in the same sense, so the pad gain rises to 30.7 dB at tt,
 well above its value at 170 MHz. Seen from the antenna there is no peak. INN's choke
 (14 ohm at 17 MHz) holds the pad to 0.12 of the EMF, and the EMF-to-OUT gain at 17 MHz
 was 12.7 dB against 18.8 dB at 170 MHz (tt, scratch copy at 8f38cc0). The highest
@@ -224,17 +228,17 @@ the largest density that this allows.
 
 | largest VDD noise density | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| at the pin, 170-900 MHz | 0.52 nV/rtHz | 0.54 nV/rtHz | 0.47 nV/rtHz | 0.53 nV/rtHz |
+| at the pin, 170-900 MHz | 0.49 nV/rtHz | 0.51 nV/rtHz | 0.45 nV/rtHz | 0.48 nV/rtHz |
 
 Every corner is tightest at 900 MHz, because the signal gain falls across the band a
 little faster than the supply gain. As an example (figures of the run at 8f38cc0, which
-gave 0.48 nV/rtHz against 0.47 nV/rtHz with the core extracted), at ss_cold F is 2.21 dB (1.663)
+gave 0.48 nV/rtHz against 0.45 nV/rtHz on the extracted core at 04b44db), at ss_cold F is 2.21 dB (1.663)
 there, so 0.1 dB allows (10^0.01 - 1) x 1.663 = 0.0387 of added F. Referred to the EMF that is
 sqrt(0.0387) x 0.895 = 0.176 nV/rtHz. The EMF reaches OUT with 12.5 dB of gain and
 the pin with 3.8 dB, 8.7 dB (2.71 times) apart, so the pin may carry 0.176 x 2.71 =
 0.48 nV/rtHz. That is the thermal noise of 14 ohm at 290 K. The resistive part of the
 supply's impedance at the pin must stay well under 14 ohm over the band, and any
-regulator or digital noise must be filtered below 0.47 nV/rtHz, the extracted run's figure.
+regulator or digital noise must be filtered below 0.45 nV/rtHz, the figure of the run at 04b44db.
 
 A network that meets this is a ferrite bead from the regulator and three capacitors
 at the pin. We simulated it in scratch copies of the netlists at 8f38cc0 with the ideal
@@ -263,7 +267,7 @@ at the pin rises by about 17 dB there, and with it by 0.6 dB at most.
 
 ### Ripple at 10-20 MHz
 
-The supply gain peaks at 16.4 to 19.7 dB near 12 MHz, out of band (17.3 to 20.1 dB at
+The supply gain peaks at 12.5 to 16.4 dB near 12 MHz, out of band (17.3 to 20.1 dB at
 8f38cc0, from which the ripple figures below come). We hold the
 tone that this puts on OUT under 20 mV peak, the level the buffer swing row treats as
 small signal (6% of the 0.35 V budget at OUTD), so that it takes no headroom from the
@@ -274,7 +278,7 @@ with -34.9 dB or less over 10-20 MHz, so a regulator may ripple up to about 1 V 
 there. Below the bench's 1 MHz start, a scratch sweep at tt (8f38cc0) gave -2.3 dB from
 VDD to OUT at 0.1 MHz, nearly all of it through the buffer, whose gate bias is 0.84 VDD
 below its coupling corner (now 3.2 MHz, so the same holds up to about 1 MHz, where the
-bench reads -2.1 to -2.8 dB). Ripple there reaches OUT at about its own size.
+bench reads -1.6 to -2.3 dB). Ripple there reaches OUT at about its own size.
 
 The psrr run takes no mismatch samples, and no transient with a ripple tone was run,
 so the ripple figures are small-signal gains. The network's parts are generic models,
