@@ -117,11 +117,12 @@ The model reads IIP3 higher than a transistor two-tone run does. `make two-tone`
 with the board's, at 600 and 610 MHz and -40, -35 and -30 dBm per tone, and reads the products at
 OUT by a DFT over 200 ns after 300 ns of settling; tests/test_twotone_bench.py runs the same lines
 on a polynomial amplifier with known intercepts. At tt, with the stage, loop and buffer drawn
-and extracted (commit 382f49b), the transistors give IIP3 -8.2 dBm (worst side) against the
-model's -6.6 dBm, and IIP2 +2.0 dBm (difference product) against the model's +0.5 dBm. The same
-bench on the schematic at that commit reads -9.8 and +2.8 dBm (a scratch `signoff sim
---schematic` run, which also showed that the bench's abstol of 1e-12 moves IIP3 by 0.005 dB
-against 1e-14). The run's IM3 slopes are 3.3 rather than 3 and
+and extracted (commit d4d7efd, MN1's replica on INN and MP2 on VCP), the transistors give IIP3
+-6.5 dBm (worst side) against the model's -6.0 dBm, and IIP2 +6.0 dBm (difference product)
+against the model's +2.4 dBm. Before those bias changes (commit 382f49b) they gave -8.2 and
++2.0 dBm against -6.6 and +0.5 dBm, and on the schematic -9.8 and +2.8 dBm (a scratch
+`signoff sim --schematic` run, which also showed that the bench's abstol of 1e-12 moves IIP3
+by 0.005 dB against 1e-14). The run's IM3 slopes are 3.3 rather than 3 and
 the fundamental's 0.98, so the stage is not yet purely third-order at these levels; the model's
 levels (-50 to -40 dBm) were not run on transistors: a scratch run there at reltol 1e-6, made
 before the record's repeated end point was dropped, read IM3 slopes of 2.6 and is not trusted. The model's polynomials are quasi-static and swept over
