@@ -140,12 +140,14 @@ done set.
 | 4'b1110 | the feedback is too strong |
 
 With the core extracted every corner reads 4'b0110 (make ptest, doc/ptest.md, commit
-ef74269), also in ten mismatch samples a corner, and each comparison window clears three
-sigma of the comparator and the window's own spread (make ptest-mc at f27a763,
-doc/ptest-mc.md, doc/selftest_upper_bound.md). The upper
-bound (bit 3) is partial: on the extracted core it catches only a stage with four times the
-design's feedback, which oscillates in FB. Twice and three times the feedback, and MF twice
-as wide with its degeneration kept, read 4'b0110 at every corner (doc/ptest-overfed.md).
+04b44db), also in ten mismatch samples a corner, and each comparison window clears three
+sigma of the comparator and the window's own spread (make ptest-mc at 04b44db,
+doc/ptest-mc.md, doc/selftest_upper_bound.md). The upper bound (bit 3) is partial: on the
+extracted core it catches only a stage with four times the design's feedback, which
+oscillates in FB, and that at tt, ss_cold and ff_cold. Twice and three times the feedback,
+and MF twice as wide with its degeneration kept, read 4'b0110 at every corner. The test does
+not read the input match: a die with CN open (S11 near -5.3 dB) reads 4'b0110 at tt, ss_hot
+and ss_cold (doc/ptest-overfed.md).
 The tone at -23 dBm keeps the stage out of compression in FB.
 
 ## Supply rejection

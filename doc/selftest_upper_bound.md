@@ -98,33 +98,33 @@ extraction (scratch decks as above, cells at commit 4b32e9e). Its r lies within 
 The second gain was set from the good die first, on the schematic: at ff_cold, where the
 design's FB2 window is highest, it must stay below three sigma of the comparator offset
 (3.44 mV) and of the window's own spread over the mismatch samples. The windows below are
-VDET - VREFD 1 ns before each strobe, from make ptest-mc at commit f27a763 with the core
-extracted (doc/ptest-mc.md, ten samples a corner); the schematic's run at 7bbe5f3 gave FB2
+VDET - VREFD 1 ns before each strobe, from make ptest-mc at commit 04b44db with the core
+extracted and the bias of the range and board work (doc/ptest-mc.md, ten samples a corner); the schematic's run at 7bbe5f3 gave FB2
 at ff_cold -17.7 mV, 4.2 mV over its three sigma. Three sigma combines the window's spread over the samples with
 the comparator's 3.44 mV, and a window must clear it on its own side.
 
 | corner | window | design | ten samples | sigma | three sigma | margin over it |
 |---|---|---|---|---|---|---|
-| tt | OFF (below) | -13.2 mV | -14.9 to -11.7 mV | 1.01 mV | 10.8 mV | +2.4 mV |
-| tt | NOFB (above) | 164.3 mV | 155.8 to 172.5 mV | 5.74 mV | 20.1 mV | +144.2 mV |
-| tt | FB (above) | 112.6 mV | 104.4 to 119.0 mV | 4.46 mV | 16.9 mV | +95.7 mV |
-| tt | FB2 (below) | -64.9 mV | -67.5 to -61.7 mV | 1.94 mV | 11.9 mV | +53.1 mV |
-| ss_hot | OFF (below) | -14.7 mV | -16.2 to -13.3 mV | 0.91 mV | 10.7 mV | +4.1 mV |
-| ss_hot | NOFB (above) | 153.4 mV | 142.6 to 159.9 mV | 6.06 mV | 20.9 mV | +132.5 mV |
-| ss_hot | FB (above) | 62.1 mV | 54.3 to 66.9 mV | 4.44 mV | 16.9 mV | +45.3 mV |
-| ss_hot | FB2 (below) | -86.1 mV | -90.6 to -80.7 mV | 2.70 mV | 13.1 mV | +73.0 mV |
-| ss_cold | OFF (below) | -14.7 mV | -16.1 to -13.3 mV | 0.90 mV | 10.7 mV | +4.0 mV |
-| ss_cold | NOFB (above) | 228.7 mV | 211.2 to 232.1 mV | 7.39 mV | 24.5 mV | +204.3 mV |
-| ss_cold | FB (above) | 114.3 mV | 77.5 to 130.7 mV | 16.60 mV | 50.9 mV | +63.5 mV |
-| ss_cold | FB2 (below) | -80.6 mV | -89.6 to -67.4 mV | 7.65 mV | 25.2 mV | +55.5 mV |
-| ff_cold | OFF (below) | -12.0 mV | -13.8 to -10.3 mV | 1.06 mV | 10.8 mV | +1.2 mV |
-| ff_cold | NOFB (above) | 147.1 mV | 140.2 to 152.6 mV | 4.60 mV | 17.2 mV | +129.9 mV |
-| ff_cold | FB (above) | 160.3 mV | 151.8 to 164.7 mV | 4.82 mV | 17.8 mV | +142.6 mV |
-| ff_cold | FB2 (below) | -30.6 mV | -34.2 to -27.5 mV | 2.17 mV | 12.2 mV | +18.4 mV |
+| tt | OFF (below) | -12.4 mV | -14.2 to -11.4 mV | 0.86 mV | 10.6 mV | +1.8 mV |
+| tt | NOFB (above) | 163.8 mV | 143.9 to 164.5 mV | 5.82 mV | 20.3 mV | +143.5 mV |
+| tt | FB (above) | 115.7 mV | 106.0 to 121.4 mV | 4.76 mV | 17.6 mV | +98.1 mV |
+| tt | FB2 (below) | -61.6 mV | -66.5 to -54.6 mV | 3.86 mV | 15.5 mV | +46.1 mV |
+| ss_hot | OFF (below) | -13.6 mV | -15.2 to -12.7 mV | 0.77 mV | 10.6 mV | +3.0 mV |
+| ss_hot | NOFB (above) | 153.4 mV | 132.4 to 155.9 mV | 6.63 mV | 22.4 mV | +131.0 mV |
+| ss_hot | FB (above) | 62.9 mV | 57.8 to 68.8 mV | 2.99 mV | 13.7 mV | +49.2 mV |
+| ss_hot | FB2 (below) | -84.6 mV | -90.4 to -71.7 mV | 5.20 mV | 18.7 mV | +65.9 mV |
+| ss_cold | OFF (below) | -14.1 mV | -15.7 to -13.2 mV | 0.82 mV | 10.6 mV | +3.5 mV |
+| ss_cold | NOFB (above) | 227.3 mV | 198.6 to 230.9 mV | 10.21 mV | 32.3 mV | +195.0 mV |
+| ss_cold | FB (above) | 115.3 mV | 95.2 to 124.4 mV | 7.49 mV | 24.7 mV | +90.6 mV |
+| ss_cold | FB2 (below) | -79.3 mV | -87.5 to -61.7 mV | 8.32 mV | 27.0 mV | +52.3 mV |
+| ff_cold | OFF (below) | -11.5 mV | -13.5 to -10.4 mV | 0.96 mV | 10.7 mV | +0.8 mV |
+| ff_cold | NOFB (above) | 144.9 mV | 128.9 to 145.2 mV | 4.86 mV | 17.9 mV | +127.1 mV |
+| ff_cold | FB (above) | 162.8 mV | 147.7 to 167.7 mV | 6.78 mV | 22.8 mV | +140.0 mV |
+| ff_cold | FB2 (below) | -26.9 mV | -31.3 to -23.3 mV | 2.70 mV | 13.1 mV | +13.8 mV |
 
 Every window clears three sigma at every corner. The tightest is the OFF window at ff_cold
-(1.2 mV over); FB2 at ff_cold now clears by 18.4 mV, which is the room that the extracted
-stage left between the good die and the second gain. The FB window's
+(0.8 mV over); FB2 at ff_cold clears by 13.8 mV, which is the room that the extracted
+stage leaves between the good die and the second gain. The FB window's
 largest spread is at ss_cold, where the stage is slowest and its operating point moves
 most with the bias core's mismatch. Every sample of every corner read 4'b0110.
 
@@ -132,24 +132,34 @@ most with the bias core's mismatch. Every sample of every corner read 4'b0110.
 
 make ptest-overfed runs the whole self-test on drawn copies of the stage at every corner
 (each patch changes the schematic and the drawing together, and the copy is extracted). The
-table is doc/ptest-overfed.md at commit ef74269, with the design's row from make ptest
-(doc/ptest.md) at the same commit, FB2 window beside each word:
+table is doc/ptest-overfed.md at commit d4d7efd, with the design's row from make ptest
+(doc/ptest.md) at 04b44db, the same circuit, FB2 window beside each word:
 
 | copy | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| design (make ptest) | 4'b0110, FB2 -64.9 mV | 4'b0110, -86.1 mV | 4'b0110, -80.6 mV | 4'b0110, -30.6 mV |
-| MF twice as wide, strips kept | 4'b0110, -57.0 mV | 4'b0110, -76.7 mV | 4'b0110, -75.1 mV | 4'b0110, -24.6 mV |
-| MF and strips twice (planted fault) | 4'b0110, -44.7 mV | 4'b0110, -64.5 mV | 4'b0110, -65.4 mV | 4'b0110, -11.1 mV |
-| MF and strips three times | 4'b0110, -53.0 mV | 4'b0110, -61.0 mV | 4'b0110, -80.1 mV | 4'b0110, -24.9 mV |
-| MF and strips four times | 4'b1110, +259 mV | 4'b1110, +20.8 mV | 4'b1110, +165 mV | 4'b1110, +376 mV |
+| design (make ptest) | 4'b0110, FB2 -61.6 mV | 4'b0110, -84.6 mV | 4'b0110, -79.3 mV | 4'b0110, -26.9 mV |
+| MF twice as wide, strips kept | 4'b0110, -52.7 mV | 4'b0110, -74.9 mV | 4'b0110, -73.2 mV | 4'b0110, -19.8 mV |
+| MF and strips twice (planted fault) | 4'b0110, -38.8 mV | 4'b0110, -62.4 mV | 4'b0110, -62.5 mV | 4'b0110, -4.5 mV |
+| MF and strips three times | 4'b0110, -46.1 mV | 4'b0110, -57.4 mV | 4'b0110, -75.5 mV | 4'b0110, -18.7 mV |
+| MF and strips four times | 4'b1110, +242 mV | 4'b0110, -27.5 mV | 4'b1110, +178 mV | 4'b1110, +351 mV |
+| CN open (S11 -5.1 to -5.4 dB) | 4'b0110, -46.0 mV | 4'b0110, -79.8 mV | 4'b0110, -50.8 mV | 4'b1110, +3.6 mV |
 
-With four times the feedback the stage oscillates in FB (OUT swings 0.77 to 1.5 V
-peak-to-peak against 0.44 to 0.53 V for the design), which the upper bound catches at every
-corner. Nothing weaker is caught. On the schematic (the same target at commit 7bbe5f3) the
+With four times the feedback the stage oscillates in FB at tt, ss_cold and ff_cold (OUT swings
+1.15 to 1.56 V peak-to-peak against 0.51 to 0.54 V for the design), which the upper bound
+catches there. At ss_hot the same copy swings 0.73 V against 0.43 V and reads 4'b0110; with
+the bias of the range and board work it no longer oscillates there (it read 4'b1110 at ss_hot
+at ef74269). Nothing weaker is caught. On the schematic (the same target at commit 7bbe5f3) the
 doubled and tripled copies read 4'b1110 at ff_cold, with FB2 windows of +15.1 and +6.9 mV;
 on the extracted stage the feedback raises OUT less at 500 MHz, for the design as well
-(FB2 -30.6 mV against -17.7 mV at ff_cold), and the second gain of A, set on the schematic,
-no longer separates them (doc/design_notes.rst).
+(FB2 -26.9 mV against -17.7 mV at ff_cold), and the second gain of A, set on the schematic,
+no longer separates them (doc/design_notes.rst). The doubled copy's FB2 window at ff_cold is
+-4.5 mV; lifting it three sigma above zero needs about 18 mV more, while the good die has
+13.8 mV of room.
+
+A die with CN open has lost the lag neutralisation, so its match fails (S11 -5.1 to -5.4 dB
+at the four corners, `ac` on the patched copy at d4d7efd), yet it reads 4'b0110 at tt, ss_hot
+and ss_cold. At ff_cold it reads 4'b1110. The self-test compares OUT's levels at 500 MHz, and
+CN's loss moves them little; it has no reading of the match.
 
 The planted fault (tests/faults/mf_doubled.patch) is the doubled copy. Its input
 resistance is negative at ff_cold (-408 ohm without mismatch), so signoff's faults check
@@ -160,12 +170,14 @@ judges it on row zin_real, not on the self-test.
 - MF and its strips twice or three times the design's read 4'b0110 at every corner,
   although the doubled copy's input resistance is -408 ohm at ff_cold.
 - MF twice as wide with its strips kept reads 4'b0110 at every corner.
+- MF and its strips four times the design's read 4'b0110 at ss_hot.
+- A die with CN open reads 4'b0110 at tt, ss_hot and ss_cold.
 
-These are listed in signoff/pending (row selftest-upper-bound). A real bound on the
+These are listed in signoff/pending (rows selftest-upper-bound and selftest-match). A real bound on the
 input conductance would need the tester to measure the reflection in the FB state, or a
 second tone frequency; neither is in the specification's tester conditions. A second gain
 of A nearer the design's FB level would need the budget above redone with mismatch on the
-extracted core, whose windows at ff_cold differ from the schematic's by 13 mV.
+extracted core, whose windows at ff_cold differ from the schematic's by 9 mV.
 
 ## Not run
 
