@@ -81,6 +81,8 @@ against 1 pF) is near 330 MHz; the pad-to-OUT gain is still 18.4 dB or more.
   whose real part is negative. Re(Zin) must stay positive to 10 GHz with mismatch.
 - MP2's gate at VSS ties p1 to MP2's Vsg, so MP2's margin shrinks where VDD is high and Vsg
   low (fast and hot at 1.98 V) and MP1's where VDD is low and the current high (ss_hot).
+  MP2's gate has since moved to VCP, which holds p1 a fixed drop below VDD (doc/design_notes.rst,
+  review case R4-2).
 - CN stays in circuit when FBEN turns MF off, so the self-test's NOFB state has part of the
   feedback, and the FB/NOFB ratio is 1.32 to 1.54 rather than (1 + Rs gmT)/(1 + Rs G).
 - The loop's reference now differs from the detector's rest level, so a wrong connection
