@@ -78,39 +78,41 @@ model.json in the run folder keeps the operating point, the parameters and the f
 
 ## Results
 
-Schematic netlists, bench `model` in `signoff run signoff/lintu.toml` at commit 4ae6ff3 (the run
-that the README's table comes from).
+Bench `model` in the CI run of `signoff run signoff/lintu.toml` at commit 6a608f2 (the run that the
+README's table comes from), with the stage, loop and buffer extracted and the bias of the range
+and board work.
 
 | corner | gain_600_db | transistors, dB | gain_error_db | nf_spec_db | nf_full_db | iip3_dbm | iip2_dbm |
 |---|---|---|---|---|---|---|---|
-| tt | 22.79 | 22.37 | 0.42 | 1.67 | 2.20 | -7.75 | 0.78 |
-| ss_hot | 22.77 | 22.30 | 0.47 | 1.88 | 2.54 | -10.74 | -10.28 |
-| ss_cold | 21.73 | 21.37 | 0.36 | 1.35 | 1.77 | -9.81 | -5.00 |
-| ff_cold | 21.85 | 21.40 | 0.45 | 1.33 | 1.74 | -9.79 | -4.28 |
+| tt | 22.18 | 21.71 | 0.47 | 1.66 | 2.19 | -6.03 | 2.41 |
+| ss_hot | 22.14 | 21.61 | 0.53 | 1.89 | 2.55 | -9.23 | -7.07 |
+| ss_cold | 21.28 | 20.88 | 0.40 | 1.33 | 1.74 | -8.61 | -5.08 |
+| ff_cold | 21.35 | 20.87 | 0.49 | 1.32 | 1.73 | -7.91 | -3.01 |
 
 The parts of the intercepts, and the parameters behind them (Cc is CN's capacitance from the
 OUTD-to-INN transfer at 600 MHz):
 
 | corner | IIP3 front end | IIP3 buffer | IIP2 difference | IIP2 sum | gmT, mS | gmF, mS | RL, ohm | rout, ohm | Cout, fF | Cc, fF | g/a CG, MF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -7.38 | 3.02 | 0.78 | 3.18 | 77.1 | 1.30 | 480 | 1510 | 1005 | 822 | 1.26, 1.52 |
-| ss_hot | -10.34 | -0.14 | -10.28 | 2.22 | 81.6 | 1.34 | 419 | 1077 | 952 | 740 | 1.25, 1.57 |
-| ss_cold | -9.48 | 1.59 | -5.00 | -0.52 | 68.5 | 1.19 | 529 | 3202 | 1095 | 913 | 1.14, 1.51 |
-| ff_cold | -9.63 | 4.49 | -4.28 | -0.29 | 73.8 | 1.29 | 537 | 1029 | 1078 | 906 | 1.19, 1.45 |
+| tt | -5.39 | 2.59 | 2.41 | 4.29 | 76.8 | 1.30 | 480 | 1565 | 1106 | 866 | 1.24, 1.50 |
+| ss_hot | -8.71 | 0.18 | -7.07 | 4.71 | 79.9 | 1.32 | 419 | 1203 | 1055 | 788 | 1.24, 1.55 |
+| ss_cold | -8.17 | 1.56 | -5.08 | 1.33 | 70.0 | 1.21 | 529 | 3126 | 1197 | 958 | 1.13, 1.48 |
+| ff_cold | -7.61 | 3.85 | -3.01 | 1.26 | 74.2 | 1.30 | 537 | 1063 | 1180 | 950 | 1.18, 1.44 |
 
 IIP3 meets the specification's -14 dBm at every corner, worst at ss_hot. IIP2 misses the stretch
-row's +5 dBm at every corner but tt's +0.8 dBm is closest. gmF is MF's gate-to-current gm with its
+row's +5 dBm at every corner but tt's +2.4 dBm is closest. gmF is MF's gate-to-current gm with its
 source resistors.
 
 ## Where the model and the transistors differ
 
-The model's gain is 0.36 to 0.47 dB above the transistors' at every corner. Most of it is the
+The model's gain is 0.40 to 0.53 dB above the transistors' at every corner (0.36 to 0.47 dB on the
+schematics at 4ae6ff3). Most of it is the
 bias lines, which the model holds as ideal RF grounds: with VGN, VGP, VCN and VBF tied to ground
 (VGP to VDD) by 1 uF in a copy of the ac bench's circuit at tt, the transistors give 22.69 dB,
 0.11 dB from the model (a one-off run at commit 4ae6ff3).
 
 The noise factors leave out the buffer, the bias lines, VMID's driver and flicker noise, so they
-read lower than the noise bench (2.70 dB at tt, 3.15 dB at ss_hot).
+read lower than the noise bench (2.89 dB at tt, 3.41 dB at ss_hot in the same CI run).
 
 The model reads IIP3 higher than a transistor two-tone run does. `make two-tone`
 (benches/twotone.sp through `signoff sim`, doc/twotone.md) puts a second tone source in series
