@@ -542,7 +542,7 @@ than 0 V (slow, 1.62 V) the follower turns off and VCP rests on VSS as before. O
 extracted stage, over -40, 27 and 85 C and 1.62, 1.8 and 1.98 V, the least margin of
 the four devices is 94 mV (MN2 at ss_hot, 85 C, 1.62 V, the spec run above); at the
 skewed corners sf and fs it is 75 mV (MP2, fs, 85 C, 1.62 V, scratch runs on the
-same tree). The first cut of the chain had no resistor and left MP1 69 mV at ss_hot,
+same tree), and 73 mV with the 0.2 ohm choke (make crossings at 04b44db). The first cut of the chain had no resistor and left MP1 69 mV at ss_hot,
 85 C, 1.62 V; 2.2 kohm moved 0.1 V from MP2 to MP1. An enable switch that pulled the
 replica's node to VSS drew 200 uA through the replica in power-down and was removed.
 
