@@ -455,17 +455,9 @@ def ac_bench_circuit(root, open_top=False):
     if open_top and not any(line.endswith("lintu_ana_open") for line in lines):
         raise ModelError("the ac bench has no lintu_ana instance")
     # board parameters set for the run (signoff's SIGNOFF_<NAME>) must follow board.inc's own .param
-    board_text = (root / "benches/board.inc").read_text()
-    names = set(board_params(board_text)) | {"rch"}
-    lines += [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in sorted(names)
-              if f"SIGNOFF_{name.upper()}" in os.environ]
+    overrides = board_overrides((root / "benches/board.inc").read_text())
+    lines += [f".param {name}={value}" for name, value in sorted(overrides.items())]
     return "\n".join(lines)
-
-
-def choke_resistance():
-    """The board choke's series resistance set for this run, or None for board.inc's own."""
-    text = os.environ.get("SIGNOFF_RCH")
-    return None if text is None else spice_number(text)
 
 
 def amplifier_deck(env, root):
@@ -688,17 +680,27 @@ def extract(env, root, workdir):
     return op, board, p, grids, transistor
 
 
-def board_params(text):
-    """Numeric .param values of the board file, each overridden by this run's SIGNOFF_<NAME>."""
-    params = {}
+def board_declared(text):
+    """Name -> value text of every .param of the board file."""
+    declared = {}
     for line in text.splitlines():
         if line.strip().lower().startswith(".param"):
-            for name, value in re.findall(r"\b(\w+)\s*=\s*([-+0-9.][^\s{}]*)(?=\s|$)", line):
-                params[name.lower()] = spice_number(value)
-    for name in params:
-        override = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if override is not None:
-            params[name] = spice_number(override)
+            for name, value in re.findall(r"\b(\w+)\s*=\s*(\S+)", line):
+                declared[name.lower()] = value
+    return declared
+
+
+def board_overrides(text):
+    """Name -> value text of the board's parameters that this run sets (signoff's SIGNOFF_<NAME>)."""
+    return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in board_declared(text)
+            if f"SIGNOFF_{name.upper()}" in os.environ}
+
+
+def board_params(text):
+    """Values of the board's parameters: each set for this run, or the file's own where it is a number."""
+    params = {name: spice_number(value) for name, value in board_declared(text).items()
+              if not value.startswith("{")}
+    params.update((name, spice_number(value)) for name, value in board_overrides(text).items())
     return params
 
 
@@ -708,7 +710,7 @@ def board_values(text):
     if "lch" not in params:
         raise ModelError("board has no lch parameter")
     lch = params["lch"]
-    values = {"lch": lch, "rch": 2 * math.pi * 170e6 * lch / 30}
+    values = {"lch": lch, "rch": params.get("rch", 2 * math.pi * 170e6 * lch / 30)}
     wanted = {"RS": "rs", "CDC": "cdc", "CPADN": "cpadn", "CPADP": "cpadp", "CC": "cc"}
     for line in text.splitlines():
         fields = line.split()
@@ -722,9 +724,6 @@ def board_values(text):
         raise ModelError(f"board element missing: {missing}")
     if "2*3.14159265*170e6*lch/30" not in text.replace(" ", ""):
         raise ModelError("board choke resistance is no longer Q = 30 at 170 MHz")
-    rch = choke_resistance()
-    if rch is not None:
-        values["rch"] = rch
     return values
 
 
