@@ -139,6 +139,11 @@ def run_logs(run_folder, bench):
     return logs
 
 
+def where_of(folder_name):
+    """'tt_rch_4.8_temp_27_vdd_1.8' -> 'tt rch=4.8 temp=27 vdd=1.8', as values.csv names a run."""
+    return re.sub(r"_(rch|cpad|temp|vdd)_([^_]+)", r" \1=\2", folder_name)
+
+
 def condition(folder_name):
     """'ss_hot_rch_4.8_temp_85_vdd_1.62' -> 'ss_hot, 85 C, 1.62 V, choke 4.8 ohm'."""
     match = re.fullmatch(r"(.+?)_rch_([-0-9.]+)_temp_([-0-9.]+)_vdd_([-0-9.]+)", folder_name)
@@ -149,17 +154,17 @@ def condition(folder_name):
 
 
 def pin_levels(run_folder):
-    """Pin -> {condition: value} from every headroom run: the stack_headroom row sweeps the range."""
+    """Pin -> {run folder: value} from every headroom run: the stack_headroom row sweeps the range."""
     levels = {}
     for name, log in run_logs(run_folder, "headroom").items():
         for figure, pin, _ in PINS:
-            levels.setdefault(pin, {})[condition(name)] = logged(log, figure)
+            levels.setdefault(pin, {})[name] = logged(log, figure)
     return levels
 
 
-def typical_condition(levels):
+def typical_run(levels):
     for name in levels:
-        if name.startswith("tt, 27 C, 1.8 V, choke 4.8") or name == "tt":
+        if is_typical(where_of(name)):
             return name
     raise ValueError("no headroom run at tt, 27 C, 1.8 V and the board's choke")
 
@@ -170,11 +175,11 @@ def pin_table(levels):
         values = levels[pin]
         low = min(values, key=values.get)
         high = max(values, key=values.get)
-        typical = values[typical_condition(values)]
+        typical = values[typical_run(values)]
         if figure == "inp_drop_mv":
             low, high = high, low
-        lines.append(f"| {pin} | {form.format(values[low])} ({low}) | {form.format(typical)} | "
-                     f"{form.format(values[high])} ({high}) |")
+        lines.append(f"| {pin} | {form.format(values[low])} ({condition(low)}) | {form.format(typical)} | "
+                     f"{form.format(values[high])} ({condition(high)}) |")
     return "\n".join(lines)
 
 
