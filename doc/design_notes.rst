@@ -504,9 +504,9 @@ the 17 mV on INN was worth a quarter of its current.
 
 MNA2's source now sits on INN itself. Both devices see the same source voltage, and
 MNA2's own 80 uA adds a fraction of a millivolt to INN. At tt the stack carries
-3.60 mA with the 4.8 ohm choke and 3.68 mA with 0.2 ohm (headroom bench, tree of
-5df4466), the rest being MN1's DIBL against the diode's. Three attempts led there, all
-at tt:
+3.60 mA with the 4.8 ohm choke and 3.68 mA with 0.2 ohm (headroom bench on the extracted
+stage, tree of 5df4466), the rest being MN1's DIBL against the diode's. Three attempts led there, all
+at tt on the extracted stage:
 
 * MNA2 at 19 um (340 uA) on INN: NF rose from 2.77 to 3.15 dB. MNA2's gate and
   drain are isolated from RF only by XRGN and CGN, so XMPA2's channel noise passes
@@ -517,7 +517,7 @@ at tt:
   INN instead.
 
 The 1:45 replica without the filter is kept: NF 2.89 dB at tt and 3.41 dB at ss_hot
-(spec run on the tree of 5df4466), 0.12 dB above the former stage at both. Two
+(spec run on the tree of 5df4466, core extracted), 0.12 dB above the former stage at both. Two
 circuits that keep the replica off INN were worked through and dropped. A pMOS level
 shift that puts MNA2's source at INN's low-passed level would need vgr at 1.59 V at
 ss_cold, with 1.62 V of supply. An amplifier that servos the replica's source to
@@ -542,7 +542,7 @@ than 0 V (slow, 1.62 V) the follower turns off and VCP rests on VSS as before. O
 extracted stage, over -40, 27 and 85 C and 1.62, 1.8 and 1.98 V, the least margin of
 the four devices is 94 mV (MN2 at ss_hot, 85 C, 1.62 V, the spec run above); at the
 skewed corners sf and fs it is 75 mV (MP2, fs, 85 C, 1.62 V, scratch runs on the
-same tree), and 73 mV with the 0.2 ohm choke (make crossings at 04b44db). The first cut of the chain had no resistor and left MP1 69 mV at ss_hot,
+same tree), and 73 mV with the 0.2 ohm choke (make crossings at 04b44db). The first cut of the chain had no resistor and left MP1 69 mV (on the schematic) at ss_hot,
 85 C, 1.62 V; 2.2 kohm moved 0.1 V from MP2 to MP1. An enable switch that pulled the
 replica's node to VSS drew 200 uA through the replica in power-down and was removed.
 
@@ -553,7 +553,7 @@ The double-injection bench took the current loop gain as -i(vinj)/ib. ngspice's
 current through VINJ runs from OUTDS back into the stage at OUTD, so the ratio is
 +i(vinj)/ib for negative feedback. On a loop of known T = 4.545 (5 mS into 1 kohm
 against 10 kohm) the old formula read 5.80. The phase margin moved by 0.3 to 0.6 deg
-at the four corners (66.6 to 66.1 deg at tt on the circuit of 1135ea3), because the
+at the four corners (66.6 to 66.1 deg at tt on the circuit of 1135ea3, core extracted), because the
 current loop gain is far larger than the voltage loop gain there.
 tests/test_loop_bench.py runs the bench's own formula on three loops from ideal
 parts and fails on either sign flipped (tests/cases/loop_ti_sign.patch and
@@ -563,7 +563,7 @@ Power-down current through the loop's pair
 -------------------------------------------
 
 The transient deck (benches/pdown.sp) resolves the comparator's latch, but its first
-runs, on a copy of 1135ea3, read 30 uA at tt, 51 uA at ss_cold and 90 uA at
+runs, on a copy of 1135ea3 with the core extracted, read 30 uA at tt, 51 uA at ss_cold and 90 uA at
 ff_cold. With EN low the loop parks VGP at VDD, and with IREF gone VREF falls to VSS.
 XMI2 then conducts backwards from VGP into the pair's tail, and XMI1 passes the
 current into the mirror, since OUTD floats well below VDD on leakage. VREF is now
@@ -606,7 +606,7 @@ above it, so XMI2 is 97 mV from triode and its drain voltage, far from the mirro
 turns the pair's DIBL into offset. The error grows with VDD at every corner (2 to 5 mV at
 1.98 V elsewhere). Raising VREF at high supply is the only lever outside lintu_opl, and MP2's
 headroom at 1.62 V and 85 C bounds it, since VREF is a fixed fraction of VDD (probe decks and
-``headroom`` on scratch copies of 887f872):
+``headroom`` on scratch copies of 887f872, core extracted):
 
 =============================  ===========================  ==================================
 VREF, XRQ                      OUTD error, ff 85 C 1.98 V   least stack margin, 85 C 1.62 V

@@ -553,8 +553,8 @@ loop and buffer extracted. Rows R4 are its findings.
        replica returned to VSS. With 0.3 ohm the stack went from 3.59 to
        4.54 mA at tt and the supply current to 9.52 mA, over its row.
      - MN1's replica (MNA2, now 1:45) has its source on INN. At tt the stack
-       carries 3.60 mA with 4.8 ohm and 3.68 mA with 0.2 ohm. NF rises by
-       0.12 dB, since XMPA2's noise reaches INN through the replica
+       carries 3.60 mA with 4.8 ohm and 3.68 mA with 0.2 ohm (CI run at
+       6a608f2, core extracted). NF rises by 0.12 dB, since XMPA2's noise reaches INN through the replica
        (doc/design_notes.rst, three attempts).
      - Rows gain_board, s11_board, nf_board, zin_real_board, loop_pm_board,
        idd_board (chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF) and
@@ -567,7 +567,8 @@ loop and buffer extracted. Rows R4 are its findings.
        tt, 85 C, 1.98 V and 80 mV at ff, 85 C, 1.98 V.
      - MP2's gate on VCP, a replica chain that holds p1 a fixed drop below
        VDD and rests on VSS where the chain would go below it. Least stack
-       margin 94 mV over -40 to 85 C, 1.62 to 1.98 V and both chokes.
+       margin 94 mV over -40 to 85 C, 1.62 to 1.98 V and both chokes (CI run
+       at 6a608f2, core extracted).
      - Row stack_headroom with that range at every corner; make crossings
        (sf and fs, and the model's IIP3 and buf_swing at 85 C, 1.98 V).
    * - R4-3

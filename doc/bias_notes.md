@@ -131,7 +131,7 @@ error of 2.613 dB.
 MNA2 now has its source on INN, like MN1, and is a 1:45 replica (4.4 um, about 80 uA) instead
 of 1:13 (15 um): a larger replica on INN passes more of XMPA2's noise into the input (doc/design_notes.rst,
 review case R4-1). With ten mismatch samples at tt (`signoff sim signoff/lintu.toml idd headroom
---corner tt --samples 10`, circuit of f0cc373):
+--corner tt --samples 10`, circuit of f0cc373, core extracted):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
