@@ -1,6 +1,8 @@
 * LINTU board and tester: 50 ohm source, DC block, pads, chokes, mixer load, IREF
 * Nodes: src (source EMF), INN, INP, OUT. lch is the choke inductance.
 .param lch=135n vtone=0 srcac=1 vtone2=0
+* gain mode: 0 high, 1 low; no mode change unless a deck moves tlg
+.param lg=0 tlg=1
 * pad and ESD capacitance, 0.4 to 0.6 pF over the pad's tolerance
 .param cpad=0.5p
 .param rch={2*3.14159265*170e6*lch/30}

@@ -10,6 +10,7 @@ VVSS VSS 0 0
 VDD VDD VSS {vdd}
 VEN EN VSS {vdd}
 VFB FBEN VSS {vdd}
+VLG LG VSS 0
 
 XBIAS IREF EN INN VGN VCN VCP VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
 XOPL OUTD VREF VGP VGPP EN IBO VDD VSS lintu_opl
@@ -26,7 +27,7 @@ VIBD IBD VSS 0.6
 * Both pins count, since with feedback on INN alone reads about 1 mS and INP the rest.
 VPRN INN inn_pin 0
 VPRP INP inp_pin 0
-XDUT inn_pin inp_pin OUTD VMID VGN VGP VCN VCP VBF FBEN VDD VSS lintu_cg
+XDUT inn_pin inp_pin OUTD VMID VGN VGP VCN VCP VBF FBEN LG VDD VSS lintu_cg
 
 .control
 ac lin 1 600e6 600e6

@@ -6,6 +6,8 @@ VEN en_t VSS {vdd}
 REN en_t EN 100
 VFB fb_t VSS {vdd}
 RFB fb_t FBEN 100
+VLG lg_t VSS {lg*vdd}
+RLG lg_t LG 100
 VCK ck_t VSS 0
 RCK ck_t CMPCLK 100
 VRA ra_t VSS {vdd}
@@ -22,7 +24,7 @@ RVTH vth_t VTH 1k
 * lintu_ana's netlist, with OUTD broken between the stage and the loop's sense input.
 * The sense input is 10 kohm into about 0.46 pF against OUTD's 480 ohm, so the DC path
 * through VINJ keeps the operating point and both injections see the true loads.
-XCG INN INP OUTD VMID VGN VGP VCN VCP VBF FBEN VDD VSS lintu_cg
+XCG INN INP OUTD VMID VGN VGP VCN VCP VBF FBEN LG VDD VSS lintu_cg
 XOPL OUTDS VREF VGP VGPP EN IBO VDD VSS lintu_opl
 XBUF OUTD OUT EN IBB VDD VSS lintu_buf
 XBIAS IREF EN INN VGN VCN VCP VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias

@@ -1,7 +1,7 @@
 * lintu_ana: LINTU analog top with pre-layout wire loads where a block is not drawn
-.subckt lintu_ana INN INP OUT IREF EN FBEN VTH RSTA RSTB TRKB ALOW CMPCLK CMPQ CMPQB VDD VSS
+.subckt lintu_ana INN INP OUT IREF EN FBEN LG VTH RSTA RSTB TRKB ALOW CMPCLK CMPQ CMPQB VDD VSS
 
-XCG INN INP OUTD VMID VGN VGP VCN VCP VBF FBEN VDD VSS lintu_cg
+XCG INN INP OUTD VMID VGN VGP VCN VCP VBF FBEN LG VDD VSS lintu_cg
 XOPL OUTD VREF VGP VGPP EN IBO VDD VSS lintu_opl
 XBUF OUTD OUT EN IBB VDD VSS lintu_buf
 XBIAS IREF EN INN VGN VCN VCP VBF VGPP VMID VREF VRD IBO IBB IBD VDD VSS lintu_bias
