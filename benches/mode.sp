@@ -43,20 +43,22 @@ foreach case tran1 tran2
 end
 
 * a dead or wrong operating point fails: each run must end at the stack current that the other
-* run starts from, the operating point of the mode that it changed to
+* run starts from, the operating point of the mode that it changed to, and low gain must run the
+* stack at under 80% of high gain's current (0.4 by design), or the modes are not told apart
 let low_ratio = tran1.istack[length(tran1.istack)-1]/tran2.istack[0]
 let high_ratio = tran2.istack[length(tran2.istack)-1]/tran1.istack[0]
+let mode_ratio = tran2.istack[0]/tran1.istack[0]
 let to_low_ns = tran1.case_ns
 let to_high_ns = tran2.case_ns
-if abs(low_ratio - 1) > 0.2
+if (abs(low_ratio - 1) > 0.2) or (mode_ratio > 0.8)
   let to_low_ns = 1e9*tran1.time[length(tran1.time)-1]
 end
-if abs(high_ratio - 1) > 0.2
+if (abs(high_ratio - 1) > 0.2) or (mode_ratio > 0.8)
   let to_high_ns = 1e9*tran2.time[length(tran2.time)-1]
 end
 let stack_low_ma = -1000*tran2.istack[0]
 let stack_high_ma = -1000*tran1.istack[0]
-print low_ratio high_ratio stack_low_ma stack_high_ma
+print low_ratio high_ratio mode_ratio stack_low_ma stack_high_ma
 print tran1.outd_ns tran1.out_ns tran1.gate_ns tran1.bias_ns
 print tran2.outd_ns tran2.out_ns tran2.gate_ns tran2.bias_ns
 let settle_ns = to_low_ns

@@ -11,9 +11,11 @@ from deck_control import MeasurementError, control_block, printed_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 HEADROOM = ROOT / "benches" / "headroom.sp"
-DEVICES = {"mn1": "nfet_01v8_lvt", "mn2": "nfet_01v8", "mp1": "pfet_01v8", "mp2": "pfet_01v8"}
-FIGURES = ("mn1_mv", "mn2_mv", "mp1_mv", "mp2_mv", "stack_ma", "margin_mv", "inn_mv", "inp_drop_mv", "out_v", "iref_v")
-MN1_FINGERS = 20
+KINDS = {"mn1": "nfet_01v8_lvt", "mn2": "nfet_01v8", "mp1": "pfet_01v8", "mp2": "pfet_01v8"}
+DEVICES = {kind + half: model for kind, model in KINDS.items() for half in "ab"}
+HALF_B = [device for device in DEVICES if device.endswith("b")]
+FIGURES = tuple(f"{device}_mv" for device in DEVICES) + ("stack_ma", "low_gain", "margin_mv", "inn_mv", "inp_drop_mv", "out_v", "iref_v")
+MN1_FINGERS = {"mn1a": 8, "mn1b": 12}
 
 
 def probe(device, parameter):
@@ -21,7 +23,8 @@ def probe(device, parameter):
 
 
 # the bench must read these; the others may go
-REQUIRED = {probe(device, parameter) for device in DEVICES for parameter in ("vds", "vdsat")} | {probe("mn1", "id")}
+REQUIRED = ({probe(device, parameter) for device in DEVICES for parameter in ("vds", "vdsat")}
+            | {probe("mn1a", "id"), probe("mn1b", "id")})
 
 
 def with_values(block, values):
@@ -36,38 +39,66 @@ def with_values(block, values):
     return text
 
 
-# pin levels with known answers: INN 21 mV, INP 17 mV under VDD, OUT 0.73 V, IREF 0.8 V
+# pin levels with known answers: INN 21 mV, INP 17 mV under VDD, OUT 0.73 V, IREF 0.8 V; LG low
 PINS = "VINN inn 0 0.021\nVDDK vdd 0 1.8\nVINP inp 0 1.783\nVOUT out 0 0.73\nVIREF iref 0 0.8\n"
 
 
-def run_figures(block, tmp_path):
+def run_figures(block, tmp_path, lg=0.0):
     deck = tmp_path / "headroom_case.sp"
-    deck.write_text("headroom known answer\nR1 a 0 1k\nV1 a 0 1\n" + PINS + block + "\n.end\n")
+    deck.write_text("headroom known answer\nR1 a 0 1k\nV1 a 0 1\n" + PINS + f"VLG lg 0 {lg}\n" + block + "\n.end\n")
     return printed_figures(deck, FIGURES)
 
 
-def run(block, tmp_path):
-    return run_figures(block, tmp_path)["margin_mv"]
+def run(block, tmp_path, lg=0.0):
+    return run_figures(block, tmp_path, lg)["margin_mv"]
 
 
 # pMOS vds negative here to exercise abs(); ngspice reads it positive for this kit.
 # Currents are one finger's.
-NOMINAL = {"mn1": (0.40, 0.20, 1.8e-4), "mn2": (0.35, 0.20, 3.6e-4),
-           "mp1": (-0.50, 0.30, -1.44e-4), "mp2": (-0.45, 0.30, -1.5e-4)}
+NOMINAL = {"mn1a": (0.40, 0.20, 1.8e-4), "mn1b": (0.41, 0.20, 1.7e-4), "mn2a": (0.35, 0.20, 3.6e-4),
+           "mn2b": (0.36, 0.20, 3.6e-4), "mp1a": (-0.50, 0.30, -1.44e-4), "mp1b": (-0.51, 0.30, -1.44e-4),
+           "mp2a": (-0.45, 0.30, -1.5e-4), "mp2b": (-0.46, 0.30, -1.5e-4)}
 
 
-def test_least_margin_of_the_four(tmp_path):
+def test_least_margin_of_the_eight(tmp_path):
     assert run(with_values(control_block(HEADROOM), NOMINAL), tmp_path) == pytest.approx(150.0, abs=1e-6)
 
 
 def test_every_figure_from_the_replicas(tmp_path):
     figures = run_figures(with_values(control_block(HEADROOM), NOMINAL), tmp_path)
-    assert figures["mn1_mv"] == pytest.approx(200.0, abs=1e-6)
-    assert figures["mn2_mv"] == pytest.approx(150.0, abs=1e-6)
-    assert figures["mp1_mv"] == pytest.approx(200.0, abs=1e-6)
-    assert figures["mp2_mv"] == pytest.approx(150.0, abs=1e-6)
-    # MN1's finger current times its live fingers, in mA
-    assert figures["stack_ma"] == pytest.approx(MN1_FINGERS * 1.8e-4 * 1000, rel=1e-9)
+    assert figures["mn1a_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["mn1b_mv"] == pytest.approx(210.0, abs=1e-6)
+    assert figures["mn2a_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert figures["mn2b_mv"] == pytest.approx(160.0, abs=1e-6)
+    assert figures["mp1a_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["mp1b_mv"] == pytest.approx(210.0, abs=1e-6)
+    assert figures["mp2a_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert figures["mp2b_mv"] == pytest.approx(160.0, abs=1e-6)
+    assert figures["low_gain"] == 0
+    # each half's finger current times its live fingers, in mA
+    assert figures["stack_ma"] == pytest.approx((8 * 1.8e-4 + 12 * 1.7e-4) * 1000, rel=1e-9)
+
+
+def test_low_gain_leaves_the_idle_halves_out(tmp_path):
+    values = dict(NOMINAL)
+    # in low gain the B halves sit with no drain-source voltage
+    for device in HALF_B:
+        vds, vdsat, current = values[device]
+        values[device] = (0.0, vdsat, 0.0)
+    figures = run_figures(with_values(control_block(HEADROOM), values), tmp_path, lg=1.8)
+    assert figures["low_gain"] == 1
+    assert figures["margin_mv"] == pytest.approx(150.0, abs=1e-6)
+    # the same values in high gain read the idle halves
+    assert run(with_values(control_block(HEADROOM), values), tmp_path) == pytest.approx(-300.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", [device for device in DEVICES if device.endswith("a")])
+def test_low_gain_still_reads_the_working_halves(worst, tmp_path):
+    values = dict(NOMINAL)
+    vds, vdsat, current = values[worst]
+    size = vdsat + 0.03
+    values[worst] = (size if vds > 0 else -size, vdsat, current)
+    assert run(with_values(control_block(HEADROOM), values), tmp_path, lg=1.8) == pytest.approx(30.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("worst", list(DEVICES))
@@ -82,8 +113,9 @@ def test_each_device_can_be_the_worst(worst, tmp_path):
 
 @pytest.mark.parametrize("order", list(itertools.permutations([40.0, 90.0, 140.0, 190.0])))
 def test_unequal_margins_in_any_order(order, tmp_path):
-    values = {}
-    for (device, (vds, vdsat, current)), margin in zip(NOMINAL.items(), order):
+    values = dict(NOMINAL)
+    # the margins go to the A halves; the B halves keep 160 mV or more
+    for (device, (vds, vdsat, current)), margin in zip([(d, NOMINAL[d]) for d in NOMINAL if d.endswith("a")], order):
         size = vdsat + margin / 1000
         values[device] = (size if vds > 0 else -size, vdsat, current)
     assert run(with_values(control_block(HEADROOM), values), tmp_path) == pytest.approx(40.0, abs=1e-6)
@@ -91,23 +123,23 @@ def test_unequal_margins_in_any_order(order, tmp_path):
 
 def test_pmos_reads_the_same_with_either_sign(tmp_path):
     values = dict(NOMINAL)
-    for device in ("mp1", "mp2"):
+    for device in ("mp1a", "mp1b", "mp2a", "mp2b"):
         vds, vdsat, current = values[device]
         values[device] = (-vds, vdsat, -current)
     figures = run_figures(with_values(control_block(HEADROOM), values), tmp_path)
-    assert figures["mp1_mv"] == pytest.approx(200.0, abs=1e-6)
-    assert figures["mp2_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert figures["mp1a_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["mp2a_mv"] == pytest.approx(150.0, abs=1e-6)
 
 
 def test_a_device_in_triode_reads_negative(tmp_path):
     values = dict(NOMINAL)
-    values["mp2"] = (-0.25, 0.30, -1.5e-4)
+    values["mp2b"] = (-0.25, 0.30, -1.5e-4)
     assert run(with_values(control_block(HEADROOM), values), tmp_path) == pytest.approx(-50.0, abs=1e-6)
 
 
 def test_a_missing_device_fails(tmp_path):
     values = dict(NOMINAL)
-    del values["mp1"]
+    del values["mp1b"]
     with pytest.raises(MeasurementError):
         run(with_values(control_block(HEADROOM), values), tmp_path)
 
@@ -213,9 +245,13 @@ def test_each_replica_copies_its_device(device):
 
 
 def test_mn1_live_fingers_match_the_schematic():
-    nets, model, parameters = schematic_devices()["mn1"]
-    assert int(parameters["nf"]) == MN1_FINGERS
-    assert f"let stack_ma = {MN1_FINGERS}*1000*{probe('mn1', 'id')}" in control_block(HEADROOM)
+    devices = schematic_devices()
+    terms = []
+    for device, fingers in MN1_FINGERS.items():
+        nets, model, parameters = devices[device]
+        assert int(parameters["nf"]) == fingers
+        terms.append(f"{fingers}*{probe(device, 'id')}")
+    assert f"let stack_ma = 1000*({' + '.join(terms)})" in control_block(HEADROOM)
 
 
 def test_pin_levels(tmp_path):

@@ -1,0 +1,107 @@
+# Low-gain mode
+
+A tuner steps its LNA down when a strong channel or blocker arrives. LINTU has two
+states on one pin, LG. In high gain (LG low) the stage is the one described in the
+README and every locked row holds as before. In low gain (LG high) the gain at 600 MHz
+drops by about 12 dB, the input stays matched, and the stage becomes far more linear.
+
+## What switches
+
+We keep every bias as it is and switch only inside lintu_cg. Three things change when LG
+goes high.
+
+| part | high gain | low gain |
+|---|---|---|
+| MN1, MP1 | all fingers conduct | the A halves conduct (8 of MN1's 20 fingers, 10 of MP1's 25) |
+| MN2B, MP2B gates (vcns, vcps) | VCN and VCP through wide passes | VSS and VDD |
+| MF's gate (gf) | AC-coupled from OUTD, DC from VBF | pulled to VSS by XMS2 (MF off) |
+| RL shunt (XRS1-XRS6 and XMSH) | off | six unit strips and an lvt switch in parallel with RL to VMID |
+
+MN1 and MP1 are each split by their drain strips. The A and B halves share the gate and the
+sources, so they sit at one current density, and each B half has a cascode of its own (MN2B,
+MP2B, split from MN2 and MP2 by their source strips). Turning the B cascodes off stops the B
+halves' current without touching VGN or VGP. The A halves then carry 40% of the stack at the
+density they had before, and the loop finds the same VGP. This is why no bias needs to know
+the mode. VGN, VCN, VCP, VBF, VGPP, VMID and VREF keep their values in both states, and the
+mode settles in about 0.3 us instead of waiting for the loop to slew CGP.
+
+LG reaches only the stage, through its own inverter pair (lgb, lgi). lintu_bias does not
+switch. We considered lowering the stack current from the bias instead, through MN1's
+replica, but then VGP must move by about 0.2 V, and with the loop's 1.9 uA tail into 8.4 pF
+that alone takes about 1 us.
+
+## Match and gain
+
+With MF off the input admittance is gmT of the A halves, less the part that CN feeds back:
+
+    Yin = gmT,A - jw CN (A(f) - 1),   A(f) = gmT,A RL,LG / (1 + jw RL,LG Cout)
+
+gmT,A is about 27 mS at tt (40% of the stack's gm plus body effect), and RL,LG is about
+130 ohm (RL in parallel with 160 ohm of strips and the switch). The pad-to-OUTD gain is near
+3.5, so CN's feedback is small. It lowers Re(Yin) from 29.2 mS at 170 MHz to 23.2 mS at
+870 MHz at tt (schematic, ecee2c9 with the final pull-down), and the lowest Re(Zin) up to
+10 GHz is 2.3 ohm, at 7.9 GHz. At 170 MHz the chokes' susceptance (-13.2 mS) limits S11 to
+about -10 dB whatever the conductance. The best conductance there would be 24 mS, so 40% of
+the stack is close to the optimum.
+
+The shunt size trades step against noise. On the schematic at tt:
+
+| shunt units | RL,LG (ohm) | step at 600 MHz (dB) | NF in low gain (dB) |
+|---|---|---|---|
+| 4 | about 160 | 12.5 | 6.1 |
+| 6 | about 130 | 13.8 | 6.6 |
+| 8 | about 105 | 14.8 | 7.0 |
+
+We chose six. (These three runs had MF's pull-down at w=1 l=0.15, which added 0.3 dB of NF;
+the final weak pull-down brings the six-unit case to 6.26 dB.)
+
+## Noise in low gain
+
+At 600 MHz and tt the output noise in low gain comes from XMN1A (31%), the follower XMSF
+(28%) and its sink XMSK (16%), XMP1A (10%) and the shunt switch XMSH (5%). The buffer's share
+is large because the stage's gain is low. The first cut pulled MF's gate down with a w=1
+device, and CF coupled that switch's noise onto OUTD (5.6% of the output noise); the pull-down
+is now about 10 kohm (w=0.42, l=1), so its noise current into OUTD is small, and it still holds
+gf within about 0.1 V of VSS against RBF's 100 kohm from VBF.
+
+## Loop and settling
+
+The loop senses OUTD and drives MP1's gate. In low gain the loop gain falls with gmP,A and
+with RL,LG, so its unity-gain frequency drops from about 4.6 MHz to 1.3 to 2.3 MHz and the
+phase margin rises to 77 to 82 deg. Since the operating point does not move, the loop only
+removes the ratio error between the N and P halves and the switching kick. The mode bench
+(benches/mode.sp) changes LG at 100 ns from each state and judges the settle row's band; the
+stage's switched cascode gates and VCP, which rest on a rail in some cases, are held to 1% of
+VDD instead of 1% of their value.
+
+## Cost to high gain
+
+The passes are wide because OUTD reaches each B cascode gate through its Cgd. With 1 um
+passes (a few kohm) the gates followed OUTD and high gain lost 0.8 dB at 600 MHz and 0.18 dB
+of NF. With XMCNP an lvt pMOS (w=40, l=0.35; VCN sits 1.2 to 1.4 V up, so it is strongly on)
+and XMCPN an nMOS (w=8), high gain loses under 0.05 dB. The shunt's off capacitance (the
+strips and XMSH's drain on node rs) hangs on OUTD through 160 ohm and costs about 0.2 dB at
+900 MHz. On the schematic at tt, high gain against the stage before this change:
+
+| figure | before (603b341) | with low-gain mode (ecee2c9) |
+|---|---|---|
+| gain, lowest over the band (dB) | 19.90 | 19.69 |
+| gain at 600 MHz (dB) | 22.42 | 22.26 |
+| NF, highest over 200-900 MHz (dB) | 2.83 | 2.85 |
+
+## Budgets at every corner
+
+From the benches on the schematic at commit ecee2c9 plus the pull-down and bench changes
+that followed it (nominal board, no mismatch):
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| step at 600 MHz (dB) | at least 10 | 12.77 | 12.25 | 11.97 | 12.35 |
+| S11 in low gain (dB) | at most -8 | -10.03 | -9.98 | -10.00 | -10.18 |
+| NF in low gain (dB) | at most 8 | 6.26 | 6.87 | 5.07 | 5.38 |
+| loop phase margin in low gain (deg) | at least 50 | 80.3 | 80.2 | 81.8 | 77.6 |
+| settling after a mode change (ns) | at most 1000 | 226 | 244 | 278 | 290 |
+| supply current, high less low (mA) | at least 0 | 2.57 | 3.65 | 1.71 | 1.79 |
+
+The extracted figures at every corner, with mismatch where the rows ask for it, are in the
+CI run's table (README).
