@@ -78,11 +78,12 @@ ptest: seq layout
 # fast and hot at low supply, slow transistors with high passives at 85 C, fast transistors with
 # low passives at ff_cold's supply and temperature, typical and fast at 85 C with 1.98 V (with the
 # model's IIP3), the skewed corners sf and fs, and the long benches with the board choke's series
-# resistance at 0.2 ohm. Corners that the locked file does not have live in a configuration under
-# build/.
+# resistance at 0.2 ohm; and the low-gain mode's short benches over the datasheet's supply and
+# temperature at the slow, fast and skewed corners, with its IIP3 hot at high supply. Corners that
+# the locked file does not have live in a configuration under build/.
 CROSS_BENCHES := ac noise loop settle swing headroom offset ptest
 CROSS_CONFIG := build/cross/crossings.toml
-CROSS_FIGURES := gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db margin_mv vos_mv result_word bit_errors iip3_dbm gain_error_db
+CROSS_FIGURES := gain_min_db s11_max_db nf_max_db pm_deg settle_ns compression_db margin_mv vos_mv result_word bit_errors iip3_dbm gain_error_db step_db
 crossings: seq layout
 	rm -rf build/cross && mkdir -p build/cross
 	printf '%s\n' 'include = "signoff/lintu.toml"' '' \
@@ -96,6 +97,8 @@ crossings: seq layout
 	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner sf,fs --samples 0 --out build/cross/skew | tee -a build/crossings.log
 	$(SIGNOFF) sim $(CROSS_CONFIG) headroom --corner sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --samples 0 --out build/cross/skew-range | tee -a build/crossings.log
 	$(SIGNOFF) sim $(CROSS_CONFIG) settle ptest model --corner $(CORNERS) --at rch=0.2 --samples 0 --out build/cross/choke | tee -a build/crossings.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) ac noise loop step mode --corner ss_cold,ff_cold,sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --at lg=1 --samples 0 --out build/cross/low-gain | tee -a build/crossings.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) model --corner tt,ff_cold --at temp=85 --at vdd=1.98 --at lg=1 --samples 0 --out build/cross/low-gain-hot-high | tee -a build/crossings.log
 	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md $(CROSS_FIGURES)
 
 # self-test of over-fed copies at every corner (doc/ptest-overfed.md), each drawn: MF and its

@@ -112,3 +112,71 @@ def test_tilt_needs_every_corner(tmp_path):
     (tmp_path / "spec" / "ac" / "ss_cold" / "run.log").unlink()
     with pytest.raises(ValueError):
         datasheet_tables.tilt_table(tmp_path)
+
+
+# gain modes
+
+def test_a_low_gain_row_takes_typical_in_low_gain(tmp_path):
+    lines = ["nf_board,tt cpad=0.4p lg=1.0 rch=0.2,6.1,dB,schematic", "nf_board,ss_hot cpad=0.6p lg=0.0 rch=4.8,3.4,dB,schematic"]
+    values = values_file(tmp_path, [line for line in every_row(["gain,tt,19,dB,schematic"]) if not line.startswith("nf_board,")] + lines)
+    row = next(line for line in datasheet_tables.performance_table(values, {}).splitlines() if "both gain modes, chokes" in line
+               and "noise" in line)
+    assert "| 3.40 dB (ss_hot cpad=0.6p lg=0.0 rch=4.8) |  | 6.10 dB (tt cpad=0.4p lg=1.0 rch=0.2) |" in row
+    assert datasheet_tables.is_typical("tt lg=1.0", low_gain=True)
+    assert not datasheet_tables.is_typical("tt lg=1.0")
+    assert datasheet_tables.is_typical("tt lg=0.0 rch=4.8 temp=27 vdd=1.8")
+
+
+def test_folder_names_with_the_mode():
+    assert datasheet_tables.where_of("tt_lg_1.0_rch_4.8_temp_27_vdd_1.8") == "tt lg=1.0 rch=4.8 temp=27 vdd=1.8"
+    assert datasheet_tables.condition("ss_hot_lg_1.0_rch_0.2_temp_85_vdd_1.62") == "ss_hot, 85 C, 1.62 V, choke 0.2 ohm, low gain"
+    assert datasheet_tables.condition("ss_hot_lg_0.0_rch_0.2_temp_85_vdd_1.62") == "ss_hot, 85 C, 1.62 V, choke 0.2 ohm"
+    assert datasheet_tables.condition("ss_hot_rch_0.2_temp_85_vdd_1.62") == "ss_hot, 85 C, 1.62 V, choke 0.2 ohm"
+
+
+def modes_run(tmp_path):
+    """A run folder with step and idd_lg logs at the four corners."""
+    for bench, figures in (("step", {"gain_high_db": (22.3, 22.1, 21.5, 21.3), "gain_low_db": (9.5, 9.9, 9.6, 9.0)}),
+                           ("idd_lg", {"idd_high_ma": (8.4, 10.3, 6.8, 7.0), "idd_low_ma": (5.8, 6.6, 5.1, 5.2)})):
+        for index, corner in enumerate(datasheet_tables.CORNERS):
+            log = tmp_path / "spec" / bench / f"{corner}" / "run.log"
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_text("".join(f"{name} = {values[index]}\n" for name, values in figures.items()))
+    return tmp_path
+
+
+def modes_values(tmp_path, drop=None):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for name in ("nf", "lg_nf", "s11", "lg_s11", "iip3", "lg_iip3", "loop_pm", "lg_loop_pm", "settle", "lg_settle", "lg_step"):
+        where = "{} lg=1.0" if name.startswith("lg_") and name != "lg_step" else "{}"
+        for index, corner in enumerate(datasheet_tables.CORNERS):
+            lines.append(f"{name},{where.format(corner)},{index + 1.0},dB,schematic")
+    for name in ("zin_real", "lg_zin_real"):
+        for corner in datasheet_tables.CORNERS:
+            lines.append(f"{name},{corner} sample 1,2.0,ohm,schematic")
+    return values_file(tmp_path, [line for line in lines if not (drop and line.startswith(drop + ","))])
+
+
+UNITS = {"gain_high_db": "dB", "gain_low_db": "dB", "idd_high_ma": "mA", "idd_low_ma": "mA"}
+
+
+def test_modes_table_reads_rows_and_logs(tmp_path):
+    table = datasheet_tables.modes_table(modes_values(tmp_path / "v"), modes_run(tmp_path / "run"), {"lg_nf": "at most 8 dB"}, UNITS)
+    lines = table.splitlines()
+    assert "| gain at 600 MHz, pad to OUT |  | low | 9.00 dB (ff_cold) | 9.50 dB | 9.90 dB (ss_hot) |  |" in lines
+    assert "| supply current | feedback on, no signal | high | 6.80 mA (ss_cold) | 8.40 mA | 10.30 mA (ss_hot) |  |" in lines
+    assert "| noise figure | 200-900 MHz, highest in the band | low | 1.00 dB (tt) | 1.00 dB | 4.00 dB (ff_cold) | at most 8 dB |" in lines
+    step = [line for line in lines if line.startswith("| gain step")]
+    assert len(step) == 1 and "| low |" in step[0]
+    zin = next(line for line in lines if line.startswith("| lowest Re(Zin)") and "| low |" in line)
+    assert "|  |" in zin
+
+
+def test_modes_table_fails_without_a_row_or_a_log(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet_tables.modes_table(modes_values(tmp_path / "v", drop="lg_settle"), modes_run(tmp_path / "run"), {}, UNITS)
+    run = modes_run(tmp_path / "run2")
+    (run / "spec" / "idd_lg" / "ss_cold" / "run.log").unlink()
+    with pytest.raises(ValueError):
+        datasheet_tables.modes_table(modes_values(tmp_path / "v2"), run, {}, UNITS)

@@ -24,19 +24,19 @@ ROWS = (
     ("gain", "voltage gain, pad to OUT", "170-900 MHz, lowest in the band", 2),
     ("gain_board", "voltage gain, pad to OUT", "chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF, 170-900 MHz, lowest in the band", 2),
     ("nf", "noise figure", "200-900 MHz, highest in the band", 2),
-    ("nf_board", "noise figure", "chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF, 200-900 MHz, highest in the band", 2),
+    ("nf_board", "noise figure", "both gain modes, chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF, 200-900 MHz, highest in the band", 2),
     ("s11", "S11", "170-900 MHz, highest in the band", 2),
-    ("s11_board", "S11", "chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF, 170-900 MHz, highest in the band", 2),
+    ("s11_board", "S11", "both gain modes, chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF, 170-900 MHz, highest in the band", 2),
     ("zin_real", "lowest Re(Zin)", "1 MHz-10 GHz, ten mismatch samples", 2),
-    ("zin_real_board", "lowest Re(Zin)", "chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF, 1 MHz-10 GHz", 2),
+    ("zin_real_board", "lowest Re(Zin)", "both gain modes, chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF, 1 MHz-10 GHz", 2),
     ("iip3", "IIP3 (model)", "600 MHz", 1),
     ("iip2", "IIP2 (model)", "600 and 610 MHz tones", 1),
     ("model_gain", "model gain against the transistors, difference", "600 MHz", 2),
     ("loop_pm", "operating-point loop phase margin", "ten mismatch samples", 1),
-    ("loop_pm_board", "operating-point loop phase margin", "chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF", 1),
+    ("loop_pm_board", "operating-point loop phase margin", "both gain modes, chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF", 1),
     ("settle", "settling", "from enable and after a 150 ns disable, ten mismatch samples", 0),
     ("stack_headroom", "stack margin, least vds - vdsat of MN1, MN2, MP1, MP2",
-     "-40 to 85 C, 1.62 to 1.98 V, choke 0.2 and 4.8 ohm", 0),
+     "-40 to 85 C, 1.62 to 1.98 V, choke 0.2 and 4.8 ohm, both gain modes", 0),
     ("buf_swing", "buffer compression", "0.35 V peak on OUTD against 20 mV, 600 MHz", 2),
     ("cmp_offset", "comparator offset sigma", "30 samples", 2),
     ("idd", "supply current", "feedback on, no signal", 2),
@@ -44,8 +44,25 @@ ROWS = (
     ("power_down", "supply current in power-down", "EN low, IREF removed, -40 to 85 C, 1.62 to 1.98 V", 2),
 )
 
-# conditions of the typical column where a row sweeps the range: the sign-off corner's own
-NOMINAL = {"rch=4.8", "temp=27", "vdd=1.8"}
+# conditions of the typical column where a row sweeps the range: the sign-off corner's own, in high
+# gain; a row taken in low gain alone has its typical value there
+NOMINAL = {"rch=4.8", "temp=27", "vdd=1.8", "lg=0", "lg=0.0"}
+LOW_GAIN = {"lg=1", "lg=1.0"}
+
+# the modes table: (parameter, conditions, high-gain source, low-gain source, digits); a source is a
+# row name, or (bench, figure) read from every run log of that bench at the four corners
+MODES = (
+    ("gain at 600 MHz, pad to OUT", "", ("step", "gain_high_db"), ("step", "gain_low_db"), 2),
+    ("gain step, high less low", "600 MHz", None, "lg_step", 2),
+    ("noise figure", "200-900 MHz, highest in the band", "nf", "lg_nf", 2),
+    ("S11", "170-900 MHz, highest in the band", "s11", "lg_s11", 2),
+    ("lowest Re(Zin)", "1 MHz-10 GHz, ten mismatch samples", "zin_real", "lg_zin_real", 2),
+    ("IIP3 (model)", "600 MHz", "iip3", "lg_iip3", 1),
+    ("supply current", "feedback on, no signal", ("idd_lg", "idd_high_ma"), ("idd_lg", "idd_low_ma"), 2),
+    ("loop phase margin", "ten mismatch samples", "loop_pm", "lg_loop_pm", 1),
+    ("settling", "high: from enable and after a 150 ns disable; low: after LG changes either way; ten mismatch samples",
+     "settle", "lg_settle", 0),
+)
 
 # pin levels printed by the headroom bench: (figure, pin, how the level reads)
 PINS = (
@@ -95,9 +112,14 @@ def corner_of(where):
     return where.split(" sample")[0].split(",")[0]
 
 
-def is_typical(where):
+def is_low_gain(where):
+    return bool(set(where.split()) & LOW_GAIN)
+
+
+def is_typical(where, low_gain=False):
     words = where.split()
-    return bool(words) and words[0] == "tt" and set(words[1:]) <= NOMINAL
+    nominal = (NOMINAL - {"lg=0", "lg=0.0"}) | LOW_GAIN if low_gain else NOMINAL
+    return bool(words) and words[0] == "tt" and set(words[1:]) <= nominal
 
 
 def performance_table(values, limit_words):
@@ -109,7 +131,8 @@ def performance_table(values, limit_words):
         unit = entries[0][2]
         low = min(entries, key=lambda entry: entry[1])
         high = max(entries, key=lambda entry: entry[1])
-        typical = [value for where, value, _ in entries if is_typical(where)]
+        low_gain = all(is_low_gain(where) for where, _, _ in entries)
+        typical = [value for where, value, _ in entries if is_typical(where, low_gain)]
 
         def cell(value, where=None):
             text = f"{value:.{digits}f} {unit}".strip()
@@ -140,17 +163,18 @@ def run_logs(run_folder, bench):
 
 
 def where_of(folder_name):
-    """'tt_rch_4.8_temp_27_vdd_1.8' -> 'tt rch=4.8 temp=27 vdd=1.8', as values.csv names a run."""
-    return re.sub(r"_(rch|cpad|temp|vdd)_([^_]+)", r" \1=\2", folder_name)
+    """'tt_lg_0.0_rch_4.8_temp_27_vdd_1.8' -> 'tt lg=0.0 rch=4.8 temp=27 vdd=1.8', as values.csv names a run."""
+    return re.sub(r"_(lg|rch|cpad|temp|vdd)_([^_]+)", r" \1=\2", folder_name)
 
 
 def condition(folder_name):
-    """'ss_hot_rch_4.8_temp_85_vdd_1.62' -> 'ss_hot, 85 C, 1.62 V, choke 4.8 ohm'."""
-    match = re.fullmatch(r"(.+?)_rch_([-0-9.]+)_temp_([-0-9.]+)_vdd_([-0-9.]+)", folder_name)
+    """'ss_hot_lg_1.0_rch_4.8_temp_85_vdd_1.62' -> 'ss_hot, 85 C, 1.62 V, choke 4.8 ohm, low gain'."""
+    match = re.fullmatch(r"(.+?)(?:_lg_([-0-9.]+))?_rch_([-0-9.]+)_temp_([-0-9.]+)_vdd_([-0-9.]+)", folder_name)
     if not match:
         return folder_name
-    corner, rch, temp, vdd = match.groups()
-    return f"{corner}, {temp} C, {vdd} V, choke {rch} ohm"
+    corner, lg, rch, temp, vdd = match.groups()
+    mode = ", low gain" if lg is not None and float(lg) > 0.5 else ""
+    return f"{corner}, {temp} C, {vdd} V, choke {rch} ohm{mode}"
 
 
 def pin_levels(run_folder):
@@ -197,6 +221,48 @@ def tilt_table(run_folder):
     return "\n".join(lines)
 
 
+def bench_values(run_folder, bench, figure):
+    """(corner, value, '') at the four sign-off corners, from each corner's own run log of a bench."""
+    logs = run_logs(run_folder, bench)
+    entries = []
+    for corner in CORNERS:
+        if corner not in logs:
+            raise ValueError(f"no {bench} run at {corner} in {run_folder}")
+        entries.append((corner, logged(logs[corner], figure), ""))
+    return entries
+
+
+def modes_table(values, run_folder, limit_words, units):
+    """High and low gain side by side: min, typ (tt) and max over the corners, with mismatch where the row has it."""
+    lines = ["| parameter | conditions | mode | min | typ (tt) | max | limit |", "|---|---|---|---|---|---|---|"]
+    for label, conditions, *sources, digits in MODES:
+        for mode, source in zip(("high", "low"), sources):
+            if source is None:
+                continue
+            if isinstance(source, tuple):
+                entries = bench_values(run_folder, *source)
+                unit = units[source[1]]
+                limit = ""
+            else:
+                if source not in values:
+                    raise ValueError(f"the run has no figure for row {source}")
+                entries = values[source]
+                unit = entries[0][2]
+                limit = limit_words.get(source, "")
+            low = min(entries, key=lambda entry: entry[1])
+            high = max(entries, key=lambda entry: entry[1])
+            typical = [value for where, value, _ in entries if where.split()[0] == "tt"]
+
+            def cell(value, where=None):
+                text = f"{value:.{digits}f} {unit}".strip()
+                return f"{text} ({where.split()[0]})" if where else text
+
+            typ = cell(typical[0]) if len(typical) == 1 else ""
+            lines.append(f"| {label} | {conditions} | {mode} | {cell(low[1], low[0])} | {typ} | "
+                         f"{cell(high[1], high[0])} | {limit} |")
+    return "\n".join(lines)
+
+
 def main(run_folder, datasheet_path="doc/datasheet.md"):
     run_folder = pathlib.Path(run_folder)
     commit = commit_stamp()
@@ -206,10 +272,12 @@ def main(run_folder, datasheet_path="doc/datasheet.md"):
     text = (f"{BEGIN}\nFrom `signoff run signoff/lintu.toml` at commit {commit}, {datetime.date.today()}: "
             f"{', '.join(drawn)} extracted, {', '.join(schematic)} schematic. The extremes name their corner.\n\n"
             f"{performance_table(values, words)}\n\n"
+            f"The two gain modes (LG low and high) from the same run, at the four sign-off corners:\n\n"
+            f"{modes_table(values, run_folder, words, {'gain_high_db': 'dB', 'gain_low_db': 'dB', 'idd_high_ma': 'mA', 'idd_low_ma': 'mA'})}\n\n"
             f"Gain from the input pad to OUT at the band edges, from the ac bench in the same run:\n\n"
             f"{tilt_table(run_folder)}\n\n"
             f"Pin levels in mission mode with no signal, from the headroom bench's operating point in the same run, "
-            f"over -40 to 85 C, 1.62 to 1.98 V and the choke's 0.2 to 4.8 ohm at every sign-off corner's process "
+            f"over -40 to 85 C, 1.62 to 1.98 V, the choke's 0.2 to 4.8 ohm and both gain modes at every sign-off corner's process "
             f"(INP is given as its drop below VDD; min is the lowest level):\n\n"
             f"{pin_table(pin_levels(run_folder))}\n{END}")
     datasheet = pathlib.Path(datasheet_path)

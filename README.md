@@ -13,6 +13,9 @@ with a constant-gm core keeps gm*RL steady over corners. A production self-test 
 peak detectors, a StrongARM comparator and a SystemVerilog sequencer) checks the
 part with a 500 MHz tone from the tester.
 
+LG selects a low-gain state for strong signals: 40% of the stack alone, MF off and RL
+shunted, about 12 dB less gain with the input still matched (doc/low_gain.md).
+
 The technique follows "A Noise Reduction Technique for Wideband LNAs in
 Low-Power Digital TV applications" (Mehrjoo, Ansari Bozorg and Yavari),
 section 2.
@@ -35,7 +38,7 @@ section 2.
 
 | block | file | what it does |
 |---|---|---|
-| lintu_cg | cells/lintu_cg.spice | MN1/MN2 and MP1/MP2 cascode CG pair (MP2's gate on VCP), RL to VMID, MF degenerated with its gate AC-coupled from OUTD, CN from OUTD to INN |
+| lintu_cg | cells/lintu_cg.spice | MN1/MN2 and MP1/MP2 cascode CG pair (MP2's gate on VCP), RL to VMID, MF degenerated with its gate AC-coupled from OUTD, CN from OUTD to INN; LG turns off the B halves' cascodes and MF and shunts RL (low gain) |
 | lintu_opl | cells/lintu_opl.spice | five-transistor OTA holding OUTD at VREF through MP1's gate, with preset and park |
 | lintu_buf | cells/lintu_buf.spice | AC-coupled nMOS follower into the mixer |
 | lintu_bias | cells/lintu_bias.spice | constant-gm core, MN1's replica with its source on INN (VGN), cascode biases (VCN, and VCP a fixed drop below VDD), VMID driver, VREF (0.4 VDD, the loop's, parked at VDD in power-down) and VRD (VDD/2, the detectors'), mirror currents |
@@ -118,8 +121,12 @@ The locked corners never combine heat with a high supply and keep the board at i
 nominal parts, so signoff/lintu.toml adds project rows that do: the stack's margin over
 -40 to 85 C, 1.62 to 1.98 V and the chokes' 0.2 to 4.8 ohm at every corner, the short
 benches' rows (gain, S11, NF, Re(Zin), loop phase margin, supply current) with the chokes
-at 0.2 and 4.8 ohm and the pads at 0.4 and 0.6 pF, and the power-down current over the
-supply and temperature range. make crossings takes the long benches to the same cases.
+at 0.2 and 4.8 ohm and the pads at 0.4 and 0.6 pF (in both gain modes), and the power-down
+current over the supply and temperature range. make crossings takes the long benches to the
+same cases. The low-gain mode has its own rows at every corner (names starting lg_): the step
+at 600 MHz, S11, Re(Zin) with mismatch, the model's IIP3 and its gain against the transistors,
+NF, the supply current against high gain, settling after a change of LG either way, and the
+loop's phase margin.
 
 The whole-amplifier run simulates the drawn stage, loop and buffer from their extracted
 netlists, and the bias block, the detectors and the comparator from their schematics. Each
@@ -153,8 +160,8 @@ Longer runs are make targets whose results are committed in doc/:
 | make ptest-overfed | self-test of over-fed and mismatched copies, drawn, at every corner: MF with its degeneration pasted twice (the planted fault), three and four times, MF alone twice as wide, and CN left open | doc/ptest-overfed.md |
 | make ptest-mc | self-test with 10 mismatch samples at every corner | doc/ptest-mc.md |
 | make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |
-| make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, at fast with low passives, at typical and fast at 85 C with 1.98 V (with the model), and at sf and fs; and the long benches (settle, ptest, model) with the chokes at 0.2 ohm | doc/crossings.md |
-| make two-tone | transistor two-tone IIP3 and IIP2 at 600 and 610 MHz at tt on the extracted core, beside the model's | doc/twotone.md |
+| make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, at fast with low passives, at typical and fast at 85 C with 1.98 V (with the model), and at sf and fs; the long benches (settle, ptest, model) with the chokes at 0.2 ohm; and the low-gain mode's short benches over -40 to 85 C and 1.62 to 1.98 V at ss, ff, sf and fs | doc/crossings.md |
+| make two-tone | transistor two-tone IIP3 and IIP2 at 600 and 610 MHz at tt on the extracted core in both gain modes, beside the model's | doc/twotone.md |
 | make layout-png | a PNG of each drawn cell from its GDS (tools/layout_png.py) | doc/layout_CELL.png, shown in doc/datasheet.md |
 | make psrr | VDD-to-OUT gain, the out-of-band gain peak and the supply noise that NF allows, every corner | doc/psrr.md |
 

@@ -24,6 +24,7 @@ the nets that reach those. The curves (doc/curves.png, tools/plot_curves.py) com
 | IREF | in | 20 uA bias reference into the pin; removing it with EN low powers the part down |
 | EN | in | amplifier enable (sequencer's amp_en), 1.8 V logic |
 | FBEN | in | feedback-transistor enable (sequencer's fb_en); low turns MF off |
+| LG | in | gain mode (sequencer's lg, the tuner's request in mission mode); high selects low gain |
 | VTH | in | self-test threshold from the tester, VDD/2 + dTH |
 | RSTA, RSTB, TRKB | in | self-test detector controls from the sequencer |
 | ALOW | in | selects detector A's lower gain for the second FB strobe (sequencer's alow); low in mission mode |
@@ -31,10 +32,20 @@ the nets that reach those. The curves (doc/curves.png, tools/plot_curves.py) com
 | CMPQ, CMPQB | out | comparator decision and its complement, to the sequencer |
 | VDD, VSS | supply | 1.62-1.98 V |
 
-The digital inputs (EN, FBEN, RSTA, RSTB, TRKB, ALOW, CMPCLK) swing from VSS to VDD, and VTH
+The digital inputs (EN, FBEN, LG, RSTA, RSTB, TRKB, ALOW, CMPCLK) swing from VSS to VDD, and VTH
 sits at VDD/2 + dTH (the tester sets dTH; 0.835 to 1.015 V in mission mode, where the board
 holds it at VDD/2 + 25 mV). The DC levels of the analog pins over the supply, temperature and
 choke range are in the table under Performance.
+
+## Gain modes
+
+LG selects one of two gain states. In high gain (LG low) the whole stack and the feedback
+transistor work and every figure of the performance table applies. In low gain (LG high) the
+stage runs 40% of its stack current through the same devices at the same density, turns the
+feedback transistor off and shunts its load, so the gain at 600 MHz falls by about 12 dB while
+the input stays matched and the intercept rises. No bias changes, so a change of LG settles in
+about 0.3 us, and the supply current falls by 1.7 to 3.6 mA. The modes table under Performance
+gives both states at every corner; doc/low_gain.md has the design.
 
 ## Operating conditions
 
