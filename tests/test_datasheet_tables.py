@@ -148,7 +148,8 @@ def modes_run(tmp_path):
 def modes_values(tmp_path, drop=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
     lines = []
-    for name in ("nf", "lg_nf", "s11", "lg_s11", "iip3", "lg_iip3", "loop_pm", "lg_loop_pm", "settle", "lg_settle", "lg_step"):
+    for name in ("nf", "lg_nf", "s11", "lg_s11", "iip3", "lg_iip3", "loop_pm", "lg_loop_pm", "settle", "lg_settle", "lg_step",
+                 "lg_enable_settle"):
         where = "{} lg=1.0" if name.startswith("lg_") and name != "lg_step" else "{}"
         for index, corner in enumerate(datasheet_tables.CORNERS):
             lines.append(f"{name},{where.format(corner)},{index + 1.0},dB,schematic")
@@ -168,7 +169,7 @@ def test_modes_table_reads_rows_and_logs(tmp_path):
     assert "| supply current | feedback on, no signal | high | 6.80 mA (ss_cold) | 8.40 mA | 10.30 mA (ss_hot) |  |" in lines
     assert "| noise figure | 200-900 MHz, highest in the band | low | 1.00 dB (tt) | 1.00 dB | 4.00 dB (ff_cold) | at most 8 dB |" in lines
     step = [line for line in lines if line.startswith("| gain step")]
-    assert len(step) == 1 and "| low |" in step[0]
+    assert len(step) == 1 and "| both |" in step[0]
     zin = next(line for line in lines if line.startswith("| lowest Re(Zin)") and "| low |" in line)
     assert "|  |" in zin
 

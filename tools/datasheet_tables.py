@@ -49,20 +49,22 @@ ROWS = (
 NOMINAL = {"rch=4.8", "temp=27", "vdd=1.8", "lg=0", "lg=0.0"}
 LOW_GAIN = {"lg=1", "lg=1.0"}
 
-# the modes table: (parameter, conditions, high-gain source, low-gain source, digits); a source is a
-# row name, or (bench, figure) read from every run log of that bench at the four corners
+# the modes table: (parameter, conditions, ((mode, source), ...), digits); a source is a row name, or
+# (bench, figure) read from every run log of that bench at the four corners
 MODES = (
-    ("gain at 600 MHz, pad to OUT", "", ("step", "gain_high_db"), ("step", "gain_low_db"), 2),
-    ("gain step, high less low", "600 MHz", None, "lg_step", 2),
-    ("noise figure", "200-900 MHz, highest in the band", "nf", "lg_nf", 2),
-    ("S11", "170-900 MHz, highest in the band", "s11", "lg_s11", 2),
-    ("lowest Re(Zin)", "1 MHz-10 GHz, ten mismatch samples", "zin_real", "lg_zin_real", 2),
-    ("IIP3 (model)", "600 MHz", "iip3", "lg_iip3", 1),
-    ("supply current", "feedback on, no signal", ("idd_lg", "idd_high_ma"), ("idd_lg", "idd_low_ma"), 2),
-    ("loop phase margin", "ten mismatch samples", "loop_pm", "lg_loop_pm", 1),
-    ("settling", "high: from enable and after a 150 ns disable; low: after LG changes either way; ten mismatch samples",
-     "settle", "lg_settle", 0),
+    ("gain at 600 MHz, pad to OUT", "", (("high", ("step", "gain_high_db")), ("low", ("step", "gain_low_db"))), 2),
+    ("gain step, high less low", "600 MHz", (("both", "lg_step"),), 2),
+    ("noise figure", "200-900 MHz, highest in the band", (("high", "nf"), ("low", "lg_nf")), 2),
+    ("S11", "170-900 MHz, highest in the band", (("high", "s11"), ("low", "lg_s11")), 2),
+    ("lowest Re(Zin)", "1 MHz-10 GHz, ten mismatch samples", (("high", "zin_real"), ("low", "lg_zin_real")), 2),
+    ("IIP3 (model)", "600 MHz", (("high", "iip3"), ("low", "lg_iip3")), 1),
+    ("supply current", "feedback on, no signal", (("high", ("idd_lg", "idd_high_ma")), ("low", ("idd_lg", "idd_low_ma"))), 2),
+    ("loop phase margin", "ten mismatch samples", (("high", "loop_pm"), ("low", "lg_loop_pm")), 1),
+    ("settling from enable", "ten mismatch samples; high also after a 150 ns disable",
+     (("high", "settle"), ("low", "lg_enable_settle")), 0),
+    ("settling after a change of LG", "either way, ten mismatch samples", (("both", "lg_settle"),), 0),
 )
+
 
 # pin levels printed by the headroom bench: (figure, pin, how the level reads)
 PINS = (
@@ -235,10 +237,8 @@ def bench_values(run_folder, bench, figure):
 def modes_table(values, run_folder, limit_words, units):
     """High and low gain side by side: min, typ (tt) and max over the corners, with mismatch where the row has it."""
     lines = ["| parameter | conditions | mode | min | typ (tt) | max | limit |", "|---|---|---|---|---|---|---|"]
-    for label, conditions, *sources, digits in MODES:
-        for mode, source in zip(("high", "low"), sources):
-            if source is None:
-                continue
+    for label, conditions, sources, digits in MODES:
+        for mode, source in sources:
             if isinstance(source, tuple):
                 entries = bench_values(run_folder, *source)
                 unit = units[source[1]]

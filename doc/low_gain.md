@@ -101,6 +101,7 @@ that followed it (nominal board, no mismatch):
 | NF in low gain (dB) | at most 8 | 6.26 | 6.87 | 5.07 | 5.38 |
 | loop phase margin in low gain (deg) | at least 50 | 80.3 | 80.2 | 81.8 | 77.6 |
 | settling after a mode change (ns) | at most 1000 | 226 | 244 | 278 | 290 |
+| settling from enable in low gain (ns) | at most 1000 | 538 | 590 | 641 | 568 |
 | supply current, high less low (mA) | at least 0 | 2.57 | 3.65 | 1.71 | 1.79 |
 
 The extracted figures at every corner, with mismatch where the rows ask for it, are in the
