@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lintu.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 TWOTONE_FIGURES := iip3_low_dbm iip3_high_dbm iip2_diff_dbm iip2_sum_dbm iip3_dbm iip2_dbm fund_slope im3_low_slope im3_high_slope im2_diff_slope im2_sum_slope
-PTEST_FIGURES := out_nofb_pp out_fb_pp out_fb2_pp window_off_mv window_nofb_mv window_fb_mv window_fb2_mv result_word bit_errors
+PTEST_FIGURES := out_nofb_pp out_fb_pp out_fb2_pp out_lg_pp window_off_mv window_nofb_mv window_fb_mv window_fb2_mv window_lg_mv result_word bit_errors
 
 include mk/seq.mk
 

@@ -6,47 +6,52 @@
 //
 // | vector      | bit | list position | signal    |
 // |-------------|-----|---------------|-----------|
-// | pins_in     | 4   | 0             | clk       |
-// | pins_in     | 3   | 1             | rst_n     |
-// | pins_in     | 2   | 2             | test      |
-// | pins_in     | 1   | 3             | en_req    |
-// | pins_in     | 0   | 4             | cmp_q     |
-// | pins_out    | 11  | 0             | amp_en    |
-// | pins_out    | 10  | 1             | fb_en     |
-// | pins_out    | 9   | 2             | rsta      |
-// | pins_out    | 8   | 3             | rstb      |
-// | pins_out    | 7   | 4             | trkb      |
-// | pins_out    | 6   | 5             | cmp_clk   |
-// | pins_out    | 5   | 6             | alow      |
-// | pins_out    | 4   | 7             | result[0] |
-// | pins_out    | 3   | 8             | result[1] |
-// | pins_out    | 2   | 9             | result[2] |
-// | pins_out    | 1   | 10            | result[3] |
-// | pins_out    | 0   | 11            | done      |
+// | pins_in     | 5   | 0             | clk       |
+// | pins_in     | 4   | 1             | rst_n     |
+// | pins_in     | 3   | 2             | test      |
+// | pins_in     | 2   | 3             | en_req    |
+// | pins_in     | 1   | 4             | lg_req    |
+// | pins_in     | 0   | 5             | cmp_q     |
+// | pins_out    | 13  | 0             | amp_en    |
+// | pins_out    | 12  | 1             | fb_en     |
+// | pins_out    | 11  | 2             | lg        |
+// | pins_out    | 10  | 3             | rsta      |
+// | pins_out    | 9   | 4             | rstb      |
+// | pins_out    | 8   | 5             | trkb      |
+// | pins_out    | 7   | 6             | cmp_clk   |
+// | pins_out    | 6   | 7             | alow      |
+// | pins_out    | 5   | 8             | result[0] |
+// | pins_out    | 4   | 9             | result[1] |
+// | pins_out    | 3   | 10            | result[2] |
+// | pins_out    | 2   | 11            | result[3] |
+// | pins_out    | 1   | 12            | result[4] |
+// | pins_out    | 0   | 13            | done      |
 module lintu_seq_cosim (
-    input  wire [4:0]  pins_in,
-    output wire [11:0] pins_out
+    input  wire [5:0]  pins_in,
+    output wire [13:0] pins_out
 );
 
-    wire [3:0] result;
+    wire [4:0] result;
 
     lintu_seq core (
-        .clk     (pins_in[4]),
-        .rst_n   (pins_in[3]),
-        .test    (pins_in[2]),
-        .en_req  (pins_in[1]),
+        .clk     (pins_in[5]),
+        .rst_n   (pins_in[4]),
+        .test    (pins_in[3]),
+        .en_req  (pins_in[2]),
+        .lg_req  (pins_in[1]),
         .cmp_q   (pins_in[0]),
-        .amp_en  (pins_out[11]),
-        .fb_en   (pins_out[10]),
-        .rsta    (pins_out[9]),
-        .rstb    (pins_out[8]),
-        .trkb    (pins_out[7]),
-        .cmp_clk (pins_out[6]),
-        .alow    (pins_out[5]),
+        .amp_en  (pins_out[13]),
+        .fb_en   (pins_out[12]),
+        .lg      (pins_out[11]),
+        .rsta    (pins_out[10]),
+        .rstb    (pins_out[9]),
+        .trkb    (pins_out[8]),
+        .cmp_clk (pins_out[7]),
+        .alow    (pins_out[6]),
         .result  (result),
         .done    (pins_out[0])
     );
 
-    assign pins_out[4:1] = {result[0], result[1], result[2], result[3]};
+    assign pins_out[5:1] = {result[0], result[1], result[2], result[3], result[4]};
 
 endmodule

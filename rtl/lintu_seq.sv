@@ -1,30 +1,34 @@
 // LINTU production-test sequencer. A rising edge on test, taken through a
-// two-flop synchroniser, runs the amplifier through the OFF and NOFB states of
-// 20 clocks each and the FB state of 26, and latches the comparator's decisions
-// into result, one in OFF and NOFB and two in FB, the second against detector
-// A's lower gain (alow). The first OFF cycle begins two clocks after the first
-// rising clk edge that samples test high, and between runs the block stays in
-// mission mode.
+// two-flop synchroniser, runs the amplifier through the OFF, NOFB, FB and LG
+// states (20, 20, 26 and 20 clocks) and latches the comparator's decisions into
+// result: one in OFF, NOFB and LG, and two in FB, the second against detector
+// A's lower gain (alow). LG compares the amplifier's low-gain mode against B's
+// held NOFB peak. The first OFF cycle begins two clocks after the first rising
+// clk edge that samples test high, and between runs the block stays in mission
+// mode, where amp_en and lg follow en_req and lg_req.
 module lintu_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
     input  logic       en_req,
+    input  logic       lg_req,
     input  logic       cmp_q,
     output logic       amp_en,
     output logic       fb_en,
+    output logic       lg,
     output logic       rsta,
     output logic       rstb,
     output logic       trkb,
     output logic       cmp_clk,
     output logic       alow,
-    output logic [3:0] result,
+    output logic [4:0] result,
     output logic       done
 );
 
     localparam logic [1:0] STATE_OFF     = 2'd0;
     localparam logic [1:0] STATE_NOFB    = 2'd1;
     localparam logic [1:0] STATE_FB      = 2'd2;
+    localparam logic [1:0] STATE_LG      = 2'd3;
     localparam logic [4:0] LAST_CYCLE    = 5'd19;
     localparam logic [4:0] LAST_FB_CYCLE = 5'd25;
     localparam logic [4:0] STROBE        = 5'd14;
@@ -56,7 +60,7 @@ module lintu_seq (
 
     assign start      = test_sync && !test_last && !running;
     assign last_cycle = state == STATE_FB ? LAST_FB_CYCLE : LAST_CYCLE;
-    assign finish     = running && state == STATE_FB && cycle == LAST_FB_CYCLE;
+    assign finish     = running && state == STATE_LG && cycle == LAST_CYCLE;
 
     // Next state and cycle
     always_comb begin
@@ -72,7 +76,7 @@ module lintu_seq (
                 cycle_next = cycle + 5'd1;
             end else begin
                 cycle_next = 5'd0;
-                if (state == STATE_FB) begin
+                if (state == STATE_LG) begin
                     running_next = 1'b0;
                     state_next   = STATE_OFF;
                 end else begin
@@ -97,12 +101,14 @@ module lintu_seq (
     // Switch controls
     // Every control is registered from the next state, so it changes on the
     // same edge as the state and never glitches into the analog switches.
-    // alow rises with the second reset of A and falls as the run ends, when
-    // rsta goes back high, so A's gain never moves while A is charging.
+    // alow rises with A's second FB reset and falls with the LG state's reset.
+    // lg rises with that same reset and falls as the run ends, when rsta goes
+    // back high, so neither A's gain nor the amplifier's moves while A charges.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             amp_en  <= 1'b0;
             fb_en   <= 1'b1;
+            lg      <= 1'b0;
             rsta    <= 1'b1;
             rstb    <= 1'b1;
             trkb    <= 1'b0;
@@ -110,7 +116,8 @@ module lintu_seq (
             alow    <= 1'b0;
         end else if (running_next) begin
             amp_en  <= state_next != STATE_OFF;
-            fb_en   <= state_next == STATE_FB;
+            fb_en   <= state_next == STATE_FB || state_next == STATE_LG;
+            lg      <= state_next == STATE_LG;
             rsta    <= cycle_next < 5'd10
                     || (state_next == STATE_FB && cycle_next >= LOW_START && cycle_next < LOW_RESET_END);
             rstb    <= state_next == STATE_OFF && cycle_next < 5'd4;
@@ -121,6 +128,7 @@ module lintu_seq (
         end else begin
             amp_en  <= en_req;
             fb_en   <= 1'b1;
+            lg      <= lg_req;
             rsta    <= 1'b1;
             rstb    <= 1'b1;
             trkb    <= 1'b0;
@@ -132,17 +140,18 @@ module lintu_seq (
     // Result capture
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            result <= 4'b0000;
+            result <= 5'b00000;
             done   <= 1'b0;
         end else if (start) begin
-            result <= 4'b0000;
+            result <= 5'b00000;
             done   <= 1'b0;
         end else begin
             if (running && cycle == CAPTURE) begin
                 case (state)
                     STATE_OFF:  result[0] <= cmp_q;
                     STATE_NOFB: result[1] <= cmp_q;
-                    default:    result[2] <= cmp_q;
+                    STATE_FB:   result[2] <= cmp_q;
+                    default:    result[4] <= cmp_q;
                 endcase
             end
             if (running && state == STATE_FB && cycle == LOW_CAPTURE) result[3] <= cmp_q;

@@ -52,9 +52,10 @@ def smoke(deck):
     done = run(["ngspice", "-b", str(deck)], 300)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
-    assert figures(output, "result") == [6, 10], output
-    assert figures(output, "done") == [1, 1], output
-    assert figures(output, "alow") == [0, 1], output
+    assert figures(output, "result") == [6, 26], output
+    assert figures(output, "done") == [1, 0, 1], output
+    assert figures(output, "alow") == [0, 1, 0], output
+    assert figures(output, "lg") == [0, 1, 1, 0], output
 
 
 def test_rtl_bench():

@@ -14,23 +14,27 @@ and what was done with them are in doc/design_review.rst.
 
 The FB state grows from 20 to 26 clocks. After the first FB strobe, A goes back into
 reset with ALOW high and charges again from cycle 20, and the second strobe at cycle 24
-compares it with B's held NOFB peak.
+compares it with B's held NOFB peak. The LG state, which checks the amplifier's low-gain
+mode, came later and follows FB (doc/seq_notes.md gives its bit and window).
 
-| state | cycles | AMP_EN FB_EN | RSTA high | ALOW high | strobes | bits |
+| state | cycles | AMP_EN FB_EN LG | RSTA high | ALOW high | strobes | bits |
 |---|---|---|---|---|---|---|
-| OFF | 0-19 | 0 0 | 0-9 | never | 14 | result[0] = 0 |
-| NOFB | 0-19 | 1 0 | 0-9 | never | 14 | result[1] = 1 |
-| FB | 0-25 | 1 1 | 0-9, 15-19 | 15-25 | 14, 24 | result[2] = 1, result[3] = 0 |
+| OFF | 0-19 | 0 0 0 | 0-9 | never | 14 | result[0] = 0 |
+| NOFB | 0-19 | 1 0 0 | 0-9 | never | 14 | result[1] = 1 |
+| FB | 0-25 | 1 1 0 | 0-9, 15-19 | 15-25 | 14, 24 | result[2] = 1, result[3] = 0 |
+| LG | 0-19 | 1 1 1 | 0-9 | never | 14 | result[4] = 0 |
 
 ALOW changes only while RSTA is high, so a gain step never lands on a charging hold
-capacitor. A run takes 66 clocks (6.6 us at 10 MHz). B is read at both FB strobes, so
-its droop and the comparator's kickback after the first FB strobe reach the second
-comparison. In a probe copy of the ptest deck at tt (commit 7bbe5f3, waveform read once),
-VREFD 1 ns before the two FB strobes differs by 0.02 mV. The same run shows ALOW
-rising with the second reset at 6.05 us and falling with the run's end at 7.15 us,
-and A still charging at the second strobe: VDET rises by 13 mV over its last 200 ns,
-so A reads about 3 mV under its settled level, in the direction that makes result[3]
-less likely. The first FB strobe has the same 400 ns of charging.
+capacitor. A run takes 86 clocks (8.6 us at 10 MHz), and a good die reads 5'b00110. The
+words elsewhere in this note are from runs of the four-bit sequencer, whose run took 66
+clocks. B is read at both FB strobes, so its droop and the comparator's kickback after
+the first FB strobe reach the second comparison. In a probe copy of the ptest deck at tt
+(commit 7bbe5f3, waveform read once), VREFD 1 ns before the two FB strobes differs by
+0.02 mV. The same run shows ALOW rising with the second reset at 6.05 us and falling
+with the run's end at 7.15 us, and A still charging at the second strobe: VDET rises by
+13 mV over its last 200 ns, so A reads about 3 mV under its settled level, in the
+direction that makes result[3] less likely. The first FB strobe has the same 400 ns of
+charging.
 
 ## Detector A's second gain
 
