@@ -60,7 +60,7 @@ kick: seq layout
 clean:
 	rm -rf build
 
-# self-test of a die whose feedback transistor gets no signal (CF's via missing): expected word 4'b0010
+# self-test of a die whose feedback transistor gets no signal (CF's via missing): expected word 5'b00010
 # (doc/ptest-nofb.md)
 ptest-nofb: seq layout
 	rm -rf build/nofb && mkdir -p build/nofb

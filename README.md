@@ -44,7 +44,7 @@ section 2.
 | lintu_bias | cells/lintu_bias.spice | constant-gm core, MN1's replica with its source on INN (VGN), cascode biases (VCN, and VCP a fixed drop below VDD), VMID driver, VREF (0.4 VDD, the loop's, parked at VDD in power-down) and VRD (VDD/2, the detectors'), mirror currents |
 | lintu_pkdet | cells/lintu_pkdet.spice | self-test peak detectors A (two switched gains) and B on one shared chain |
 | lintu_cmp | cells/lintu_cmp.spice | StrongARM comparator with SR latch |
-| lintu_seq | rtl/lintu_seq.sv | production-test sequencer (mission mode and OFF, NOFB, FB states, four result bits) |
+| lintu_seq | rtl/lintu_seq.sv | production-test sequencer (mission mode with the tuner's LG passed through, and OFF, NOFB, FB and LG states, five result bits) |
 
 ## Results
 
@@ -156,7 +156,7 @@ Longer runs are make targets whose results are committed in doc/:
 |---|---|---|
 | make kick | operating-point loop released with OUTD at each rail, every corner | doc/kick.md |
 | make ptest | self-test at every corner with its comparison windows | doc/ptest.md |
-| make ptest-nofb | self-test of a copy whose MF gets no signal, CF's via missing (expected 4'b0010) | doc/ptest-nofb.md |
+| make ptest-nofb | self-test of a copy whose MF gets no signal, CF's via missing (expected 5'b00010) | doc/ptest-nofb.md |
 | make ptest-overfed | self-test of over-fed and mismatched copies, drawn, at every corner: MF with its degeneration pasted twice (the planted fault), three and four times, MF alone twice as wide, and CN left open | doc/ptest-overfed.md |
 | make ptest-mc | self-test with 10 mismatch samples at every corner | doc/ptest-mc.md |
 | make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |

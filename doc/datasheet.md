@@ -4,7 +4,7 @@ LINTU is a wideband low-noise amplifier for the 170-900 MHz input of a terrestri
 DTV tuner on SKY130. It takes the antenna signal single-ended on a pair of pads,
 with board chokes to both supplies, and drives an on-chip mixer input of about
 1 pF. A production self-test reads the amplifier with a 500 MHz tone from the
-tester and returns a 4-bit word.
+tester and returns a 5-bit word.
 
 The core of the amplifier is drawn: the stage (lintu_cg), the operating-point loop
 (lintu_opl) and the buffer (lintu_buf). Every figure below says the run that made it. The
@@ -156,17 +156,21 @@ against extracted, and the wiring capacitance of the main nets.
 
 With IREF present and EN_REQ low, the tester drives a 10 MHz clock, a -23 dBm tone at
 500 MHz and VTH = VDD/2 + 18 mV, then raises TEST. The sequencer steps through OFF,
-NOFB and FB (20, 20 and 26 clocks, 6.6 us in all) and holds the word in result with
-done set.
+NOFB, FB and LG (20, 20, 26 and 20 clocks, 8.6 us in all) and holds the word in result
+with done set. In LG the amplifier runs in low gain with A at its first gain, and A is
+compared with B's held NOFB peak.
 
 | word | meaning |
 |---|---|
-| 4'b0110 | good part (bit 0 is OFF, bit 3 the second FB strobe) |
-| 4'b0010 | the feedback transistor gets no signal (doc/ptest-nofb.md) |
-| 4'b1110 | the feedback is too strong |
+| 5'b00110 | good part (bit 0 is OFF, bit 3 the second FB strobe, bit 4 the low-gain state) |
+| 5'b00010 | the feedback transistor gets no signal (doc/ptest-nofb.md) |
+| 5'b01110 | the feedback is too strong |
+| 5'b10110 | the gain does not step down with LG (the planted fault lg_stuck) |
 
-With the core extracted every corner reads 4'b0110 (make ptest, doc/ptest.md, commit
-04b44db), also in ten mismatch samples a corner, and each comparison window clears three
+The recorded runs below were made before the LG state was added, and read the four bits
+that the word then had; the LG state's windows are in doc/seq_notes.md. With the core
+extracted every corner read 4'b0110 (make ptest, doc/ptest.md, commit
+04b44db), also in ten mismatch samples a corner, and each comparison window cleared three
 sigma of the comparator and the window's own spread (make ptest-mc at 04b44db,
 doc/ptest-mc.md, doc/selftest_upper_bound.md). The upper bound (bit 3) is partial: on the
 extracted core it catches only a stage with four times the design's feedback, which

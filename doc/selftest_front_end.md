@@ -1,6 +1,6 @@
 # Self-test front end
 
-The production test compares two peak detectors in lintu_pkdet with the StrongARM comparator in lintu_cmp, once in each of the three amplifier states. This note describes both cells and the offset bench, and lists what has been measured on the schematics so far.
+The production test compares two peak detectors in lintu_pkdet with the StrongARM comparator in lintu_cmp, once in each of the amplifier's states (OFF, NOFB, FB with a second strobe against A's lower gain, and low gain). This note describes both cells and the offset bench, and lists what has been measured on the schematics so far.
 
 ## Peak detectors
 
