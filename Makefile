@@ -135,11 +135,11 @@ psrr: layout
 	$(SIGNOFF) sim $(CONFIG) psrr --corner $(CORNERS) --samples 0 -j 2 --out build/psrr | tee build/psrr.log
 	$(PYTHON) tools/record.py psrr build/psrr.log doc/psrr.md $(PSRR_FIGURES)
 
-# transistor two-tone at tt on the amplifier as signoff/lintu.toml simulates it (drawn cells
-# extracted), beside the model's intercepts (doc/twotone.md)
+# transistor two-tone at tt in both gain modes on the amplifier as signoff/lintu.toml simulates it
+# (drawn cells extracted), beside the model's intercepts (doc/twotone.md)
 two-tone: seq layout
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) twotone model --corner tt --samples 0 -j 2 --out build/twotone | tee build/twotone.log
+	$(SIGNOFF) sim $(CONFIG) twotone model --corner tt --at lg=0,1 --samples 0 -j 2 --out build/twotone | tee build/twotone.log
 	$(PYTHON) tools/record.py two-tone build/twotone.log doc/twotone.md $(TWOTONE_FIGURES)
 
 # datasheet curves at three corners (doc/curves.png)

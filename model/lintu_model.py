@@ -30,6 +30,8 @@ HB_SAMPLES = 1024
 HB_MAX_BIN = 250
 HB_LEVELS_DBM = (-50.0, -45.0, -40.0)
 BUFFER_TONES_V = (0.03, 0.06)
+LG_TOLERANCE_V = 0.05
+MF_OFF_FRACTION = 1e-3
 
 
 class ModelError(Exception):
@@ -137,19 +139,6 @@ def worst(values):
 
 # polynomial fits
 
-def taylor(x, y, x0, fit_degree=5):
-    """Coefficients c0..c3 of y = c0 + c1 u + c2 u^2 + c3 u^3 about x0 (u = x - x0)."""
-    x = np.asarray(x, float)
-    y = np.asarray(y, float)
-    if x.size < fit_degree + 3 or not np.all(np.isfinite(y)):
-        raise ModelError("sweep too short or not finite")
-    width = float(np.max(np.abs(x - x0)))
-    if width == 0:
-        raise ModelError("sweep has no range")
-    coefficients = np.polynomial.polynomial.polyfit((x - x0) / width, y, fit_degree)
-    return [coefficients[n] / width**n for n in range(4)]
-
-
 def taylor_2d(x, y, z, x0, y0, fit_degree=5):
     """Coefficients c[i, j] of z = sum c[i, j] u^i w^j about (x0, y0), for i + j <= 3."""
     x = np.asarray(x, float)
@@ -160,6 +149,8 @@ def taylor_2d(x, y, z, x0, y0, fit_degree=5):
         raise ModelError("2-D sweep too short or not finite")
     scale_x = float(np.max(np.abs(x - x0)))
     scale_y = float(np.max(np.abs(y - y0)))
+    if scale_x == 0 or scale_y == 0:
+        raise ModelError("2-D sweep has no range")
     u = (x - x0) / scale_x
     w = (y - y0) / scale_y
     basis = np.column_stack([u**i * w**j for i, j in terms])
@@ -186,16 +177,22 @@ def to_phasors(signal, bins):
 
 
 class FrontEnd:
-    """Lumped front end of section 2.2: nodes INN, INP and OUTD.
+    """Lumped front end of section 2.2: nodes INN, INP, OUTD and VMID.
 
-    Signal currents, with the gm polynomials from the DC sweeps:
+    Signal currents, with the polynomials from the DC sweeps:
       iN = gN(vINN, vOUTD)     from OUTD into INN (MN1/MN2)
       iP = gP(vINP, vOUTD)     from INP into OUTD (MP1/MP2)
       iF = gF(vgate, vINN)     from VDD into INN (MF), vgate = kF(f) vOUTD
+      iL = gL(vOUTD, vVMID)    from OUTD into VMID (RL, and in low gain the shunt and its switch)
+    In low gain only the A halves carry iN and iP, and MF is off: gF and kF are zero, so the same
+    rows hold with gmF = 0 and the shunted load.
     KCL, currents leaving each node:
       INN:  (ys + yN + jwCc + jwCinn) vINN - jwCc vINP - iN - iF = ys vs
       INP:  (yP + jwCc + jwCinp) vINP - jwCc vINN + iP = 0
-      OUTD: YL vOUTD + iN - iP = 0,  YL = 1/(RL + Zvmid) + jwCout
+      OUTD: jwCout vOUTD + iN - iP + iL = 0
+      VMID: vVMID / Zvmid - iL = 0, written times Zvmid so that an ideal VMID (Zvmid = 0) holds
+    VMID is a node because the switch's on-resistance follows VMID's own swing, which at the
+    10 MHz difference tone is large (Zvmid is a few hundred ohms there).
     The branches' dependence on vOUTD is the cascodes' output conductance, 1/rout = diN/dv - diP/dv.
     Yc(f) is the rest of the cell's OUTD-to-INN transfer, mainly the neutralising capacitor CN: it
     enters the INN row whole and the OUTD row as its susceptance, since a capacitor is reciprocal.
@@ -219,43 +216,47 @@ class FrontEnd:
         jw = 1j * 2 * math.pi * freq
         choke = 1.0 / (b["rch"] + jw * b["lch"])
         ys = self.source_admittance(freq)
-        yl = 1.0 / (p["rl"] + self.z_vmid[k]) + jw * p["cout"]
         gn, gno = p["gn"][(1, 0)], p["gn"][(0, 1)]
         gp, gpo = p["gp"][(1, 0)], p["gp"][(0, 1)]
         gfg, gfs = p["gf"][(1, 0)], p["gf"][(0, 1)]
+        gl, glm = p["gl"][(1, 0)], p["gl"][(0, 1)]
         kf = self.k_feedback[k]
         yc = self.y_coupling[k]
+        z = self.z_vmid[k]
         return np.array([
-            [ys + choke + jw * (b["cpadn"] + b["cc"] + p["cinn"]) - gn - gfs, -jw * b["cc"], -gfg * kf - gno - yc],
-            [-jw * b["cc"], choke + jw * (b["cpadp"] + b["cc"] + p["cinp"]) + gp, gpo],
-            [gn - 1j * yc.imag, -gp, yl + gno - gpo],
+            [ys + choke + jw * (b["cpadn"] + b["cc"] + p["cinn"]) - gn - gfs, -jw * b["cc"], -gfg * kf - gno - yc, 0],
+            [-jw * b["cc"], choke + jw * (b["cpadp"] + b["cc"] + p["cinp"]) + gp, gpo, 0],
+            [gn - 1j * yc.imag, -gp, jw * p["cout"] + gl + gno - gpo, glm],
+            [0, 0, -z * gl, 1 - z * glm],
         ])
 
-    def distortion(self, v_inn, v_inp, v_out, v_gate):
+    def distortion(self, v_inn, v_inp, v_out, v_vmid, v_gate):
         """Currents of order two and three, as time samples."""
         def terms(poly, x, y):
             return sum(c * x**i * y**j for (i, j), c in poly.items() if i + j >= 2)
         p = self.p
-        return terms(p["gn"], v_inn, v_out), terms(p["gp"], v_inp, v_out), terms(p["gf"], v_gate, v_inn)
+        return (terms(p["gn"], v_inn, v_out), terms(p["gp"], v_inp, v_out), terms(p["gf"], v_gate, v_inn),
+                terms(p["gl"], v_out, v_vmid))
 
     def solve(self, v_emf, bins=(round(F1 / BASE), round(F2 / BASE)), iterations=60, tolerance=1e-12):
         """Fixed-point harmonic balance: V = M^-1 (source + distortion(V)), DC held by the bias."""
         nb = HB_MAX_BIN + 1
         if min(self.k_feedback.size, self.z_vmid.size, self.y_coupling.size) < nb:
             raise ModelError("feedback, coupling or VMID response does not cover the harmonic-balance grid")
-        inverse = np.zeros((nb, 3, 3), complex)
+        inverse = np.zeros((nb, 4, 4), complex)
         for k in range(1, nb):
             inverse[k] = np.linalg.inv(self.matrix(k))
-        source = np.zeros((3, nb), complex)
+        source = np.zeros((4, nb), complex)
         for k in bins:
             source[0, k] = self.source_admittance(k * BASE) * v_emf
         volts = np.einsum("kij,jk->ik", inverse, source)
         for _ in range(iterations):
-            v_inn, v_inp, v_out = to_time(volts, HB_SAMPLES)
+            v_inn, v_inp, v_out, v_vmid = to_time(volts, HB_SAMPLES)
             v_gate = to_time(self.k_feedback[:nb] * volts[2], HB_SAMPLES)
             with np.errstate(over="ignore", invalid="ignore"):
-                d_n, d_p, d_f = self.distortion(v_inn, v_inp, v_out, v_gate)
-                extra = to_phasors(np.array([d_n + d_f, -d_p, d_p - d_n]), nb)
+                d_n, d_p, d_f, d_l = self.distortion(v_inn, v_inp, v_out, v_vmid, v_gate)
+                extra = to_phasors(np.array([d_n + d_f, -d_p, d_p - d_n - d_l, d_l]), nb)
+                extra[3] *= self.z_vmid[:nb]
                 extra[:, 0] = 0
                 updated = np.einsum("kij,jk->ik", inverse, source + extra)
                 change = np.max(np.abs(updated - volts)) / np.max(np.abs(updated))
@@ -426,7 +427,7 @@ def check_log(log, returncode, name):
 
 # decks
 
-OP_NODES = ["inn", "inp", "outd", "vmid", "vgn", "vgp", "vcn", "vcp", "vbf", "fben", "vdd"]
+OP_NODES = ["inn", "inp", "outd", "vmid", "vgn", "vgp", "vcn", "vcp", "vbf", "fben", "lg", "vdd"]
 
 
 def ac_bench_circuit(root, open_top=False):
@@ -461,7 +462,7 @@ def ac_bench_circuit(root, open_top=False):
 
 
 def amplifier_deck(env, root):
-    probes = {"inn": "v(inn)", "inp": "v(inp)", "fben": "v(fben)", "vdd": "v(vdd)"}
+    probes = {"inn": "v(inn)", "inp": "v(inp)", "fben": "v(fben)", "lg": "v(lg)", "vdd": "v(vdd)"}
     lets = "\n".join(f"let op_{n} = {probes.get(n, f'v(xlna.{n})')}" for n in OP_NODES)
     return f"""LINTU model: amplifier operating point and 600 MHz gain
 .include {env['header']}
@@ -483,13 +484,13 @@ print tr_gain_db tr_gain_outd_db
 def cg_deck(env, op, ports, workdir):
     """lintu_cg alone, every port held at the amplifier's operating point."""
     nodes = {"INN": "inn", "INP": "inp", "OUTD": "outd", "VMID": "vmid", "VGN": "vgn", "VGP": "vgp",
-             "VCN": "vcn", "VCP": "vcp", "VBF": "vbf", "FBEN": "fben", "VDD": "vdd_cell", "VSS": "0"}
+             "VCN": "vcn", "VCP": "vcp", "VBF": "vbf", "FBEN": "fben", "LG": "lg", "VDD": "vdd_cell", "VSS": "0"}
     unknown = [p for p in ports if p.upper() not in nodes]
     if unknown:
         raise ModelError(f"lintu_cg has ports that the model does not know: {unknown}")
     inst = "XCG " + " ".join(nodes[p.upper()] for p in ports) + " lintu_cg"
     w = workdir
-    inn, inp, outd, vbf = op["inn"], op["inp"], op["outd"], op["vbf"]
+    inn, inp, outd, vmid, vbf = op["inn"], op["inp"], op["outd"], op["vmid"], op["vbf"]
     return f"""LINTU model: lintu_cg at its operating point
 .include {env['header']}
 .include {env['netlist']}
@@ -498,7 +499,7 @@ VINN inn 0 dc {inn} ac 0
 VINP inp 0 dc {inp} ac 0
 VOUTD outd_s 0 dc {outd} ac 0
 ROUTD outd_s outd {SENSE_OHM} noisy=0
-VVMID vmid_s 0 dc {op['vmid']}
+VVMID vmid_s 0 dc {vmid}
 RVMID vmid_s vmid {SENSE_OHM} noisy=0
 VVDD vdd_s 0 dc {op['vdd']}
 RVDD vdd_s vdd_cell {SENSE_OHM} noisy=0
@@ -508,6 +509,7 @@ VVCN vcn 0 dc {op['vcn']}
 VVCP vcp 0 dc {op['vcp']}
 VVBF vbf 0 dc {vbf}
 VFBEN fben 0 dc {op['fben']}
+VLG lg 0 dc {op['lg']}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -517,8 +519,8 @@ dc vinn {inn - SWEEP_CG} {inn + SWEEP_CG} {SWEEP_CG / 8} voutd {outd - SWEEP_OUT
 wrdata {w}/cg_inn.txt v(inn) v(outd) i(vinn) i(vvdd)
 dc vinn {inn - SWEEP_CG} {inn + SWEEP_CG} {SWEEP_CG / 6} vvbf {vbf - SWEEP_GATE} {vbf + SWEEP_GATE} {SWEEP_GATE / 6}
 wrdata {w}/cg_mf.txt v(inn) v(vbf) i(vvdd)
-dc voutd {outd - SWEEP_OUT} {outd + SWEEP_OUT} {SWEEP_OUT / 30}
-wrdata {w}/cg_outd.txt v(outd) i(voutd) i(vvmid)
+dc voutd {outd - SWEEP_OUT} {outd + SWEEP_OUT} {SWEEP_OUT / 6} vvmid {vmid - SWEEP_OUT} {vmid + SWEEP_OUT} {SWEEP_OUT / 6}
+wrdata {w}/cg_load.txt v(outd) v(vmid) i(vvmid)
 alter @voutd[acmag] = 1
 ac lin {HB_MAX_BIN} {BASE} {HB_MAX_BIN * BASE}
 wrdata {w}/cg_ac_outd.txt v(outd) i(voutd) i(vvdd) i(vinn)
@@ -585,14 +587,41 @@ def complex_columns(data, first):
     return data[:, first] + 1j * data[:, first + 1]
 
 
+def feedback_branch(gf, vdd_current, gmt, low_gain):
+    """MF's polynomial, its gate's share kF of v(OUTD), and its drain current per volt of OUTD.
+
+    vdd_current is the cell's VDD current per volt of OUTD, which in high gain is MF's drain
+    current. In low gain MF's gate is pulled to VSS: MF must read off, and is then left out whole.
+    """
+    if not low_gain:
+        return gf, vdd_current / gf[(1, 0)], vdd_current
+    if abs(gf[(1, 0)]) > MF_OFF_FRACTION * gmt:
+        raise ModelError(f"MF is not off in low gain: gmF {gf[(1, 0)] * 1e3:.3f} mS")
+    none = np.zeros_like(vdd_current)
+    return {term: 0.0 for term in gf}, none, none
+
+
+def gain_mode(params):
+    """The run's gain mode from the board's lg: 0 high gain, 1 low gain."""
+    if "lg" not in params:
+        raise ModelError("board has no lg parameter")
+    if params["lg"] not in (0.0, 1.0):
+        raise ModelError(f"lg = {params['lg']:g} is not a gain mode (0 high, 1 low)")
+    return int(params["lg"])
+
+
 def extract(env, root, workdir):
+    board_text = (root / "benches/board.inc").read_text()
+    ana_text = (root / "cells/lintu_ana.spice").read_text()
+    low_gain = gain_mode(board_params(board_text)) == 1
+
     log = run_ngspice(amplifier_deck(env, root), "amplifier", workdir)
     values = read_vectors(log, [f"op_{n}" for n in OP_NODES])
     op = {n: values[f"op_{n}"] for n in OP_NODES}
     transistor = read_vectors(log, ["tr_gain_db", "tr_gain_outd_db"])
+    if abs(op["lg"] - low_gain * op["vdd"]) > LG_TOLERANCE_V:
+        raise ModelError(f"LG at {op['lg']:.3f} V does not select {'low' if low_gain else 'high'} gain")
 
-    board_text = (root / "benches/board.inc").read_text()
-    ana_text = (root / "cells/lintu_ana.spice").read_text()
     board = board_values(board_text)
     board["cpadn"] += wire_capacitance(ana_text, "INN")
     board["cpadp"] += wire_capacitance(ana_text, "INP")
@@ -609,13 +638,16 @@ def extract(env, root, workdir):
     p["gn"] = taylor_2d(data[:, 1], data[:, 2], data[:, 3] - i_f, op["inn"], op["outd"])
     data = read_table(Path(workdir) / "cg_mf.txt", 4)
     p["gf"] = taylor_2d(data[:, 2], data[:, 1], -data[:, 3], op["vbf"], op["inn"])
+    p["gmn"], p["gmp"] = -p["gn"][(1, 0)], p["gp"][(1, 0)]
+    p["gmt"] = p["gmn"] + p["gmp"]
+    p["gmf_swept"] = p["gf"][(1, 0)]
 
-    # RL, and rout from the branches
-    data = read_table(Path(workdir) / "cg_outd.txt", 4)
-    g_load = taylor(data[:, 1], data[:, 3], op["outd"])[1]
-    if g_load <= 0:
+    # the load's polynomial, RL, and rout from the branches
+    data = read_table(Path(workdir) / "cg_load.txt", 4)
+    p["gl"] = taylor_2d(data[:, 1], data[:, 2], data[:, 3], op["outd"], op["vmid"])
+    if p["gl"][(1, 0)] <= 0:
         raise ModelError("RL read from VMID is not positive")
-    p["rl"] = 1 / g_load
+    p["rl"] = 1 / p["gl"][(1, 0)]
     g_out = p["gn"][(0, 1)] - p["gp"][(0, 1)]
     p["rout"] = 1 / g_out if g_out > 0 else math.inf
 
@@ -624,9 +656,11 @@ def extract(env, root, workdir):
     data = read_table(Path(workdir) / "cg_ac_outd.txt", 9)
     v_out = complex_columns(data, 1)
     y_out = -complex_columns(data, 3) / v_out
-    k_feedback = -complex_columns(data, 5) / v_out / p["gf"][(1, 0)]
+    vdd_current = -complex_columns(data, 5) / v_out
+    p["gf"], k_feedback, mf_current = feedback_branch(p["gf"], vdd_current, p["gmt"], low_gain)
+    p["gmf"] = p["gf"][(1, 0)]
     # OUTD to INN beyond MF's channel and MN's output conductance: the neutralising capacitor
-    y_coupling = complex_columns(data, 7) / v_out - p["gf"][(1, 0)] * k_feedback - p["gn"][(0, 1)]
+    y_coupling = complex_columns(data, 7) / v_out - mf_current - p["gn"][(0, 1)]
     k600 = round(F1 / BASE) - 1
     p["cout_cg"] = y_out[k600].imag / w1
     for port in ("inn", "inp"):
@@ -641,11 +675,8 @@ def extract(env, root, workdir):
     s_outd = (noise["cg_noise_outd"] / SENSE_OHM) ** 2
     s_vmid = (noise["cg_noise_vmid"] / SENSE_OHM) ** 2
     s_vdd = (noise["cg_noise_vdd"] / SENSE_OHM) ** 2
-    p["gmn"], p["gmp"] = -p["gn"][(1, 0)], p["gp"][(1, 0)]
-    p["gmt"] = p["gmn"] + p["gmp"]
-    p["gmf"] = p["gf"][(1, 0)]
     p["gamma_t"] = (s_outd - s_vmid) / (four_kt * p["gmt"])
-    p["gamma_f"] = s_vdd / (four_kt * p["gmf"])
+    p["gamma_f"] = s_vdd / (four_kt * p["gmf"]) if p["gmf"] else 0.0
     p["rl_noise_ratio"] = s_vmid / (four_kt / p["rl"])
     p["temp_ratio"] = temp / T0
 
@@ -677,6 +708,7 @@ def extract(env, root, workdir):
              "y_coupling": np.concatenate([zeros, y_coupling]),
              "z_vmid": np.concatenate([zeros, z_vmid]),
              "buffer_gain": np.concatenate([zeros, buffer_gain])}
+    p["low_gain"] = low_gain
     return op, board, p, grids, transistor
 
 
@@ -781,12 +813,15 @@ def main():
         return 1
 
     record = {"corner": env["corner"], "op": op, "transistor": transistor, "figures": out, "details": details,
-              "parameters": {k: v for k, v in p.items() if k not in ("gn", "gp", "gf")},
-              "polynomials": {name: {f"{i}{j}": c for (i, j), c in p[name].items()} for name in ("gn", "gp", "gf")}}
+              "parameters": {k: v for k, v in p.items() if k not in ("gn", "gp", "gf", "gl")},
+              "polynomials": {name: {f"{i}{j}": c for (i, j), c in p[name].items()}
+                              for name in ("gn", "gp", "gf", "gl")}}
     (workdir / "model.json").write_text(json.dumps(record, indent=1, default=float))
-    print(f"parameters: gmN {p['gmn']*1e3:.2f} mS, gmP {p['gmp']*1e3:.2f} mS, gmF {p['gmf']*1e3:.2f} mS, "
-          f"RL {p['rl']:.1f} ohm, rout {p['rout']/1e3:.2f} kohm, Cout {p['cout']*1e15:.0f} fF, "
-          f"g/a {p['gamma_t']:.2f} (CG) {p['gamma_f']:.2f} (MF), transistor gain {transistor['tr_gain_db']:.2f} dB")
+    mf = f"{p['gamma_f']:.2f} (MF)" if p["gmf"] else "(MF off)"
+    print(f"parameters, {'low' if p['low_gain'] else 'high'} gain: gmN {p['gmn']*1e3:.2f} mS, "
+          f"gmP {p['gmp']*1e3:.2f} mS, gmF {p['gmf']*1e3:.2f} mS, RL {p['rl']:.1f} ohm, "
+          f"rout {p['rout']/1e3:.2f} kohm, Cout {p['cout']*1e15:.0f} fF, g/a {p['gamma_t']:.2f} (CG) {mf}, "
+          f"transistor gain {transistor['tr_gain_db']:.2f} dB")
     for name in ("gain_600_db", "gain_error_db", "nf_spec_db", "nf_full_db", "iip3_dbm", "iip2_dbm",
                  "iip3_low_dbm", "iip3_high_dbm", "iip2_diff_dbm", "iip2_sum_dbm"):
         print(f"{name} = {out[name]:.3f}")

@@ -49,6 +49,88 @@ def test_full_noise_factor():
     assert m.noise_factor_full(0.02, 0.0, 1e12, 50.0, 1.0, 1.0) == pytest.approx(2.0)
 
 
+# low gain: the same loop with gmF = 0 and the shunted load
+
+def test_low_gain_input_and_gain():
+    zout = m.output_impedance(130.0, math.inf, 0.0, 600e6)
+    # without MF the input is gmT alone, whatever the load, and the loop is open
+    assert m.input_impedance(0.03, 0.0, zout) == pytest.approx(1 / 0.03)
+    assert m.input_impedance(0.03, 0.0, 1e6) == pytest.approx(1 / 0.03)
+    assert m.loop_gain(0.03, 0.0, 50.0, zout) == 0.0
+    assert abs(m.pad_gain(0.03, zout, 1.0)) == pytest.approx(0.03 * 130.0)
+
+
+def test_low_gain_noise_factors():
+    # gmT Rs = 1.5, Rs gmT^2 RL = 50 * 9e-4 * 130 = 5.85
+    assert m.noise_factor_spec(0.03, 0.0, 130.0, 50.0, 1.0, 1.0) == pytest.approx(1 + 1 / 1.5 + 4 / 5.85)
+    assert m.noise_factor_full(0.03, 0.0, 130.0, 50.0, 1.0, 1.0) == pytest.approx(1 + 1 / 1.5 + 2.5**2 / 5.85)
+    # MF's excess noise drops out with its gm
+    without_mf = m.noise_factor_full(0.03, 0.0, 130.0, 50.0, 1.0, 1.0)
+    assert m.noise_factor_full(0.03, 0.0, 130.0, 50.0, 1.0, 7.0) == without_mf
+
+
+POLY = {(1, 0): 1.3e-3, (0, 1): -1e-4, (2, 0): 5e-4, (1, 1): -1e-3, (0, 2): 1e-4,
+        (3, 0): -4e-4, (2, 1): 1e-3, (1, 2): -1e-3, (0, 3): 5e-4, (0, 0): 4e-4}
+
+
+def test_feedback_branch_in_high_gain():
+    current = np.full(4, 1.3e-3 * (0.97 - 0.05j))
+    gf, k_feedback, mf_current = m.feedback_branch(POLY, current, 0.077, low_gain=False)
+    assert gf is POLY
+    assert k_feedback == pytest.approx(np.full(4, 0.97 - 0.05j))
+    assert mf_current is current
+
+
+def test_feedback_branch_in_low_gain():
+    off = {**POLY, (1, 0): 3e-10}
+    # the VDD current that is left is the pMOS drains' junctions, not MF: it must not reach INN's row
+    current = np.full(4, -0.2e-3j)
+    gf, k_feedback, mf_current = m.feedback_branch(off, current, 0.031, low_gain=True)
+    assert set(gf) == set(POLY) and not any(gf.values())
+    assert not np.any(k_feedback) and not np.any(mf_current)
+
+
+def test_feedback_branch_with_mf_on_in_low_gain_fails():
+    with pytest.raises(m.ModelError, match="MF is not off"):
+        m.feedback_branch(POLY, np.ones(4, complex), 0.031, low_gain=True)
+
+
+@pytest.mark.parametrize("value, mode", [(0.0, 0), (1.0, 1)])
+def test_gain_mode(value, mode):
+    assert m.gain_mode({"lg": value}) == mode
+
+
+@pytest.mark.parametrize("params", [{}, {"lg": 0.5}, {"lg": 2.0}])
+def test_gain_mode_that_is_not_one_fails(params):
+    with pytest.raises(m.ModelError):
+        m.gain_mode(params)
+
+
+def test_gain_mode_from_the_run(monkeypatch):
+    text = ".param lg=0 tlg=1\n" + BOARD
+    monkeypatch.delenv("SIGNOFF_LG", raising=False)
+    assert m.gain_mode(m.board_params(text)) == 0
+    monkeypatch.setenv("SIGNOFF_LG", "1.0")
+    assert m.gain_mode(m.board_params(text)) == 1
+
+
+@pytest.mark.parametrize("mode, lg_volts", [("1", 0.0), ("0", 1.8), ("1", 0.9)])
+def test_lg_that_does_not_select_the_mode_fails(tmp_path, monkeypatch, mode, lg_volts):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "benches/ac.sp").write_text(AC_BENCH)
+    (tmp_path / "benches/board.inc").write_text(".param lg=0 tlg=1\n" + BOARD)
+    (tmp_path / "cells/lintu_ana.spice").write_text(ANA)
+    monkeypatch.setenv("SIGNOFF_LG", mode)
+    op = {n: 0.5 for n in m.OP_NODES}
+    op.update(vdd=1.8, lg=lg_volts)
+    log = "".join(f"op_{n} = {v}\n" for n, v in op.items()) + "tr_gain_db = 9.5\ntr_gain_outd_db = 11.0\n"
+    monkeypatch.setattr(m, "run_ngspice", lambda deck, name, workdir: log)
+    env = {"header": "header.spice", "netlist": "cells.spice"}
+    with pytest.raises(m.ModelError, match="does not select"):
+        m.extract(env, tmp_path, tmp_path)
+
+
 # intercepts
 
 def test_available_power():
@@ -118,6 +200,15 @@ def test_two_tone_intercepts_reject_a_wrong_slope():
 
 # harmonic balance against a closed form
 
+def resistor(r, square=0.0, cube=0.0):
+    """gL of a load between OUTD and VMID: i = v/r + square v^2 + cube v^3, v = vOUTD - vVMID."""
+    poly = {(i, j): 0.0 for i in range(4) for j in range(4) if i + j <= 3}
+    poly[(1, 0)], poly[(0, 1)] = 1 / r, -1 / r
+    poly[(2, 0)], poly[(1, 1)], poly[(0, 2)] = square, -2 * square, square
+    poly[(3, 0)], poly[(2, 1)], poly[(1, 2)], poly[(0, 3)] = cube, -3 * cube, 3 * cube, -cube
+    return poly
+
+
 def open_front_end(g1, g3, rl, rs=1e-9):
     """Only MN1's branch: the pad is forced by a stiff source, the load is RL alone."""
     board = {"rs": rs, "cdc": 1.0, "lch": 1e6, "rch": 0.0, "cpadn": 0.0, "cpadp": 0.0, "cc": 0.0}
@@ -126,7 +217,8 @@ def open_front_end(g1, g3, rl, rs=1e-9):
     gn[(1, 0)], gn[(3, 0)] = -g1, -g3
     gp = dict(zero2)
     gp[(1, 0)] = 1e-9
-    p = {"gn": gn, "gp": gp, "gf": dict(zero2), "rl": rl, "cout": 0.0, "cinn": 0.0, "cinp": 0.0}
+    p = {"gn": gn, "gp": gp, "gf": dict(zero2), "gl": resistor(rl), "rl": rl, "cout": 0.0, "cinn": 0.0,
+         "cinp": 0.0}
     bins = m.HB_MAX_BIN + 1
     return m.FrontEnd(p, board, np.ones(bins), np.zeros(bins), np.zeros(bins))
 
@@ -162,6 +254,81 @@ def test_harmonic_balance_sign_of_the_gain():
     v_out = open_front_end(0.05, 0.0, 200.0).solve(0.01)[2]
     # the common-gate stage does not invert: OUTD follows the pad
     assert v_out[60] == pytest.approx(10 * 0.01)
+
+
+def test_harmonic_balance_of_the_low_gain_stage():
+    # both branches linear, MF off, INN and INP tied by a large Cc: the source sees 1/gmT, so the pad
+    # is at vs/(1 + gmT Rs) and OUTD at gmT RL times that
+    gmt, rl, rs, a = 0.03, 130.0, 50.0, 0.01
+    board = {"rs": rs, "cdc": 1.0, "lch": 1e6, "rch": 0.0, "cpadn": 0.0, "cpadp": 0.0, "cc": 1e-3}
+    zero2 = {(i, j): 0.0 for i in range(4) for j in range(4) if i + j <= 3}
+    gn, gp = dict(zero2), dict(zero2)
+    gn[(1, 0)], gp[(1, 0)] = -0.02, 0.01
+    p = {"gn": gn, "gp": gp, "gf": dict(zero2), "gl": resistor(rl), "rl": rl, "cout": 0.0, "cinn": 0.0,
+         "cinp": 0.0}
+    bins = m.HB_MAX_BIN + 1
+    volts = m.FrontEnd(p, board, np.zeros(bins), np.zeros(bins), np.zeros(bins)).solve(a)
+    pad = a / (1 + gmt * rs)
+    assert volts[0, 60] == pytest.approx(pad, rel=1e-6)
+    assert volts[2, 60] == pytest.approx(gmt * rl * pad, rel=1e-6)
+
+
+def test_vmid_node_in_series_with_rl():
+    # linear: OUTD at gmT (RL + Zvmid) v(pad) and VMID at gmT Zvmid v(pad), as the lumped load
+    g1, rl, a = 0.05, 200.0, 0.001
+    bins = m.HB_MAX_BIN + 1
+    front_end = open_front_end(g1, 0.0, rl)
+    front_end.z_vmid = np.full(bins, 30.0 - 20.0j)
+    volts = front_end.solve(a)
+    assert volts[2, 60] == pytest.approx(g1 * (rl + 30.0 - 20.0j) * a, rel=1e-9)
+    assert volts[3, 60] == pytest.approx(g1 * (30.0 - 20.0j) * a, rel=1e-9)
+    assert abs(volts[2, 60]) == pytest.approx(abs(m.pad_gain(g1, m.output_impedance(rl, math.inf, 0.0, 600e6,
+                                                                                      30.0 - 20.0j), 1.0) * a))
+
+
+def test_harmonic_balance_of_a_cubic_load():
+    # a linear branch into iL = v/RL + g3 v^3: to first order in g3 the tone at OUTD is RL g1 a
+    # and each IM3 product RL (3/4) g3 (RL g1 a)^3
+    g1, g3, rl, a = 0.05, 4e-3, 200.0, 0.001
+    front_end = open_front_end(g1, 0.0, rl)
+    front_end.p["gl"] = resistor(rl, cube=g3)
+    v_out = front_end.solve(a)[2]
+    tone = rl * g1 * a
+    assert abs(v_out[59]) == pytest.approx(rl * 3 / 4 * g3 * tone**3, rel=1e-3)
+    assert abs(v_out[62]) == pytest.approx(abs(v_out[59]), rel=1e-6)
+
+
+def test_load_distortion_through_vmid():
+    # a square law across RL with VMID's driver in series. With a real Zvmid equal to RL, OUTD's
+    # tone doubles while the tone across RL, and so the product at OUTD, stay as they were.
+    g1, g2, rl, a = 0.05, 2e-3, 200.0, 0.001
+    bins = m.HB_MAX_BIN + 1
+    products = []
+    for z_vmid in (0.0, rl):
+        front_end = open_front_end(g1, 0.0, rl)
+        front_end.p["gl"] = resistor(rl, square=g2)
+        front_end.z_vmid = np.full(bins, z_vmid, complex)
+        v_out = front_end.solve(a)[2]
+        products.append(abs(v_out[1]) / abs(v_out[60]) ** 2)
+    assert products[1] / products[0] == pytest.approx(1 / 4, rel=1e-3)
+
+
+def test_load_that_follows_vmid_alone():
+    # a switch whose conductance follows its source, i = v/RL + c vVMID v: the product needs VMID
+    # to swing, so it is gone with an ideal VMID and there with Zvmid
+    g1, rl, a, c = 0.05, 200.0, 0.001, 2e-3
+    bins = m.HB_MAX_BIN + 1
+    products = []
+    for z_vmid in (0.0, 100.0):
+        front_end = open_front_end(g1, 0.0, rl)
+        front_end.p["gl"][(1, 1)], front_end.p["gl"][(0, 2)] = c, -c
+        front_end.z_vmid = np.full(bins, z_vmid, complex)
+        products.append(abs(front_end.solve(a)[2][1]))
+    assert products[0] < 1e-15
+    # to first order: v = vOUTD - vVMID = g1 RL a per tone, vVMID = g1 Zvmid a, and the 10 MHz
+    # current c vVMID v through the load's port, RL/(RL + Zvmid) of it at OUTD, sees RL + Zvmid
+    expected = c * (g1 * 100.0 * a) * (g1 * rl * a) * rl
+    assert products[1] == pytest.approx(expected, rel=1e-3)
 
 
 def test_harmonic_balance_without_convergence_fails():
@@ -200,13 +367,6 @@ def test_buffer_fit_rejects_a_clipped_record():
 
 # fits
 
-def test_taylor_of_a_cubic():
-    x = np.linspace(0.4, 0.6, 41)
-    u = x - 0.5
-    coefficients = m.taylor(x, 1 + 2 * u - 3 * u**2 + 40 * u**3, 0.5)
-    assert coefficients == pytest.approx([1, 2, -3, 40], rel=1e-6)
-
-
 def test_taylor_2d_keeps_cross_terms():
     x, y = np.meshgrid(np.linspace(-0.1, 0.1, 13), np.linspace(0.5, 0.9, 13))
     u, w = x.ravel(), y.ravel() - 0.7
@@ -220,11 +380,14 @@ def test_taylor_2d_keeps_cross_terms():
     assert c[(3, 0)] == pytest.approx(2.0)
 
 
-def test_taylor_of_a_broken_sweep_fails():
+def test_taylor_2d_of_a_broken_sweep_fails():
+    x, y = (grid.ravel() for grid in np.meshgrid(np.linspace(-0.1, 0.1, 13), np.linspace(0.5, 0.9, 13)))
     with pytest.raises(m.ModelError):
-        m.taylor(np.linspace(0, 1, 5), np.ones(5), 0.5)
+        m.taylor_2d(x[:20], y[:20], np.ones(20), 0.0, 0.7)
     with pytest.raises(m.ModelError):
-        m.taylor(np.linspace(0, 1, 41), np.full(41, np.nan), 0.5)
+        m.taylor_2d(x, y, np.full(x.size, np.nan), 0.0, 0.7)
+    with pytest.raises(m.ModelError):
+        m.taylor_2d(x, np.full(x.size, 0.7), np.ones(x.size), 0.0, 0.7)
 
 
 # simulation output
@@ -363,6 +526,18 @@ def test_ac_bench_circuit(tmp_path, monkeypatch):
     (tmp_path / "benches/ac.sp").write_text(AC_BENCH.replace("XLNA INN INP OUT VDD VSS lintu_ana\n", ""))
     with pytest.raises(m.ModelError):
         m.ac_bench_circuit(tmp_path, open_top=True)
+
+
+def test_cg_deck_holds_lg(tmp_path):
+    op = {n: 0.5 for n in m.OP_NODES}
+    op["lg"] = 1.8
+    env = {"header": "header.spice", "netlist": "cells.spice"}
+    ports = ["INN", "INP", "OUTD", "VMID", "VGN", "VGP", "VCN", "VCP", "VBF", "FBEN", "LG", "VDD", "VSS"]
+    deck = m.cg_deck(env, op, ports, tmp_path)
+    assert "XCG inn inp outd vmid vgn vgp vcn vcp vbf fben lg vdd_cell 0 lintu_cg" in deck
+    assert "VLG lg 0 dc 1.8" in deck
+    with pytest.raises(m.ModelError, match="does not know"):
+        m.cg_deck(env, op, ports[:-1] + ["TRIM", "VSS"], tmp_path)
 
 
 def test_subckt_ports():

@@ -17,9 +17,12 @@ BOARD = ROOT / "benches" / "board.inc"
 # The pad sits at half the source EMF (RS into an equal RIN), and OUT = G1 v + A2 v^2 + A3 v^3
 # (products written out: ngspice's ^ takes the magnitude of a negative base)
 # around a 0.7 V rest. Per tone of amplitude v at the pad, available power v^2/100 W, the
-# products are A2 v^2 (difference and sum) and 3/4 A3 v^3 (each side).
+# products are A2 v^2 (difference and sum) and 3/4 A3 v^3 (each side). The gain mode reaches the
+# control lines as the bench's .csparam of board.inc's lg.
 G1, A2, A3 = 10.0, 50.0, -30.0
 CIRCUIT = f"""two-tone known answer
+.param lg=0
+.csparam lg_mode={{lg}}
 VSRC src src2 dc 0 sin(0 0 500e6)
 VSRC2 src2 0 dc 0 sin(0 0 610e6)
 RS src inn 50
@@ -28,8 +31,8 @@ BOUT out 0 v = 0.7 + {G1}*v(inn) + {A2}*v(inn)*v(inn) + {A3}*v(inn)*v(inn)*v(inn
 ROUT out 0 1k
 """
 
-FIGURES = ["fund_35_dbv", "fund_slope", "im3_low_slope", "im3_high_slope", "im2_diff_slope", "im2_sum_slope",
-           "iip3_low_dbm", "iip3_high_dbm", "iip2_diff_dbm", "iip2_sum_dbm", "iip3_dbm", "iip2_dbm"]
+FIGURES = ["level_mid_dbm", "fund_mid_dbv", "fund_slope", "im3_low_slope", "im3_high_slope", "im2_diff_slope",
+           "im2_sum_slope", "iip3_low_dbm", "iip3_high_dbm", "iip2_diff_dbm", "iip2_sum_dbm", "iip3_dbm", "iip2_dbm"]
 
 
 def dbm(watts):
@@ -51,9 +54,11 @@ def run(tmp_path, circuit):
     return {name: float(found[name]) for name in FIGURES}
 
 
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    return run(tmp_path_factory.mktemp("twotone"), CIRCUIT)
+@pytest.fixture(scope="module", params=[0, 1], ids=["high_gain", "low_gain"])
+def figures(request, tmp_path_factory):
+    lg = request.param
+    result = run(tmp_path_factory.mktemp(f"twotone_lg{lg}"), CIRCUIT.replace(".param lg=0", f".param lg={lg}"))
+    return dict(result, lg=lg)
 
 
 def test_the_board_has_both_tone_sources():
@@ -69,9 +74,13 @@ def test_slopes(figures):
         assert figures[name] == pytest.approx(2, abs=0.05)
 
 
+def test_levels_follow_the_mode(figures):
+    assert figures["level_mid_dbm"] == (-25 if figures["lg"] else -35)
+
+
 def test_fundamental(figures):
-    pad = math.sqrt(10 ** (-35 / 10) * 1e-3 * 100)
-    assert figures["fund_35_dbv"] == pytest.approx(20 * math.log10(G1 * pad), abs=0.05)
+    pad = math.sqrt(10 ** (figures["level_mid_dbm"] / 10) * 1e-3 * 100)
+    assert figures["fund_mid_dbv"] == pytest.approx(20 * math.log10(G1 * pad), abs=0.05)
 
 
 def test_intercepts(figures):

@@ -5,7 +5,8 @@ complementary common-gate stage with positive feedback, as analysed in "A Noise 
 Technique for Wideband LNAs in Low-Power Digital TV applications" (sections 2.2 to 2.4). It takes
 every parameter from ngspice at the corner that signoff sets, so it follows the cells. It is the
 command bench `model` and prints `gain_600_db`, `gain_error_db`, `nf_spec_db`, `nf_full_db`,
-`iip3_dbm` and `iip2_dbm`.
+`iip3_dbm` and `iip2_dbm` for the gain mode of the run (board.inc's `lg`, set by
+`signoff sim --at lg=1`).
 
 ## Equations
 
@@ -33,15 +34,17 @@ We do not assume g/a. It is measured at 600 MHz as the excess noise of each devi
 Sid / (4kT gm), from the noise current that the cell delivers into its held ports.
 
 IIP3 and IIP2 come from a two-tone harmonic balance of the front end at 600 and 610 MHz on a
-10 MHz grid (1024 samples a period, products up to 2.5 GHz kept). Its nodes are INN, INP and OUTD
-with the board's source, DC block, pads, chokes and Cc. The three devices are current sources
-with polynomial currents about the operating point:
+10 MHz grid (1024 samples a period, products up to 2.5 GHz kept). Its nodes are INN, INP, OUTD
+and VMID, with the board's source, DC block, pads, chokes and Cc, and VMID's driver as the
+impedance Zvmid to ground. The devices and the load are current sources with polynomial currents
+about the operating point:
 
 | current | depends on | from |
 |---|---|---|
 | iN, MN1/MN2 branch, OUTD to INN | v(INN), v(OUTD) | 2-D DC sweep of INN and OUTD |
 | iP, MP1/MP2 branch, INP to OUTD | v(INP), v(OUTD) | 2-D DC sweep of INP and OUTD |
 | iF, MF with its source resistors, VDD to INN | v(gate), v(INN) | 2-D DC sweep of VBF and INN |
+| iL, RL (in low gain with the shunt and its switch), OUTD to VMID | v(OUTD), v(VMID) | 2-D DC sweep of OUTD and VMID |
 
 The gate of MF is kF(f) v(OUTD), where kF is CF's coupling measured by AC on every grid frequency.
 The rest of the cell's OUTD-to-INN transfer, Yc(f), is what the AC drive of OUTD puts into the
@@ -68,7 +71,7 @@ log. A corner takes about 50 s on one core.
 | deck | circuit | gives |
 |---|---|---|
 | amplifier | the ac bench's circuit (analog top, board, tester levels in mission mode) | operating point of every lintu_cg port, transistor gain at 600 MHz |
-| cg | lintu_cg alone, every port held by a source at that operating point, 0.1 ohm noiseless senses on OUTD, VMID and VDD | gm polynomials, RL (from the VMID current), Cout, Cinn, Cinp, kF, g/a |
+| cg | lintu_cg alone, every port (LG too) held by a source at that operating point, 0.1 ohm noiseless senses on OUTD, VMID and VDD | gm polynomials, the load's polynomial and RL (from the VMID current), Cout, Cinn, Cinp, kF, g/a |
 | buffer_ac | the ac bench with lintu_cg removed and OUTD driven | Abuf and the buffer's input admittance (added to Cout), Zvmid from a current into VMID |
 | buffer_0.03, buffer_0.06 | the same, two tones of 30 and 60 mV on OUTD, 300 ns transient | buffer intercepts, slopes checked within 0.3 |
 
@@ -133,3 +136,71 @@ before the record's repeated end point was dropped, read IM3 slopes of 2.6 and i
 The IM2 difference product at 10 MHz includes VMID's impedance but not the operating-point loop,
 whose gain there is still about 0.2. The polynomials are quasi-static; the cascode nodes' poles
 are far above 1.8 GHz.
+
+## Low-gain mode
+
+With LG high the stage's B halves lose their cascodes, MF's gate is pulled to VSS and six unit
+strips with the switch XMSH shunt RL to VMID. The model reads the mode from the run's `lg` (0 when
+the run does not set it), holds the cell's LG port at the amplifier's operating point, and stops
+if LG does not sit at that mode's rail. The equations are the ones above with gmF = 0, so the
+input is matched by gmT alone (Zin = 1/gmT) and the gain is still gmT Zout Abuf. MF is swept as in
+high gain and must read below 1e-3 of gmT (3e-10 S at tt). Its polynomial and kF are then set to
+zero, and the VDD current that is left is not counted as coupling from OUTD to INN.
+
+The block values at tt on the schematic:
+
+| mode | gmT, mS | gmF, mS | RL, ohm | rout, ohm | Cout, fF | Cc, fF | g/a CG | Zin, ohm |
+|---|---|---|---|---|---|---|---|---|
+| high gain | 76.8 | 1.30 | 480 | 1565 | 1014 | 825 | 1.26 | 14.2 - 3.7j |
+| low gain | 31.0 | 0 | 141 | 3915 | 956 | 738 | 1.25 | 32.2 |
+
+gmT in low gain is 40% of the high-gain value, as the finger split gives. RL is 480 ohm in
+parallel with the six strips and the switch, about 40 ohm of which is the switch. The high-gain
+Cc holds about 77 fF that is not CN. Low gain shows it with MF off: OUTD's capacitance to VDD
+(mostly the pMOS cascodes' drains in their n-well) also sends current into the VDD sense, and
+high gain counts that current as MF's (see the last paragraph).
+
+The shunt's switch added a fourth node to the harmonic balance, VMID. The switch's on-resistance
+follows VMID's own swing, and at the 10 MHz difference tone VMID's driver is about 265 ohm. With
+the load as a polynomial of v(OUTD) alone, the model read +6.0 dBm IIP3 in low gain at tt. With
+VMID as a node and the load swept in both v(OUTD) and v(VMID), it reads +4.0 dBm. The
+transistors confirm the mechanism. With XMSH replaced by a linear 40 ohm resistor, the
+two-tone IIP3 at OUTD rises from +4.2 to +5.6 dBm (one-off runs of the bench's deck at tt). In
+high gain RL is linear, and no figure moved by more than 0.003 dB.
+
+Bench `model` on the schematic at commit ecee2c9 (the stage's first low-gain cut), both modes:
+
+| corner | mode | gain_600_db | transistors, dB | gain_error_db | nf_spec_db | nf_full_db | iip3_dbm | iip2_dbm |
+|---|---|---|---|---|---|---|---|---|
+| tt | high | 22.74 | 22.26 | 0.48 | 1.67 | 2.21 | -7.04 | 3.07 |
+| tt | low | 9.94 | 9.49 | 0.45 | 3.88 | 4.51 | 3.99 | -1.27 |
+| ss_hot | high | 22.66 | 22.12 | 0.54 | 1.91 | 2.56 | -10.21 | -7.89 |
+| ss_hot | low | 10.29 | 9.87 | 0.42 | 4.16 | 4.89 | 3.50 | 10.90 |
+| ss_cold | high | 21.94 | 21.54 | 0.40 | 1.33 | 1.74 | -9.63 | -4.22 |
+| ss_cold | low | 10.00 | 9.57 | 0.43 | 3.27 | 3.72 | -0.23 | -5.04 |
+| ff_cold | high | 21.80 | 21.31 | 0.49 | 1.34 | 1.76 | -9.07 | -2.83 |
+| ff_cold | low | 9.47 | 8.97 | 0.50 | 3.31 | 3.83 | 3.46 | -5.86 |
+
+In low gain the gain error stays within 0.42 to 0.50 dB. IIP3 is lowest at ss_cold, at -0.2 dBm,
+and IIP2 is set by the 10 MHz difference product at every corner but ss_hot.
+
+The transistor two-tone bench runs in low gain at -30, -25 and -20 dBm per tone, 10 dB above the
+high-gain levels, and reads the intercepts at -25 dBm. On the schematic at tt it gives IIP3
++3.7 dBm (+4.1 dBm on the upper side) against the model's +4.0 dBm, and IIP2 -1.4 dBm from the
+difference product (+12.3 dBm from the sum) against -1.3 and +13.0 dBm. The slopes are 0.995 for
+the tones, 3.07 and 3.06 for IM3 and 1.98 and 1.96 for IM2. Read at OUTD, the transistors give
++4.2 and +4.5 dBm against the model's front end at +4.3 and +4.5 dBm. At ss_cold they give IIP3
+-0.7 dBm and IIP2 -5.3 dBm against the model's -0.2 and -5.0 dBm. In high gain at tt the schematic
+gives -7.5 dBm against -7.0 dBm, with an IM2 difference slope of 1.22, so its IIP2 is not a
+reliable figure.
+
+The noise bench reads 5.90 dB at 600 MHz in low gain at tt (2.62 dB in high gain). The buffer
+makes 28% of the output noise there (6% in high gain), and the stage's own devices alone would
+give 4.78 dB against the model's `nf_full_db` of 4.51 dB. The band's worst point is 6.26 dB.
+
+In high gain the VDD sense carries MF's drain current and OUTD's 77 fF to VDD together. kF is
+then read with 0.23 of imaginary part at 600 MHz instead of 0.01, and Cc with the 77 fF. The INN
+row is not affected, because the error cancels between MF's term and Yc. Taking the low-gain VDD
+current out of the high-gain one, recomputed from the tt runs' own simulation outputs, moves IIP3
+from -7.04 to -6.85 dBm and IIP2 from 3.07 to 3.04 dBm. The printed high-gain figures keep the
+uncorrected reading.
