@@ -15,7 +15,7 @@ goes high.
 | MN1, MP1 | all fingers conduct | the A halves conduct (8 of MN1's 20 fingers, 10 of MP1's 25) |
 | MN2B, MP2B gates (vcns, vcps) | VCN and VCP through wide passes | VSS and VDD |
 | MF's gate (gf) | AC-coupled from OUTD, DC from VBF | pulled to VSS by XMS2 (MF off) |
-| RL shunt (XRS1-XRS6 and XMSH) | off | six unit strips and an lvt switch in parallel with RL to VMID |
+| RL shunt (XRS1-XRS5 and XMSH) | off | five unit strips and an lvt switch in parallel with RL to VMID |
 
 MN1 and MP1 are each split by their drain strips. The A and B halves share the gate and the
 sources, so they sit at one current density, and each B half has a cascode of its own (MN2B,
@@ -37,7 +37,7 @@ With MF off the input admittance is gmT of the A halves, less the part that CN f
     Yin = gmT,A - jw CN (A(f) - 1),   A(f) = gmT,A RL,LG / (1 + jw RL,LG Cout)
 
 gmT,A is about 27 mS at tt (40% of the stack's gm plus body effect), and RL,LG is about
-130 ohm (RL in parallel with 160 ohm of strips and the switch). The pad-to-OUTD gain is near
+130 ohm (RL in parallel with 192 ohm of strips and the switch). The pad-to-OUTD gain is near
 3.5, so CN's feedback is small. It lowers Re(Yin) from 29.2 mS at 170 MHz to 23.2 mS at
 870 MHz at tt (schematic, ecee2c9 with the final pull-down), and the lowest Re(Zin) up to
 10 GHz is 2.3 ohm, at 7.9 GHz. At 170 MHz the chokes' susceptance (-13.2 mS) limits S11 to
@@ -52,8 +52,16 @@ The shunt size trades step against noise. On the schematic at tt:
 | 6 | about 130 | 13.8 | 6.6 |
 | 8 | about 105 | 14.8 | 7.0 |
 
-We chose six. (These three runs had MF's pull-down at w=1 l=0.15, which added 0.3 dB of NF;
-the final weak pull-down brings the six-unit case to 6.26 dB.)
+We chose six units with a w=40 switch first. (These three runs had MF's pull-down at w=1
+l=0.15, which added 0.3 dB of NF; the final weak pull-down brings the six-unit case to
+6.26 dB.) The model then put low-gain IIP3 at ss_cold at -0.2 dBm, under the 0 dBm row, and a
+transistor two-tone agreed (-0.7 dBm). The switch's resistance follows both OUTD and VMID, whose
+driver is about 265 ohm at the 10 MHz difference tone, and with the switch replaced by a linear
+40 ohm resistor IIP3 at tt rose by 1.4 dB. A switch of w=80 with one unit fewer keeps the
+shunt's value, so the step and the NF stay, and lifts IIP3 at ss_cold to +1.0 dBm (model,
+schematic). A w=80 switch with all six units gave +0.9 dBm but 0.4 dB more NF at ss_hot, and
+w=120 gave +1.6 dBm with 0.6 dB more NF. The wider switch costs high gain 0.14 dB more at
+900 MHz through its drain capacitance on rs.
 
 ## Noise in low gain
 
