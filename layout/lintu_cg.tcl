@@ -64,7 +64,7 @@ set dev(cf) [device sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 set dev(cn) [device sky130_fd_pr__cap_mim_m3_1 w 19 l 19]
 set dev(cnp) [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.35 nf 4 guard 1]
 set dev(cpn) [device sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 2 guard 1]
-set dev(msh) [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 8 guard 1]
+set dev(msh) [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 16 guard 1]
 set dev(ms2) [device sky130_fd_pr__nfet_01v8 w 0.42 l 1 nf 1 guard 1 viagt 100]
 set dev(nlg) [device sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1]
 set dev(plg) [device sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 1 viagt 100]
@@ -124,7 +124,8 @@ place $dev(mp2) XMP2 $xmp2 $yp
 place $dev(cn) XCN $xcn $ycn h
 place $dev(cf) XCF $xcf $ycf
 
-# RL1, RL2, RS1 to RS6 and RF1 to RF4 as one row of identical vertical unit strips, a dummy strip at each end
+# RL1, RL2, RS1 to RS5 and RF1 to RF4 as one row of identical vertical unit strips, a dummy strip at each
+# end and one between RS and RF
 proc unit_x {i} { global xunits pitch_unit nunits; expr {$xunits + ($i - ($nunits - 1) / 2.0) * $pitch_unit} }
 place $dev(units) XUNITS $xunits $yunits
 place $dev(mf) XMF $xmf $yunits
@@ -143,7 +144,7 @@ place $dev(nlg) XMLN $xlgn $ylg1
 place $dev(plg) XMLP $xlgp $ylg1
 place $dev(nlg) XMLQ $xlgn $ylg2
 place $dev(plg) XMLR $xlgp $ylg2
-set xmsh [unit_x 5.5]
+set xmsh [unit_x 5]
 place $dev(msh) XMSH $xmsh $ymsh
 place $dev(ms2) XMS2 $xms2 $yms2
 
@@ -347,14 +348,14 @@ set top_heads [list [expr {$yunits + 1.8}] [expr {$yunits + 2.45}] [expr {$yunit
 set bottom_heads [list [expr {$yunits - 3.1}] [expr {$yunits - 2.45}] [expr {$yunits - 1.8}]]
 
 # dummy strips: both heads on the guard ring (VSS), so LVS drops them
-foreach i [list 0 [expr {$nunits - 1}]] {
+foreach i [list 0 8 [expr {$nunits - 1}]] {
     set x [unit_x $i]
     rect metal1 [expr {$x - 0.655}] [expr {$yunits - 4.24}] [expr {$x + 0.655}] [expr {$yunits + 3.53}]
 }
 
 # RL1, RL2: tops to CF's bottom plate (OUTD), bottoms to VMID
-# RS1 to RS6: tops on RL's top bar, bottoms to XMSH (rs)
-foreach i [range 1 8] {
+# RS1 to RS5: tops on RL's top bar, bottoms to XMSH (rs)
+foreach i [range 1 7] {
     foreach dx {-0.3 0.3} {
         set x [expr {[unit_x $i] + $dx}]
         via_column via1 $x $top_heads
@@ -362,11 +363,11 @@ foreach i [range 1 8] {
         via_column via1 $x $bottom_heads
     }
 }
-rect metal2 [expr {[unit_x 1] - 0.5}] [expr {$yunits + 1.64}] [expr {[unit_x 8] + 0.5}] [expr {$yunits + 3.26}]
+rect metal2 [expr {[unit_x 1] - 0.5}] [expr {$yunits + 1.64}] [expr {[unit_x 7] + 0.5}] [expr {$yunits + 3.26}]
 rect metal3 [expr {[unit_x 1] - 0.55}] [expr {$yunits + 1.6}] [expr {[unit_x 2] + 0.55}] 28.2
 rect metal2 [expr {[unit_x 1] - 0.5}] [expr {$yunits - 3.26}] [expr {[unit_x 2] + 0.5}] [expr {$yunits - 1.64}]
 rect metal2 32.5 0 33.5 [expr {$yunits - 1.64}]
-rect metal2 [expr {[unit_x 3] - 0.5}] [expr {$yunits - 3.26}] [expr {[unit_x 8] + 0.5}] [expr {$yunits - 1.64}]
+rect metal2 [expr {[unit_x 3] - 0.5}] [expr {$yunits - 3.26}] [expr {[unit_x 7] + 0.5}] [expr {$yunits - 1.64}]
 
 # RF1 to RF4: tops to MF's source (sf), bottoms to the INN wire
 foreach i [range 9 12] {
@@ -387,18 +388,19 @@ rect metal1 56.64 [expr {$yunits - 4.24}] 58.24 [expr {$yunits - 4.01}]
 rect metal1 57.94 [expr {$yunits - 4.24}] 58.24 [expr {$yunits - 2.17}]
 
 # XMSH: rs on the odd strips up to RS's bottom bar, VMID on the even strips to the VMID wire, gates on
-# lgi joined down the left side inside the ring
-set g8 [list $xmsh 8 $p]
-pad_bar [expr {$xmsh - 2.9}] [expr {[gx {*}$g8 6] + 0.145}] $ymsh -1 2.66 2.89
-pad_bar [expr {$xmsh - 2.9}] [expr {[gx {*}$g8 7] + 0.145}] $ymsh 1 2.66 2.89
-rect metal1 [expr {$xmsh - 2.58}] [expr {$ymsh - 2.89}] [expr {$xmsh - 2.28}] [expr {$ymsh + 2.89}]
-strip_bar [xs {*}$g8 {1 3 5 7}] [list [expr {$ymsh + 1.5}] [expr {$ymsh + 2.0}]]
-strip_bar [xs {*}$g8 {0 2 4 6 8}] [list [expr {$ymsh - 2.0}] [expr {$ymsh - 1.5}]]
+# lgi joined down the left side inside the ring. rs takes the inner strips, the smaller junction,
+# because in high gain it hangs on OUTD through RS.
+set g16 [list $xmsh 16 $p]
+pad_bar [expr {$xmsh - 4.82}] [expr {[gx {*}$g16 14] + 0.145}] $ymsh -1 2.66 2.89
+pad_bar [expr {$xmsh - 4.82}] [expr {[gx {*}$g16 15] + 0.145}] $ymsh 1 2.66 2.89
+rect metal1 [expr {$xmsh - 4.5}] [expr {$ymsh - 2.89}] [expr {$xmsh - 4.2}] [expr {$ymsh + 2.89}]
+strip_bar [xs {*}$g16 [range 1 15 2]] [list [expr {$ymsh + 1.5}] [expr {$ymsh + 2.0}]]
+strip_bar [xs {*}$g16 [range 0 16 2]] [list [expr {$ymsh - 2.0}] [expr {$ymsh - 1.5}]]
 rect metal2 [expr {$xmsh - 0.2}] [expr {$ymsh + 1.37}] [expr {$xmsh + 0.2}] [expr {$yunits - 2.45}]
-rect metal2 32.5 [expr {$ymsh - 2.13}] [expr {$xmsh - 1.75}] [expr {$ymsh - 1.37}]
-via via1 [expr {$xmsh - 2.75}] [expr {$ymsh + 2.775}] 0.13 x x
-rect metal2 [expr {$xmsh - 2.9}] [expr {$ymsh + 2.645}] [expr {$xmsh - 2.6}] 18.13
-via via2 [expr {$xmsh - 2.75}] 18.0 0.14 y xy
+rect metal2 32.5 [expr {$ymsh - 2.13}] [expr {$xmsh - 3.67}] [expr {$ymsh - 1.37}]
+via via1 [expr {$xmsh - 4.67}] [expr {$ymsh + 2.775}] 0.13 x x
+rect metal2 [expr {$xmsh - 4.82}] [expr {$ymsh + 2.645}] [expr {$xmsh - 4.52}] 18.13
+via via2 [expr {$xmsh - 4.67}] 18.0 0.14 y xy
 
 # MF: four live fingers of w=3 l=0.5 like its bias replica, a dummy finger at each end
 set q 0.79

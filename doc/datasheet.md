@@ -139,7 +139,7 @@ The curves are from `make plots` at commit 04b44db, with the stage, loop and buf
 
 | cell | size | area | DRC, LVS and own row |
 |---|---|---|---|
-| lintu_cg | 55.0 x 50.2 um | 2761 um2 | pass (`signoff run signoff/lintu_cg.toml`) |
+| lintu_cg | 66.3 x 50.2 um | 3330 um2 | pass (`signoff run signoff/lintu_cg.toml`) |
 | lintu_opl | 99.5 x 60 um | 5970 um2 | pass (`signoff run signoff/lintu_opl.toml`) |
 | lintu_buf | 65 x 60 um | 3900 um2 | pass (`signoff run signoff/lintu_buf.toml`) |
 

@@ -12,34 +12,68 @@ come from `make layout-png` (tools/layout_png.py).
 |---|---|---|---|---|
 | lintu_opl | 99.5 x 60 um | 5970 um2 | OTA offset, at most 6 mV | drawn, in CI |
 | lintu_buf | 65 x 60 um | 3900 um2 | follower gain OUTD to OUT at 900 MHz, at least -3.3 dB | drawn, in CI |
-| lintu_cg | 55.0 x 50.2 um | 2761 um2 | Re(Yin) at INN, 600 MHz, feedback on, 9.5 to 42 mS | drawn, in CI |
+| lintu_cg | 66.3 x 50.2 um | 3330 um2 | Re(Yin) at INN, 600 MHz, feedback on, 9.5 to 42 mS | drawn, in CI |
 
-The areas are the LVS check's figure from `signoff run signoff/CELL.toml` at the commit that
-merged each cell (e53e939, and 01393ce for lintu_cg).
+The areas are the LVS check's figure from `signoff run signoff/CELL.toml`, at the commit that
+merged the cell for lintu_opl and lintu_buf (e53e939) and at af0f932 for lintu_cg.
 
 ## lintu_cg
 
 ![lintu_cg](layout_lintu_cg.png)
 
-The input devices MN1 and MP1 sit on the pad side (left), each with its cascode beside it, and
-the two drains meet at OUTD through a short met3 link to the right edge. MN1 is 20 live fingers
-with a dummy at each end (gates and outer strips on VSS), MP1 25 with dummies on VDD, and MF four
-fingers of w=3 l=0.5, the finger of its bias replica, with dummies on VSS. The dummies share
-diffusion with live fingers, so the schematic lists them. RL's two strips and MF's four
-degeneration strips are one row of identical vertical 1.41 x 2.96 um units with a dummy strip at
-each end on VSS. CF's bottom plate is on OUTD and CN's on INN, the driven sides. RBF is an
-eight-segment snake that extracts at 104.1 um. MP2's gate bars run in met2 past MN2 to the VCP
-pin on the bottom edge. MF's gate node and its cluster (CF, MF, RBF and
-the FBEN switch) sit away from the INN and OUTD wiring.
+The input devices MN1 and MP1 sit on the pad side (left), each with its cascode beside it. The
+cascode drains meet at OUTD in a short met3 link between the two rows, and MP2's drain bar carries
+OUTD on to CF's bottom plate, which reaches the OUTD pin on the right edge in met3. MN1 is 20 live
+fingers with a dummy at each end (gates and outer strips on VSS), MP1 25 with dummies on VDD, and
+MF four fingers of w=3 l=0.5, the finger of its bias replica, with dummies on VSS. The dummies
+share diffusion with live fingers, so the schematic lists them.
+
+The schematic's A and B halves are not separate devices in the drawing. Each of MN1, MN2, MP1 and
+MP2 is one generated device, and the halves are groups of its fingers, told apart only by the
+strips and gates that the wiring joins. MN1's A half (n1a) is the eight fingers on drain strips 7,
+9, 13 and 15, placed symmetrically about the centre, so its centroid is MN1's. MP1's A half is the
+ten fingers on drain strips 8, 10, 14, 16 and 20, whose centroid is within a tenth of a finger of
+MP1's. The cascodes split the same way, with MN2's fingers 5 to 8 on VCN and MP2's fingers 13 to
+22 on VCP, and the other fingers' gates on vcns and vcps. The cascodes' halves are plain groups
+of adjacent fingers, because the input devices set each half's current. Both halves of an input
+device share its diffusion, poly pitch and end dummies, so with A on the device's centroid a
+linear gradient across it shifts A and B alike.
+
+The low-gain switches stand in a column between MN2 and the unit row, under MP2. The cascode
+passes are at the top, XMCNP (an lvt pMOS whose n-well joins MP2's across the corridor) and XMCPN
+with its pull-up XMCPO. Below them are XMCNO and the two inverters that make lgb and lgi from LG
+(XMLN and XMLP, then XMLQ and XMLR). vcns and vcps reach the B gates along a met1 corridor between
+the device rows. LG enters on met2 at the bottom edge (x = 24.2 um), between the VCN and VCP pins,
+and goes only to the first inverter's gates. lgi leaves the column in met3 at y = 18 um for the
+shunt switch XMSH and for MF's pull-down XMS2, which sits beside RBF. MP2's A gate bars run in met2
+down the right side of the column to the VCP pin.
+
+RL, its shunt and MF's degeneration are one row of 14 identical vertical 1.41 x 2.96 um strips.
+From the left these are a dummy, RL1 and RL2, RS1 to RS5, a dummy, RF1 to RF4 and a dummy. Every
+dummy has both heads on the guard ring (VSS), so LVS drops it. The middle one separates the
+shunt's strips from RF's and gives every live strip a strip on each side. The tops of RL and RS
+share one met2 bar on OUTD, which reaches CF's bottom plate in met3 above RL. RL's bottoms go to
+VMID and RS's to a met2 bar on node rs. RF's bottoms sit on the INN met3 wire under the row.
+
+XMSH is 16 lvt fingers of 5 um, centred under RS. Node rs is on its eight inner drain strips, each
+shared by two fingers, and VMID on the nine source strips, including the two outer ones. This puts
+the least drain junction on rs, which hangs on OUTD through the shunt strips in high gain. rs
+rises in one straight met2 wire to RS's bottom bar, and the gates are joined down the left side
+inside the ring. OUTD's wiring is 0.5 fF lower than in the drawing of d13538d, since its top
+bar now ends at RS5.
+
+CF's bottom plate is on OUTD and CN's on INN, the driven sides. RBF is an eight-segment snake
+that extracts at 104.1 um. MF's gate node and its cluster (CF, MF, RBF and the FBEN switch) sit
+away from the INN and OUTD wiring.
 
 Input conductance of the stage's pins on the board, 600 MHz (row cg_gin, mS, feedback on / off;
-`signoff sim signoff/lintu_cg.toml alone`, with and without `--schematic`, circuit of d4d7efd):
+`signoff sim signoff/lintu_cg.toml alone`, with and without `--schematic`, circuit of af0f932):
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 22.54 / 42.15 | 23.32 / 40.97 |
-| ss_hot | 27.72 / 45.60 | 28.21 / 44.25 |
-| ff_cold | 17.45 / 38.79 | 18.58 / 38.35 |
+| tt | 23.80 / 42.21 | 25.31 / 41.25 |
+| ss_hot | 28.76 / 45.56 | 29.93 / 44.42 |
+| ff_cold | 18.69 / 38.91 | 20.57 / 38.64 |
 
 The limits are the conductances for which S11 stays at -9 dB or better against 50 ohm with the
 susceptance tuned out, 1 dB inside the s11 row. The bench (benches/lintu_cg_alone.sp) places the
@@ -57,7 +91,24 @@ Under signoff/lintu_cg.toml those two blocks are schematics, which read 0.9 to 1
 The previous bench, with an ideal clamped loop, 1 H chokes and INP tied to INN by 1 F, read
 21.10, 25.86 and 16.95 mS on the extracted cell.
 
-With the stage extracted in the whole amplifier as well, `signoff run signoff/lintu.toml
+At af0f932 the whole amplifier with the stage extracted reads as follows (`signoff sim
+signoff/lintu.toml ac noise step --corner tt,ss_cold --samples 0`, and the same with
+`--at lg=1`, dB). The lowest gain, S11 and NF are the worst over the band.
+
+| corner | mode | gain at 600 MHz | lowest gain | S11 | NF |
+|---|---|---|---|---|---|
+| tt | high gain | 21.28 | 18.50 | -11.31 | 2.97 |
+| tt | low gain | 9.41 | 8.22 | -9.99 | 6.23 |
+| ss_cold | high gain | 20.42 | 17.35 | -11.92 | 2.40 |
+| ss_cold | low gain | 9.19 | 7.68 | -9.99 | 5.17 |
+
+The gain step at 600 MHz is 11.88 dB at tt and 11.24 dB at ss_cold. Against the drawing of
+d13538d, with six shunt strips and a w=40 switch, high gain at tt is 0.15 dB lower at 600 MHz
+and 0.17 dB lower at its lowest point (900 MHz). On the schematics the same change costs
+0.14 dB at 900 MHz, so the drawing adds about 0.03 dB. With that drawing the step was 12.28 dB
+at tt and the low-gain NF 6.32 dB.
+
+When the stage was first extracted in the whole amplifier, `signoff run signoff/lintu.toml
 --only spec` at commit d9fcf10 met every row; the README's table has the CI run's figures.
 Against the earlier run with only the loop and buffer drawn (README at 2b8d43f), the lowest
 gain in the band fell from 18.38 to 17.82 dB (ss_cold), the worst NF rose from 3.25 to
@@ -70,7 +121,8 @@ cells/lintu_ana.spice and benches/loop.sp.
 
 The stage's planted faults patch this script: the via3 from CF's top plate to MF's gate left
 out (cf_via_missing, the schematic carries the same open plate), a second MF with its own row
-of strips (mf_doubled), and the layout fault, RL drawn as two chains of four short strips
+of strips (mf_doubled), the LG pin cut off from the first inverter, whose input is tied to VSS
+(lg_stuck), and the layout fault, RL drawn as two chains of four short strips right of CF
 (rl_short_strips), which LVS merges while the extracted netlist keeps every strip's end
 resistance (doc/design_notes.rst).
 
@@ -126,14 +178,15 @@ The limit gives the buffer half of what the gain row leaves over the stage's low
 pad-to-OUTD gain at 900 MHz (14 dB against 20.7 dB). With a 1 kohm resistor in the buffer's
 place the bench reads -16.725 dB at 900 MHz, as computed by hand.
 
-Wiring capacitance of the drawn cells (fF, from `signoff extract`):
+Wiring capacitance of the drawn cells (fF, from `signoff extract`, lintu_cg at af0f932):
 
 | net | lintu_cg | lintu_opl | lintu_buf |
 |---|---|---|---|
-| OUTD | 163 (43.5 to gf and 33 to INN across the MIMs, 41 to p1, 17.5 to n1, 19 to VSS) | 1.0 | 114 (91 to gb beside the MIMs, 21.7 to VSS from the bottom plates) |
-| INN | 93 | | |
-| INP | 51 | | |
-| gf | 53 | | |
+| OUTD | 168 (43.7 to gf and 33.1 to INN across the MIMs, 42 to p1, 17.8 to n1, 16.7 to VSS) | 1.0 | 114 (91 to gb beside the MIMs, 21.7 to VSS from the bottom plates) |
+| INN | 97 | | |
+| INP | 52 | | |
+| gf | 54 | | |
+| rs | 21 (14 to VMID between XMSH's strips, 0.3 to OUTD) | | |
 | VGP | | 146.7 | |
 | OUT | | | 62 |
 | gb | | | 105 |

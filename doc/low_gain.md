@@ -88,8 +88,8 @@ The passes are wide because OUTD reaches each B cascode gate through its Cgd. Wi
 passes (a few kohm) the gates followed OUTD and high gain lost 0.8 dB at 600 MHz and 0.18 dB
 of NF. With XMCNP an lvt pMOS (w=40, l=0.35; VCN sits 1.2 to 1.4 V up, so it is strongly on)
 and XMCPN an nMOS (w=8), high gain loses under 0.05 dB. The shunt's off capacitance (the
-strips and XMSH's drain on node rs) hangs on OUTD through 160 ohm and costs about 0.2 dB at
-900 MHz. On the schematic at tt, high gain against the stage before this change:
+strips and XMSH's drain on node rs) hangs on OUTD through 192 ohm and costs about 0.3 dB at
+900 MHz with the w=80 switch (0.2 dB with the first cut's w=40). On the schematic at tt, high gain against the stage before this change:
 
 | figure | before (603b341) | with low-gain mode (ecee2c9) |
 |---|---|---|

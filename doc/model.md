@@ -139,8 +139,9 @@ are far above 1.8 GHz.
 
 ## Low-gain mode
 
-With LG high the stage's B halves lose their cascodes, MF's gate is pulled to VSS and six unit
-strips with the switch XMSH shunt RL to VMID. The model reads the mode from the run's `lg` (0 when
+With LG high the stage's B halves lose their cascodes, MF's gate is pulled to VSS and five unit
+strips with the switch XMSH shunt RL to VMID (six strips and a w=40 switch in the first cut, whose
+figures are below). The model reads the mode from the run's `lg` (0 when
 the run does not set it), holds the cell's LG port at the amplifier's operating point, and stops
 if LG does not sit at that mode's rail. The equations are the ones above with gmF = 0, so the
 input is matched by gmT alone (Zin = 1/gmT) and the gain is still gmT Zout Abuf. MF is swept as in
@@ -155,7 +156,8 @@ The block values at tt on the schematic:
 | low gain | 31.0 | 0 | 141 | 3915 | 956 | 738 | 1.25 | 32.2 |
 
 gmT in low gain is 40% of the high-gain value, as the finger split gives. RL is 480 ohm in
-parallel with the six strips and the switch, about 40 ohm of which is the switch. The high-gain
+parallel with the first cut's six strips and its w=40 switch, about 40 ohm of which is the
+switch. The high-gain
 Cc holds about 77 fF that is not CN. Low gain shows it with MF off: OUTD's capacitance to VDD
 (mostly the pMOS cascodes' drains in their n-well) also sends current into the VDD sense, and
 high gain counts that current as MF's (see the last paragraph).
@@ -182,7 +184,11 @@ Bench `model` on the schematic at commit ecee2c9 (the stage's first low-gain cut
 | ff_cold | low | 9.47 | 8.97 | 0.50 | 3.31 | 3.83 | 3.46 | -5.86 |
 
 In low gain the gain error stays within 0.42 to 0.50 dB. IIP3 is lowest at ss_cold, at -0.2 dBm,
-and IIP2 is set by the 10 MHz difference product at every corner but ss_hot.
+and IIP2 is set by the 10 MHz difference product at every corner but ss_hot. That first cut
+missed the 0 dBm row at ss_cold, so the switch went to w=80 with one strip fewer (commit
+af0f932), which keeps the shunt's value. The model then reads +1.0 dBm at ss_cold and the gain
+step there falls from 11.97 to 11.72 dB (schematic). The CI run's table in the README has the
+extracted figures.
 
 The transistor two-tone bench runs in low gain at -30, -25 and -20 dBm per tone, 10 dB above the
 high-gain levels, and reads the intercepts at -25 dBm. On the schematic at tt it gives IIP3
