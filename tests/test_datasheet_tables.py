@@ -149,7 +149,7 @@ def modes_values(tmp_path, drop=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
     lines = []
     for name in ("nf", "lg_nf", "s11", "lg_s11", "iip3", "lg_iip3", "loop_pm", "lg_loop_pm", "settle", "lg_settle", "lg_step",
-                 "lg_enable_settle"):
+                 "lg_enable_settle", "nf_board", "lg_nf_board"):
         where = "{} lg=1.0" if name.startswith("lg_") and name != "lg_step" else "{}"
         for index, corner in enumerate(datasheet_tables.CORNERS):
             lines.append(f"{name},{where.format(corner)},{index + 1.0},dB,schematic")
