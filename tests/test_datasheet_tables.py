@@ -117,11 +117,11 @@ def test_tilt_needs_every_corner(tmp_path):
 # gain modes
 
 def test_a_low_gain_row_takes_typical_in_low_gain(tmp_path):
-    lines = ["nf_board,tt cpad=0.4p lg=1.0 rch=0.2,6.1,dB,schematic", "nf_board,ss_hot cpad=0.6p lg=0.0 rch=4.8,3.4,dB,schematic"]
-    values = values_file(tmp_path, [line for line in every_row(["gain,tt,19,dB,schematic"]) if not line.startswith("nf_board,")] + lines)
+    lines = ["s11_board,tt cpad=0.4p lg=1.0 rch=0.2,-9.9,dB,schematic", "s11_board,ss_hot cpad=0.6p lg=0.0 rch=4.8,-11.4,dB,schematic"]
+    values = values_file(tmp_path, [line for line in every_row(["gain,tt,19,dB,schematic"]) if not line.startswith("s11_board,")] + lines)
     row = next(line for line in datasheet_tables.performance_table(values, {}).splitlines() if "both gain modes, chokes" in line
-               and "noise" in line)
-    assert "| 3.40 dB (ss_hot cpad=0.6p lg=0.0 rch=4.8) |  | 6.10 dB (tt cpad=0.4p lg=1.0 rch=0.2) |" in row
+               and "S11" in line)
+    assert "| -11.40 dB (ss_hot cpad=0.6p lg=0.0 rch=4.8) |  | -9.90 dB (tt cpad=0.4p lg=1.0 rch=0.2) |" in row
     assert datasheet_tables.is_typical("tt lg=1.0", low_gain=True)
     assert not datasheet_tables.is_typical("tt lg=1.0")
     assert datasheet_tables.is_typical("tt lg=0.0 rch=4.8 temp=27 vdd=1.8")
