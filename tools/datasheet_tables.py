@@ -62,7 +62,7 @@ MODES = (
     ("IIP3 (model)", "600 MHz", (("high", "iip3"), ("low", "lg_iip3")), 1),
     ("supply current", "feedback on, no signal", (("high", ("idd_lg", "idd_high_ma")), ("low", ("idd_lg", "idd_low_ma"))), 2),
     ("loop phase margin", "ten mismatch samples", (("high", "loop_pm"), ("low", "lg_loop_pm")), 1),
-    ("settling from enable", "ten mismatch samples; high also after a 150 ns disable",
+    ("settling from enable", "high: ten mismatch samples, also after a 150 ns disable; low: no mismatch",
      (("high", "settle"), ("low", "lg_enable_settle")), 0),
     ("settling after a change of LG", "either way, ten mismatch samples", (("both", "lg_settle"),), 0),
 )
