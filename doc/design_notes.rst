@@ -620,3 +620,32 @@ The two earlier attempts (section on stack headroom at ff, 1.98 V, 85 C) lowered
 failed the same way. A loop amplifier whose output reaches VDD less MP1's Vsg at fast and hot
 (a second stage, or a pair whose tail does not sit on VREF) is a change to the drawn lintu_opl
 and is left open in signoff/pending with its figure.
+
+Loop amplifier's pair at L=4
+----------------------------
+
+The low-gain mode added devices to lintu_cg, and with them the order of the kit's mismatch
+draws changed, so every sample of the sign-off run drew new offsets. In the first whole run
+after the change (a clean clone of 89ffb63, core extracted) the settle row failed at ff_cold,
+sample 3, with OUTD 11.1 mV above VREF: that sample's loop offset sits about 6.7 mV above the
+corner's mean, and the mean itself was +4.1 mV. The nominal circuit in high gain had not moved
+(4.137 mV at ff_cold before and after, probe deck on the extracted core), so the earlier runs
+had passed on the draws they happened to take. The systematic part follows the pair's drain
+imbalance, VGP against the mirror diode's dl, at about 13 mV per volt: -3.0, -1.0, +2.0 and
++4.2 mV at ss_cold, ss_hot, tt and ff_cold for -0.22 to +0.32 V of imbalance (schematic).
+
+We doubled the pair's length to L=4, keeping its 8 um fingers, so the pair's area doubles as
+well. On the schematic:
+
+=====================  =========================  ==========================  ======================
+pair (per side)        offset, four corners (mV)  OUTD error, ff 85 C 1.98 V  loop PM, ff_cold (deg)
+=====================  =========================  ==========================  ======================
+w=32 l=2 (before)      -3.0 to +4.2               14.2 mV                     69
+w=16 l=4               -1.8 to +2.5               9.0 mV                      69
+w=32 l=4 (kept)        -1.9 to +2.6               8.9 mV                      65
+=====================  =========================  ==========================  ======================
+
+The longer pair also brings the fast, hot, high-supply crossing of the section above inside
+the 10 mV band on the schematic. Settling from enable moved by less than 10 ns at ss_cold,
+ss_hot and ff_cold. The sense low-pass now sees 0.8 pF of gate, so its corner falls to about
+19 MHz, four times the loop's unity-gain frequency at tt.
