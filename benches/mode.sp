@@ -1,8 +1,9 @@
 LINTU mode: settling after a gain-mode change, high to low and low to high
 * EN high throughout; LG changes at 100 ns. The band is the settle bench's: OUTD within 10 mV
 * of VREF, OUT and the follower gate within 10 mV of their final levels, each bias node within
-* 1% of its final value. VCP, which rests on VSS at slow corners and low supply, and the stage's
-* two switched cascode gates, which rest on a rail in one mode, are held to 1% of VDD instead.
+* 1% of its final value. VCP, which rests on VSS at slow corners and low supply, the stage's two
+* switched cascode gates, which rest on a rail in one mode, and MF's gate (gf), which recharges
+* through RBF after low gain, are held to 1% of VDD instead.
 VEN en_t VSS {vdd}
 REN en_t EN 100
 .include mission.inc
@@ -10,16 +11,16 @@ REN en_t EN 100
 .param tlg=100n
 
 .control
-save v(xlna.outd) v(xlna.vref) v(out) v(xlna.xbuf.gb) v(xlna.vgn) v(xlna.vcn) v(xlna.vcp) v(xlna.vbf) v(xlna.vgp) v(xlna.vmid) v(xlna.xcg.vcns) v(xlna.xcg.vcps) lchp#branch
-
 * high to low
 alterparam lg=0
 reset
+save v(xlna.outd) v(xlna.vref) v(out) v(xlna.xbuf.gb) v(xlna.vgn) v(xlna.vcn) v(xlna.vcp) v(xlna.vbf) v(xlna.vgp) v(xlna.vmid) v(xlna.xcg.vcns) v(xlna.xcg.vcps) v(xlna.xcg.gf) v(vdd) lchp#branch
 tran 0.5n 5u 0 2n
 
 * low to high
 alterparam lg=1
 reset
+save v(xlna.outd) v(xlna.vref) v(out) v(xlna.xbuf.gb) v(xlna.vgn) v(xlna.vcn) v(xlna.vcp) v(xlna.vbf) v(xlna.vgp) v(xlna.vmid) v(xlna.xcg.vcns) v(xlna.xcg.vcps) v(xlna.xcg.gf) v(vdd) lchp#branch
 tran 0.5n 5u 0 2n
 
 define drift(node) abs(node - node[length(node)-1])
@@ -34,6 +35,7 @@ foreach case tran1 tran2
   let bias_bad = bias_bad + (spread(v(xlna.vgp)) gt 0.01) + (spread(v(xlna.vmid)) gt 0.01) + (spread(v(xlna.vref)) gt 0.01)
   let bias_bad = bias_bad + (drift(v(xlna.vcp)) gt 0.01*vdd)
   let bias_bad = bias_bad + (drift(v(xlna.xcg.vcns)) gt 0.01*vdd) + (drift(v(xlna.xcg.vcps)) gt 0.01*vdd)
+  let bias_bad = bias_bad + (drift(v(xlna.xcg.gf)) gt 0.01*vdd)
   let outd_ns = vecmax(span*outd_bad)
   let out_ns = vecmax(span*out_bad)
   let gate_ns = vecmax(span*gate_bad)

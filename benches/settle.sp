@@ -11,14 +11,14 @@ REN en_t EN 100
 op
 
 * start, judged from the enable
-save v(xlna.outd) v(xlna.vref) v(out) v(xlna.xbuf.gb) v(xlna.vgn) v(xlna.vcn) v(xlna.vbf) v(xlna.vgp) v(xlna.vmid) lchp#branch
+save v(xlna.outd) v(xlna.vref) v(out) v(xlna.xbuf.gb) v(xlna.vgn) v(xlna.vcn) v(xlna.vbf) v(xlna.vgp) v(xlna.vmid) v(xlna.xcg.gf) v(vdd) lchp#branch
 tran 0.5n 5u 0 2n
 let t0 = 100e-9
 
 * dip, judged from EN's return, final values 5 us after it
 alterparam dip=1
 reset
-save v(xlna.outd) v(xlna.vref) v(out) v(xlna.xbuf.gb) v(xlna.vgn) v(xlna.vcn) v(xlna.vbf) v(xlna.vgp) v(xlna.vmid) lchp#branch
+save v(xlna.outd) v(xlna.vref) v(out) v(xlna.xbuf.gb) v(xlna.vgn) v(xlna.vcn) v(xlna.vbf) v(xlna.vgp) v(xlna.vmid) v(xlna.xcg.gf) v(vdd) lchp#branch
 tran 0.5n 5.25u 0 2n
 let t0 = 250e-9
 
@@ -34,6 +34,7 @@ foreach case tran1 tran2
   let gate_bad = drift(v(xlna.xbuf.gb)) gt 0.01
   let bias_bad = (spread(v(xlna.vgn)) gt 0.01) + (spread(v(xlna.vcn)) gt 0.01) + (spread(v(xlna.vbf)) gt 0.01)
   let bias_bad = bias_bad + (spread(v(xlna.vgp)) gt 0.01) + (spread(v(xlna.vmid)) gt 0.01) + (spread(v(xlna.vref)) gt 0.01)
+  let bias_bad = bias_bad + (drift(v(xlna.xcg.gf)) gt 0.01*vdd)
   let outd_ns = vecmax(span*outd_bad)
   let out_ns = vecmax(span*out_bad)
   let gate_ns = vecmax(span*gate_bad)

@@ -66,7 +66,8 @@ ff_cold once an lvt mirror had pulled the diode down to 0.3 V. The pair is now
 the sense resistors fell to 15 kohm to keep the sense pole above 15 MHz with the
 larger gates; the mirror grew to 16 um2 at commit f9acadf. The loop error is
 within -7.8 to +5.3 mV over 40 samples (``settle`` with mismatch), and the worst
-settling time is 0.94 us at ss_cold.
+settling time is 0.94 us at ss_cold. The pair went to L = 4 later, with the low-gain mode
+(section on the loop amplifier's pair at L=4).
 
 Detectors without bias in the test's OFF state
 ----------------------------------------------

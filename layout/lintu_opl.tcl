@@ -88,7 +88,7 @@ set W 99.5
 mos cgp1 sky130_fd_pr__pfet_01v8 10 4 8
 mos cgp2 sky130_fd_pr__pfet_01v8 10 4 8 none
 mos cgp3 sky130_fd_pr__pfet_01v8 10 4 8 none
-mos pair sky130_fd_pr__pfet_01v8_lvt 8 2 10
+mos pair sky130_fd_pr__pfet_01v8_lvt 8 4 10
 mos mirror sky130_fd_pr__nfet_01v8 2 4 6
 mos xmt sky130_fd_pr__pfet_01v8 3 1 1
 mos xmtd sky130_fd_pr__pfet_01v8 4 1 2
@@ -188,7 +188,7 @@ drop2 20.8 0 2.4
 
 # input pair: fingers D A B B A A B B A D with A = XMI2 (sn, drain VGP) and B = XMI1 (sp, drain dl),
 # common centroid, dummies at both ends tied off to VDD
-set xp 53.3
+set xp 63.3
 set yp [expr {$H - 7.045}]
 put pair $xp $yp
 tie pair 0
@@ -215,24 +215,26 @@ rect metal2 38.1 [expr {$yvp - 0.2}] [expr {[sx pair 9] + 0.2}] [expr {$yvp + 0.
 via via1 38.3 $yvp
 
 # tail XMT and its reference XMTD beside the pair
-put xmt 67.9 [expr {$H - 4.545}]
-put xmtd 71.75 [expr {$H - 5.045}]
+put xmt 87.9 [expr {$H - 4.545}]
+put xmtd 91.75 [expr {$H - 5.045}]
 tie xmt 0
 tie xmtd 0
 tie xmtd 2
 rect metal2 [expr {[sx pair 2] - 0.2}] [expr {$ytl - 0.2}] [expr {[sx xmt 1] + 0.2}] [expr {$ytl + 0.2}]
 via via1 [sx xmt 1] $ytl
-set yibo 51.7
+
+# IBO to both gates, below the pair's well
+set yibo 47.0
 rect metal1 [expr {[fx xmtd 0] - 0.48}] [expr {[py xmtd -1] - 0.115}] [expr {[fx xmtd 1] + 0.48}] [expr {[py xmtd -1] + 0.115}]
 vline [sx xmtd 1] [expr {[g xmtd y] - 1.9}] [py xmtd -1] 0.115
 vline [sx xmtd 1] [py xmtd -1] [expr {$yibo - 0.2}] 0.15
 rect metal1 [expr {[g xmt x] - 0.48}] [expr {$yibo - 0.2}] [expr {[g xmt x] + 0.48}] [py xmt -1]
-rect metal1 [expr {[g xmt x] - 0.48}] [expr {$yibo - 0.2}] 80.2 [expr {$yibo + 0.2}]
-rect nwell 41.0 [expr {$yp - 5.095}] 74.0 [expr {$H - 1.9}]
+rect metal1 [expr {[g xmt x] - 0.48}] [expr {$yibo - 0.2}] [expr {[sx xmtd 1] + 0.15}] [expr {$yibo + 0.2}]
+rect nwell 41.0 [expr {$yp - 5.095}] 94.0 [expr {$H - 1.9}]
 
 # mirror: fingers D A B B A D with A = XML2 (drain VGP) and B = XML1 (diode, dl), dummies to VSS
 set ym 44.8
-put mirror $xp $ym
+put mirror 53.3 $ym
 tie mirror 0
 tie mirror 6
 foreach k {0 6} f {0 5} {
@@ -256,7 +258,7 @@ rect metal2 [sx mirror 3] 47.1 66.7 47.5
 via via2 66.5 47.3 0.14 xy xy
 rect metal3 66.3 47.3 66.7 $ydl
 via via2 66.5 $ydl 0.14 xy xy
-rect metal2 [expr {[sx pair 3] - 0.2}] [expr {$ydl - 0.2}] 66.7 [expr {$ydl + 0.2}]
+rect metal2 [expr {[sx pair 3] - 0.2}] [expr {$ydl - 0.2}] [expr {[sx pair 7] + 0.2}] [expr {$ydl + 0.2}]
 
 # preset delay: XRDL as eight 24.25 um segments in series, ends at the bottom; XCDL beside it
 set xr 68.0
@@ -382,8 +384,8 @@ rect metal2 [expr {$xibo - 0.19}] [g xmto y] [expr {$xibo + 0.19}] 16.8
 via via2 $xibo 16.6 0.14 xy xy
 rect metal3 [expr {$xibo - 0.2}] 0 [expr {$xibo + 0.2}] $yibo
 via via2 $xibo $yibo 0.14 xy xy
-via via1 [expr {$xibo - 0.75}] $yibo
-rect metal2 [expr {$xibo - 0.95}] [expr {$yibo - 0.13}] [expr {$xibo + 0.19}] [expr {$yibo + 0.13}]
+via via1 [g xmt x] $yibo
+rect metal2 [expr {$xibo - 0.19}] [expr {$yibo - 0.13}] [expr {[g xmt x] + 0.2}] [expr {$yibo + 0.13}]
 pin IBO metal3 [expr {$xibo - 0.2}] 0 [expr {$xibo + 0.2}] 1.0
 
 gds write $gds_out

@@ -136,7 +136,8 @@ def test_folder_names_with_the_mode():
 
 def modes_run(tmp_path):
     """A run folder with step and idd_lg logs at the four corners."""
-    for bench, figures in (("step", {"gain_high_db": (22.3, 22.1, 21.5, 21.3), "gain_low_db": (9.5, 9.9, 9.6, 9.0)}),
+    for bench, figures in (("step", {"gain_high_db": (22.3, 22.1, 21.5, 21.3), "gain_low_db": (9.5, 9.9, 9.6, 9.0),
+                                     "step_170_db": (15.0, 15.1, 15.2, 14.9), "step_900_db": (10.3, 10.1, 9.7, 10.0)}),
                            ("idd_lg", {"idd_high_ma": (8.4, 10.3, 6.8, 7.0), "idd_low_ma": (5.8, 6.6, 5.1, 5.2)})):
         for index, corner in enumerate(datasheet_tables.CORNERS):
             log = tmp_path / "spec" / bench / f"{corner}" / "run.log"
@@ -159,7 +160,8 @@ def modes_values(tmp_path, drop=None):
     return values_file(tmp_path, [line for line in lines if not (drop and line.startswith(drop + ","))])
 
 
-UNITS = {"gain_high_db": "dB", "gain_low_db": "dB", "idd_high_ma": "mA", "idd_low_ma": "mA"}
+UNITS = {"gain_high_db": "dB", "gain_low_db": "dB", "step_170_db": "dB", "step_900_db": "dB", "idd_high_ma": "mA",
+         "idd_low_ma": "mA"}
 
 
 def test_modes_table_reads_rows_and_logs(tmp_path):
@@ -169,7 +171,8 @@ def test_modes_table_reads_rows_and_logs(tmp_path):
     assert "| supply current | feedback on, no signal | high | 6.80 mA (ss_cold) | 8.40 mA | 10.30 mA (ss_hot) |  |" in lines
     assert "| noise figure | 200-900 MHz, highest in the band | low | 1.00 dB (tt) | 1.00 dB | 4.00 dB (ff_cold) | at most 8 dB |" in lines
     step = [line for line in lines if line.startswith("| gain step")]
-    assert len(step) == 1 and "| both |" in step[0]
+    assert len(step) == 3 and all("| both |" in line for line in step)
+    assert "| gain step, high less low | 900 MHz | both | 9.70 dB (ss_cold) | 10.30 dB | 10.30 dB (tt) |  |" in lines
     zin = next(line for line in lines if line.startswith("| lowest Re(Zin)") and "| low |" in line)
     assert "|  |" in zin
 

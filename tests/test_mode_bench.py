@@ -18,7 +18,7 @@ NODES = {
     "outd": (0.72, 0.72), "vref": (0.72, 0.72), "vgn": (0.75, 0.75), "vcn": (1.28, 1.28),
     "vcp": (0.10, 0.10), "vbf": (0.90, 0.90), "vgp": (0.77, 0.78), "vmid": (0.72, 0.72),
 }
-INNER = {"vcns": (1.28, 0.0), "vcps": (0.10, 1.8)}
+INNER = {"vcns": (1.28, 0.0), "vcps": (0.10, 1.8), "gf": (0.95, 0.15)}
 GATE, OUT = (1.50, 1.50), (0.73, 0.73)
 STACK = (3.6e-3, 1.44e-3)
 EVENT_NS, RUN_NS = 100.0, 5000.0
@@ -106,7 +106,7 @@ def test_bias_node_one_percent_of_its_value(node, tmp_path):
     assert expected - STEP_NS <= figures["to_high_ns"] <= expected
 
 
-@pytest.mark.parametrize("node", ["vcp", "vcns", "vcps"])
+@pytest.mark.parametrize("node", ["vcp", "vcns", "vcps", "gf"])
 def test_rail_resting_nodes_one_percent_of_vdd(node, tmp_path):
     figures = run(deck({node: {"step": 0.05, "tau": 100.0, "in_run": 0}}), tmp_path)
     expected = exit_time(0.05, 100.0, 0.018)

@@ -15,7 +15,7 @@ SETTLE = ROOT / "benches" / "settle.sp"
 # node as the bench names it -> (final value, node in the stand-in circuit)
 NODES = {
     "outd": 0.72, "vref": 0.72, "gb": 1.50, "out": 0.73,
-    "vgn": 0.75, "vcn": 1.10, "vbf": 0.90, "vgp": 0.78, "vmid": 0.72,
+    "vgn": 0.75, "vcn": 1.10, "vbf": 0.90, "vgp": 0.78, "vmid": 0.72, "gf": 0.95,
 }
 BIAS = ("vgn", "vcn", "vbf", "vgp", "vmid", "vref")
 START, RETURN = 100.0, 250.0
@@ -42,21 +42,27 @@ def deck(waves=None, dead=(0, 0), stack_drop=0.5):
     waves = waves or {}
     lines = []
     for node, final in NODES.items():
-        if node in ("gb", "out"):
+        if node in ("gb", "out", "gf"):
             continue
         lines.append(source(node, **{"final": final, **waves.get(node, {})}))
     gate = source("gb", **{"final": NODES["gb"], **waves.get("gb", {})})
     output = source("out", **{"final": NODES["out"], **waves.get("out", {})})
+    feedback_gate = source("gf", **{"final": NODES["gf"], **waves.get("gf", {})})
     dead_start, dead_dip = dead
     return "\n".join([
         "settle known answer",
         ".param dip=0",
+        "VDDK vdd 0 1.8",
+        ".subckt stage",
+        feedback_gate.replace("event", EVENT),
+        ".ends stage",
         ".subckt follower",
         gate.replace("event", EVENT),
         ".ends follower",
         ".subckt amplifier out",
         *[line.replace("event", EVENT) for line in lines],
         "xbuf follower",
+        "xcg stage",
         output.replace("event", EVENT),
         ".ends amplifier",
         "xlna out amplifier",
@@ -233,3 +239,11 @@ def test_a_missing_node_fails(tmp_path):
     text = "\n".join(line for line in deck().splitlines() if not line.startswith("Bvmid"))
     with pytest.raises(MeasurementError):
         run(text, tmp_path)
+
+
+def test_feedback_gate_within_one_percent_of_vdd(tmp_path):
+    # MF's gate recharges through RBF after enable; its band is 1% of VDD, 18 mV
+    figures = run(deck({"gf": {"step": -0.5, "tau": 100.0}}), tmp_path)
+    expected = exit_time(0.5, 100.0, 0.018)
+    assert expected - STEP_NS <= figures["start_bias_ns"] <= expected
+    assert expected - STEP_NS <= figures["settle_start_ns"] <= expected

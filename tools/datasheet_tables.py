@@ -54,6 +54,8 @@ LOW_GAIN = {"lg=1", "lg=1.0"}
 MODES = (
     ("gain at 600 MHz, pad to OUT", "", (("high", ("step", "gain_high_db")), ("low", ("step", "gain_low_db"))), 2),
     ("gain step, high less low", "600 MHz", (("both", "lg_step"),), 2),
+    ("gain step, high less low", "170 MHz", (("both", ("step", "step_170_db")),), 2),
+    ("gain step, high less low", "900 MHz", (("both", ("step", "step_900_db")),), 2),
     ("noise figure", "200-900 MHz, highest in the band", (("high", "nf"), ("low", "lg_nf")), 2),
     ("noise figure", "chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF, 200-900 MHz, highest in the band",
      (("high", "nf_board"), ("low", "lg_nf_board")), 2),
@@ -275,7 +277,7 @@ def main(run_folder, datasheet_path="doc/datasheet.md"):
             f"{', '.join(drawn)} extracted, {', '.join(schematic)} schematic. The extremes name their corner.\n\n"
             f"{performance_table(values, words)}\n\n"
             f"The two gain modes (LG low and high) from the same run, at the four sign-off corners:\n\n"
-            f"{modes_table(values, run_folder, words, {'gain_high_db': 'dB', 'gain_low_db': 'dB', 'idd_high_ma': 'mA', 'idd_low_ma': 'mA'})}\n\n"
+            f"{modes_table(values, run_folder, words, {'gain_high_db': 'dB', 'gain_low_db': 'dB', 'step_170_db': 'dB', 'step_900_db': 'dB', 'idd_high_ma': 'mA', 'idd_low_ma': 'mA'})}\n\n"
             f"Gain from the input pad to OUT at the band edges, from the ac bench in the same run:\n\n"
             f"{tilt_table(run_folder)}\n\n"
             f"Pin levels in mission mode with no signal, from the headroom bench's operating point in the same run, "

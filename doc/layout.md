@@ -14,8 +14,9 @@ come from `make layout-png` (tools/layout_png.py).
 | lintu_buf | 65 x 60 um | 3900 um2 | follower gain OUTD to OUT at 900 MHz, at least -3.3 dB | drawn, in CI |
 | lintu_cg | 66.3 x 50.2 um | 3330 um2 | Re(Yin) at INN, 600 MHz, feedback on, 9.5 to 42 mS | drawn, in CI |
 
-The areas are the LVS check's figure from `signoff run signoff/CELL.toml`, at the commit that
-merged the cell for lintu_opl and lintu_buf (e53e939) and at af0f932 for lintu_cg.
+The areas are the LVS check's figure from `signoff run signoff/CELL.toml`, at e353b4a for
+lintu_opl (drawn with the L=4 pair), at the commit that merged lintu_buf (e53e939) and at
+af0f932 for lintu_cg.
 
 ## lintu_cg
 
@@ -130,30 +131,54 @@ resistance (doc/design_notes.rst).
 
 ![lintu_opl](layout_lintu_opl.png)
 
-The input pair is one 10-finger lvt device of 8 um by 2 um fingers, ordered D A B B A A B B A D,
-so both halves share one centroid and the tail strips. The mirror below it is D A B B A D in
-2 um by 4 um fingers. The end dummies share a drain strip with a live device, so the schematic
-lists them (XMID at VDD, XMLD at VSS) and LVS compares them. The sense low-passes are one
-generated pair of resistors and two identical MIMs with their bottom plates on VSS, and their
-outputs extract within 0.01 fF of each other (28.1 fF). CGP is three rows of eight 10 um by
-4 um fingers with VGP on wide met1 between the rows, to a pin along the left edge, where the
-stage sits. XRDL is eight 24.25 um segments in series; their extra heads make the preset about
-4 ns longer than the schematic's.
+The input pair is one 10-finger lvt device of 8 um by 4 um fingers, ordered D A B B A A B B A D,
+so both halves share one centroid and the tail strips. It runs along the top edge from CGP to
+x = 85.4 um, with the tail XMT and its reference XMTD to its right. The mirror under the pair's
+left half is D A B B A D in 2 um by 4 um fingers. The end dummies share a drain strip with a
+live device, so the schematic lists them (XMID at VDD, XMLD at VSS) and LVS compares them. IBO
+rises from its pin in met3 and crosses to XMT's gate in met2 at y = 47 um, below the pair's well.
+The sense low-passes are one generated pair of resistors and two identical MIMs with their
+bottom plates on VSS. Their outputs extract at 37.5 fF (sp) and 36.8 fF (sn), because the gate
+tracks now run the pair's whole length and sp's runs beside the VDD rail. The difference is
+under 0.1% of either node's load with the pair's gates, so the two low-passes still match. With
+the L=2 pair both read 28.1 fF. CGP is three rows of eight 10 um by 4 um fingers with VGP on
+wide met1 between the rows, to a pin along the left edge, where the stage sits. XRDL is eight
+24.25 um segments in series; their extra heads make the preset about 4 ns longer than the
+schematic's.
 
-OTA offset (row opl_offset, mV):
+OTA offset (row opl_offset, mV, circuit of e353b4a; `signoff run signoff/lintu_opl.toml` and
+`signoff sim signoff/lintu_opl.toml alone --schematic`):
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 2.862 | 2.862 |
-| ss_cold | 3.415 | 3.428 |
-| ff_cold | 4.826 | 4.846 |
+| tt | 1.820 | 1.820 |
+| ss_cold | 2.161 | 2.169 |
+| ff_cold | 3.025 | 3.037 |
 
-The limit is the settle row's 10 mV band less two sigma of the pair's mismatch, 1.95 mV over
-30 samples of the extracted cell. At three sigma it would be 4 mV, which the schematic misses at
-ff_cold, so the row holds two sigma. The bench was checked against an ideal OTA with a 3 mV
-offset and a gain of 100, for which it reads 1.7 and 4.2 mV at its two VGP levels, as worked
-out by hand. Extracted, the loop's unity-gain frequency falls by 4 to 6% and the phase margin
-by up to 0.7 deg.
+With the L=2 pair (circuit and drawing of 89ffb63) the extracted cell read 2.862, 3.428 and
+4.846 mV. The longer channel weakens the pair's DIBL, which turns the drain imbalance between
+VGP and dl into offset, and the figure falls by 36 to 37% at every corner.
+
+The limit is the settle row's 10 mV band less two sigma of the pair's mismatch, taken as 1.95 mV
+from 30 samples of the extracted L=2 cell. At e353b4a, 30 samples of the extracted cell
+(`--samples 30`, default seed) give an offset sigma of 1.68 mV at tt and 1.66 mV at ff_cold,
+where the L=2 drawing gives 1.99 and 1.98 mV. The 6 mV limit thus leaves 2.4 sigma of the
+band for mismatch, and a three-sigma limit (about 5.0 mV) would still pass at every corner. In
+the whole amplifier at ff_cold, the settle bench's 10 mismatch samples leave OUTD 1.8 to 7.5 mV
+from VREF, inside the 10 mV band (`signoff sim signoff/lintu.toml settle --corner ff_cold`,
+e353b4a).
+
+The bench was checked against an ideal OTA with a 3 mV offset and a gain of 100 (a behavioural
+source in the cell's place), for which it reads 1.7 and 4.2 mV at its two VGP levels at all
+three corners, as worked out by hand. The check was repeated at e353b4a.
+
+With only this cell extracted, against the schematics, the loop bench's unity-gain frequency
+falls by 2.3 to 6.1% over tt, ss_cold, ff_cold and the board cases, and the phase margin by up
+to 1.7 deg (ff_cold, high gain, 0.2 ohm chokes). The L=2 drawing, with its own schematic in
+the same tree, lost 2.2 to 6.2% and up to 2.1 deg on the same bench. The longer pair costs
+margin in the schematic itself, where the lowest margin over these cases fell from 69.3 to
+63.0 deg. With all three cells extracted at e353b4a the lowest is 61.8 deg (tt, high gain,
+0.2 ohm chokes), against the loop_pm_board row's 50 deg.
 
 ## lintu_buf
 
@@ -178,7 +203,8 @@ The limit gives the buffer half of what the gain row leaves over the stage's low
 pad-to-OUTD gain at 900 MHz (14 dB against 20.7 dB). With a 1 kohm resistor in the buffer's
 place the bench reads -16.725 dB at 900 MHz, as computed by hand.
 
-Wiring capacitance of the drawn cells (fF, from `signoff extract`, lintu_cg at af0f932):
+Wiring capacitance of the drawn cells (fF, from `signoff extract`, lintu_cg at af0f932 and
+lintu_opl at e353b4a):
 
 | net | lintu_cg | lintu_opl | lintu_buf |
 |---|---|---|---|
@@ -187,6 +213,6 @@ Wiring capacitance of the drawn cells (fF, from `signoff extract`, lintu_cg at a
 | INP | 52 | | |
 | gf | 54 | | |
 | rs | 21 (14 to VMID between XMSH's strips, 0.3 to OUTD) | | |
-| VGP | | 146.7 | |
+| VGP | | 148.6 | |
 | OUT | | | 62 |
 | gb | | | 105 |
