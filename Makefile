@@ -97,7 +97,7 @@ crossings: seq layout
 	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner sf,fs --samples 0 --out build/cross/skew | tee -a build/crossings.log
 	$(SIGNOFF) sim $(CROSS_CONFIG) headroom --corner sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --samples 0 --out build/cross/skew-range | tee -a build/crossings.log
 	$(SIGNOFF) sim $(CROSS_CONFIG) settle ptest model --corner $(CORNERS) --at rch=0.2 --samples 0 --out build/cross/choke | tee -a build/crossings.log
-	$(SIGNOFF) sim $(CROSS_CONFIG) ac noise loop step mode --corner ss_cold,ff_cold,sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --at lg=1 --samples 0 --out build/cross/low-gain | tee -a build/crossings.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) ac noise loop step mode --corner tt,ss_hot,ss_cold,ff_cold,sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --at lg=1 --samples 0 --out build/cross/low-gain | tee -a build/crossings.log
 	$(SIGNOFF) sim $(CROSS_CONFIG) model --corner tt,ff_cold --at temp=85 --at vdd=1.98 --at lg=1 --samples 0 --out build/cross/low-gain-hot-high | tee -a build/crossings.log
 	$(PYTHON) tools/record.py crossings build/crossings.log doc/crossings.md $(CROSS_FIGURES)
 

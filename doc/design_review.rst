@@ -618,3 +618,124 @@ loop and buffer extracted. Rows R4 are its findings.
      - README and datasheet tables from one CI run; every README row gets its
        own text (tools/readme_table.py); DR-3 and the swing bench corrected.
      - tests/test_readme_table.py; the generated blocks name their run.
+
+Review of the low-gain mode
+---------------------------
+
+The low-gain mode changes the architecture, so its design (doc/low_gain.md, first version
+at commit fc43ddf, with the stage drawn) was read by a reviewer with no part in it, who worked
+failing cases through it by arithmetic and by simulation on a copy of fc43ddf, with the stage,
+loop and buffer extracted unless a row says otherwise. The sequencer and the model were
+being changed at the same time, and LG-1, LG-3 and LG-11 are findings on the state they were
+in at fc43ddf. Rows LG are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - LG-1
+     - high
+     - benches/ptest.sp still placed lintu_ana with the old pins, so ngspice stopped and the
+       rows function_tt and function were not measured; the planted fault cf_via_missing then
+       failed for any design.
+     - The sequencer's LG work (1ddd52b) wires LG from the sequencer to the stage in ptest.sp.
+     - Rows function_tt and function; faults cf_via_missing and lg_stuck.
+   * - LG-2
+     - high
+     - nf_board took lg = [0, 1] and held low gain to the 4 dB limit of high gain (6.39 dB at
+       tt with 0.6 pF pads and 4.8 ohm chokes).
+     - nf_board is high gain again, and lg_nf_board holds low gain to 8 dB over the same
+       board cases (e033695).
+     - Rows nf_board and lg_nf_board.
+   * - LG-3
+     - high
+     - The model stopped on the stage's new LG port, so iip3, model_gain and their low-gain
+       rows were not measured.
+     - The model runs in both modes (d13538d, doc/model.md). Low-gain IIP3 then read -0.2 dBm
+       at ss_cold, and the shunt switch went to w=80 with one strip fewer (af0f932).
+     - Rows iip3, model_gain, lg_iip3 and lg_model_gain; make two-tone in both modes.
+   * - LG-4
+     - medium
+     - LG rising while a strong tone is present: overload in high gain winds VGP up (+156 mV
+       at -5 dBm, +264 mV at 0 dBm, tt), and VGP then takes 0.62 and 1.26 us to settle, since
+       the loop must slew CGP after all. The mode bench, with a quiet input, reads 0.21 us.
+     - Not fixed. Re-firing the enable preset (VGP to VGPP for about 80 ns) on every LG edge
+       would remove it, since VGPP is right in both modes; it is a change to the drawn
+       lintu_opl, with LG brought to it. The datasheet states the case.
+     - signoff/pending, row lg-blocker-settle.
+   * - LG-5
+     - medium
+     - Low gain had no stated maximum input. Its input P1dB is about -3 dBm at tt and -6 dBm at
+       ss_hot (high gain -18.5 dBm). From about 0 dBm MF's gate, held by XMS2's 10 kohm,
+       rectifies through CF and MF conducts on the peaks (64 uA peak at 0 dBm, tt), and at
+       +5 dBm OUTD, INN and INP pass the rails.
+     - The datasheet gives the compression points and the overload behaviour. A pMOS switch in
+       MF's drain would keep MF off whatever gf does; it adds MF's channel across CN and was not
+       taken.
+     - doc/datasheet.md (Gain modes). No row.
+   * - LG-6
+     - medium
+     - The mode bench did not watch MF's gate, which recharges through RBF (about 100 ns) after
+       low gain; gain within 0.1 dB took 320 to 420 ns and gf within 10 mV 540 to 640 ns,
+       against the bench's 237 to 291 ns. The settle bench had the same gap after enable.
+     - benches/mode.sp and benches/settle.sp hold gf to 1% of VDD (with known-answer tests).
+       Extracted, the mode bench reads 0.35 to 0.58 us and settle from enable 0.58 to 0.84 us
+       at the four corners without mismatch.
+     - Rows lg_settle, settle and lg_enable_settle.
+   * - LG-7
+     - medium-low
+     - The step depends on frequency: 14.1 to 15.4 dB at 170 MHz, 11.5 to 12.3 dB at 600 MHz,
+       9.9 to 10.7 dB at 900 MHz over the corners.
+     - The step bench prints the step at 170 and 900 MHz and the least over the band, and the
+       datasheet's modes table gives all three. The row stays at 600 MHz.
+     - Row lg_step; the modes table.
+   * - LG-8
+     - low
+     - Over the datasheet's range the margins in low gain are thin: NF 7.76 dB at ff, 85 C,
+       1.62 V (7.84 dB with the board's worst parts), S11 -8.90 dB at ss_hot's process, -40 C,
+       1.98 V, step 10.84 dB at ss with high passives, 85 C, 1.62 V. make crossings left out
+       ss_hot.
+     - make crossings takes the low-gain benches at every locked corner and at sf and fs over
+       the range; lg_nf_board holds the board's parts.
+     - make crossings (doc/crossings.md); row lg_nf_board.
+   * - LG-9
+     - low
+     - LG has no default level: at VDD/2 it draws 146 uA in power-down (ff_cold, 85 C, 1.98 V).
+     - The datasheet says that LG must be driven to a rail in every state; on the die the
+       sequencer drives it from reset.
+     - doc/datasheet.md; the sequencer's reset test (row seq_reset).
+   * - LG-10
+     - low
+     - The planted fault lg_stuck was not registered.
+     - It is a [[fault]] of signoff/lintu.toml, caught by the self-test at tt: the LG bit reads
+       1 (5'b10110).
+     - Faults check, fault lg_stuck.
+   * - LG-11
+     - low
+     - The self-test did not drive LG at fc43ddf.
+     - The sequencer has its LG state and result[4] (1ddd52b, doc/seq_notes.md).
+     - Rows seq_bench, seq_reset, function_tt, function; fault lg_stuck.
+   * - LG-12
+     - low
+     - The design note's figures were from the schematic. Extracted, high gain loses 0.32 to
+       0.34 dB of band-low gain and 0.26 to 0.30 dB at 600 MHz against 603b341, NF rises 0.04 to
+       0.06 dB, and S11 at ss_hot moves from -11.03 to -10.50 dB (-9.93 dB with the board's worst
+       parts); the step is 11.5 to 12.3 dB; gf sits at 0.19 V at ss_hot.
+     - doc/low_gain.md takes its tables from the CI run, with the stage extracted.
+     - The README's results and the datasheet's tables (CI run).
+
+The reviewer found sound: the stack in low gain at 0.406 to 0.412 of its high-gain current
+(0.38 to 0.43 over ten mismatch samples), VGP moving 6 to 16 mV between the modes and every other
+bias unchanged; settling after a change of LG with a quiet input in 211 to 304 ns (at most 308 ns
+with mismatch); LG changing while EN is low, during the preset or after it (at most 681 ns from
+the later event); power-down with LG high (2.34 uA); the off B halves (reverse-biased junctions,
+MP2B leaking at most 5.3 nA at ss_hot); the passes at 1.62 V and -40 C (XMCNP 187 ohm, XMCPN
+79 ohm); the loop's phase margin in low gain (76.0 to 80.8 deg with mismatch); Re(Zin) in low
+gain (at least 1.52 ohm with mismatch); the stack's margin in low gain (at least 95 mV over the
+range); and that the step and mode benches catch a stage that does not step and a loop that does
+not recover.

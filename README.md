@@ -160,7 +160,7 @@ Longer runs are make targets whose results are committed in doc/:
 | make ptest-overfed | self-test of over-fed and mismatched copies, drawn, at every corner: MF with its degeneration pasted twice (the planted fault), three and four times, MF alone twice as wide, and CN left open | doc/ptest-overfed.md |
 | make ptest-mc | self-test with 10 mismatch samples at every corner | doc/ptest-mc.md |
 | make plots | gain, S11 and NF curves at tt, ss_hot and ff_cold (tools/plot_curves.py) | doc/curves.png, shown in doc/datasheet.md |
-| make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, at fast with low passives, at typical and fast at 85 C with 1.98 V (with the model), and at sf and fs; the long benches (settle, ptest, model) with the chokes at 0.2 ohm; and the low-gain mode's short benches over -40 to 85 C and 1.62 to 1.98 V at ss, ff, sf and fs | doc/crossings.md |
+| make crossings | each block's shortest bench at fast and hot with low supply, at slow with high passives and 85 C, at fast with low passives, at typical and fast at 85 C with 1.98 V (with the model), and at sf and fs; the long benches (settle, ptest, model) with the chokes at 0.2 ohm; and the low-gain mode's short benches over -40 to 85 C and 1.62 to 1.98 V at every corner of the locked file and at sf and fs | doc/crossings.md |
 | make two-tone | transistor two-tone IIP3 and IIP2 at 600 and 610 MHz at tt on the extracted core in both gain modes, beside the model's | doc/twotone.md |
 | make layout-png | a PNG of each drawn cell from its GDS (tools/layout_png.py) | doc/layout_CELL.png, shown in doc/datasheet.md |
 | make psrr | VDD-to-OUT gain, the out-of-band gain peak and the supply noise that NF allows, every corner | doc/psrr.md |

@@ -44,8 +44,26 @@ transistor work and every figure of the performance table applies. In low gain (
 stage runs 40% of its stack current through the same devices at the same density, turns the
 feedback transistor off and shunts its load, so the gain at 600 MHz falls by about 12 dB while
 the input stays matched and the intercept rises. No bias changes, so a change of LG settles in
-about 0.3 us, and the supply current falls by 1.7 to 3.6 mA. The modes table under Performance
-gives both states at every corner; doc/low_gain.md has the design.
+under 0.6 us with a quiet input, and the supply current falls by 1.7 to 3.6 mA. The modes table
+under Performance gives both states at every corner; doc/low_gain.md has the design.
+
+A few things a tuner's designer should know, from the review of the mode (doc/design_review.rst,
+rows LG; runs on a copy of fc43ddf with the core extracted, by a reviewer with no part in the
+design):
+
+- The step is not flat. It is about 15 dB at 170 MHz, 12 dB at 600 MHz and 10 dB at 900 MHz,
+  because high gain tilts across the band and low gain hardly does. The modes table gives it at
+  each of the three frequencies.
+- The input 1 dB compression point is about -18.5 dBm in high gain at tt, and about -3 dBm
+  (tt) and -6 dBm (ss_hot) in low gain, for a 500 MHz tone. Above about 0 dBm in low gain MF's
+  gate rectifies through CF and MF conducts on the peaks, and at +5 dBm OUTD, INN and INP swing
+  beyond the rails.
+- A change of LG settles within the 1 us row only when the input is not overloading high gain.
+  With a 500 MHz tone of -5 dBm already present, VGP takes 0.62 us to settle after LG rises,
+  and with 0 dBm 1.26 us, because the overload in high gain moves VGP and the loop must then
+  slew CGP (signoff/pending, row lg-blocker-settle).
+- LG must be driven to VSS or VDD in every state, power-down included. Held at VDD/2 it draws
+  146 uA in power-down (ff_cold, 85 C, 1.98 V). On the die the sequencer drives it.
 
 ## Operating conditions
 

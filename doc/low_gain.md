@@ -23,7 +23,11 @@ MP2B, split from MN2 and MP2 by their source strips). Turning the B cascodes off
 halves' current without touching VGN or VGP. The A halves then carry 40% of the stack at the
 density they had before, and the loop finds the same VGP. This is why no bias needs to know
 the mode. VGN, VCN, VCP, VBF, VGPP, VMID and VREF keep their values in both states, and the
-mode settles in about 0.3 us instead of waiting for the loop to slew CGP.
+mode settles in about 0.6 us at the most instead of waiting for the loop to slew CGP. The
+slowest node is MF's gate, which recharges through RBF after low gain. This holds for a quiet
+input. With a strong tone already overloading high gain, VGP has wandered before LG rises and
+the loop must slew after all (0.62 us at -5 dBm, 1.26 us at 0 dBm; signoff/pending, row
+lg-blocker-settle).
 
 LG reaches only the stage, through its own inverter pair (lgb, lgi). lintu_bias does not
 switch. We considered lowering the stack current from the bias instead, through MN1's
@@ -78,9 +82,9 @@ The loop senses OUTD and drives MP1's gate. In low gain the loop gain falls with
 with RL,LG, so its unity-gain frequency drops from about 4.6 MHz to 1.3 to 2.3 MHz and the
 phase margin rises to 77 to 82 deg. Since the operating point does not move, the loop only
 removes the ratio error between the N and P halves and the switching kick. The mode bench
-(benches/mode.sp) changes LG at 100 ns from each state and judges the settle row's band; the
-stage's switched cascode gates and VCP, which rest on a rail in some cases, are held to 1% of
-VDD instead of 1% of their value.
+(benches/mode.sp) changes LG at 100 ns from each state and judges the settle row's band. The
+stage's switched cascode gates, VCP and MF's gate, which rest on a rail or near one in some
+cases, are held to 1% of VDD instead of 1% of their value.
 
 ## Cost to high gain
 
