@@ -647,6 +647,8 @@ w=32 l=4 (kept)        -1.9 to +2.6               8.9 mV                      65
 =====================  =========================  ==========================  ======================
 
 The longer pair also brings the fast, hot, high-supply crossing of the section above inside
-the 10 mV band on the schematic. Settling from enable moved by less than 10 ns at ss_cold,
+the 10 mV band in high gain: extracted, OUTD sits 8.7 mV above VREF at ff, 85 C, 1.98 V and
+settles in 930 ns (scratch settle runs on c50bea7's circuit). Low gain, whose loop has 10 dB
+less DC gain, still leaves 10.1 mV there and stays in signoff/pending. Settling from enable moved by less than 10 ns at ss_cold,
 ss_hot and ff_cold. The sense low-pass now sees 0.8 pF of gate, so its corner falls to about
 19 MHz, four times the loop's unity-gain frequency at tt.
