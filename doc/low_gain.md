@@ -72,9 +72,13 @@ w=120 gave +1.6 dBm with 0.6 dB more NF. The wider switch costs high gain 0.14 d
 At 600 MHz and tt the output noise in low gain comes from XMN1A (31%), the follower XMSF
 (28%) and its sink XMSK (16%), XMP1A (10%) and the shunt switch XMSH (5%). The buffer's share
 is large because the stage's gain is low. The first cut pulled MF's gate down with a w=1
-device, and CF coupled that switch's noise onto OUTD (5.6% of the output noise); the pull-down
-is now about 10 kohm (w=0.42, l=1), so its noise current into OUTD is small, and it still holds
-gf within about 0.1 V of VSS against RBF's 100 kohm from VBF.
+device, and CF coupled that switch's noise onto OUTD (5.6% of the output noise). The pull-down
+is now about 5 kohm (w=0.42, l=0.5), so its noise current into OUTD is small, and it still holds
+gf at 0.04 to 0.19 V against RBF's 50 kohm from VBF (MF carries 8 nA at ss_hot). RBF was
+100 kohm until the settle bench began to watch gf (review row LG-6). OUTD's step at enable
+couples onto gf through CF, and with 100 kohm gf took 0.79 us to come back within 1% of VDD
+at ss_cold, which put one mismatch sample of the settle row at 1.06 us. With 50 kohm it takes
+0.64 us (schematic), and the low-gain NF rises by 0.03 dB.
 
 ## Loop and settling
 
