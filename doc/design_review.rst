@@ -684,8 +684,9 @@ in at fc43ddf. Rows LG are its findings.
        low gain; gain within 0.1 dB took 320 to 420 ns and gf within 10 mV 540 to 640 ns,
        against the bench's 237 to 291 ns. The settle bench had the same gap after enable.
      - benches/mode.sp and benches/settle.sp hold gf to 1% of VDD (with known-answer tests).
-       Extracted, the mode bench reads 0.35 to 0.58 us and settle from enable 0.58 to 0.84 us
-       at the four corners without mismatch.
+       With gf watched, one mismatch sample of the settle row read 1.06 us at ss_cold (OUTD's
+       step at enable couples onto gf through CF), so RBF went from 100 to 50 kohm and XMS2 to
+       l=0.5; gf then recovers in 0.64 us instead of 0.79 us at ss_cold (schematic).
      - Rows lg_settle, settle and lg_enable_settle.
    * - LG-7
      - medium-low
