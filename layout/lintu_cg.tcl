@@ -58,14 +58,14 @@ set dev(ms) [device sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1 viagb 100]
 set dev(min) [device sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1 viagb 100]
 set dev(mip) [device sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 1 viagt 100]
 set dev(units) [device sky130_fd_pr__res_high_po_1p41 l 2.96 nx 14 guard 1 viagb 100]
-# RBF snakes in eight segments; 13.335 um each extracts as 104.1 um, since the bends count short
-set dev(rbf) [device sky130_fd_pr__res_high_po_0p35 l 13.335 nx 8 snake 1 guard 1 viagb 100]
+# RBF snakes in eight segments; 6.825 um each extracts as 52.05 um, since the bends count short
+set dev(rbf) [device sky130_fd_pr__res_high_po_0p35 l 6.825 nx 8 snake 1 guard 1 viagb 100]
 set dev(cf) [device sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 set dev(cn) [device sky130_fd_pr__cap_mim_m3_1 w 19 l 19]
 set dev(cnp) [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.35 nf 4 guard 1]
 set dev(cpn) [device sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 2 guard 1]
 set dev(msh) [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 16 guard 1]
-set dev(ms2) [device sky130_fd_pr__nfet_01v8 w 0.42 l 1 nf 1 guard 1 viagt 100]
+set dev(ms2) [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 1 viagt 100]
 set dev(nlg) [device sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1]
 set dev(plg) [device sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 1 viagt 100]
 
@@ -90,7 +90,7 @@ set nunits 14
 set xunits [expr {30.985 + ($nunits - 1) / 2.0 * $pitch_unit}]
 set xmf 60.79
 set xrbf 51.195
-set yrbf 10.3
+set yrbf 7.045
 set xms 56.54
 set xmin 59.84
 set xmip 63.14
@@ -440,15 +440,15 @@ rect metal3 [expr {$xgf - 0.2}] 4.6 [expr {$xgf + 0.2}] [expr {$yg + 0.21}]
 
 # RBF: gf end on the right, VBF end on the left, both reached on li; VBF along the bottom from its pin
 foreach {x net} [list [expr {$xrbf + 2.905}] gf [expr {$xrbf - 2.905}] vbf] {
-    rect mcon [expr {$x - 0.175}] [expr {$yrbf - 6.3}] [expr {$x + 0.175}] [expr {$yrbf - 4.5}]
-    via via1 $x [expr {$yrbf - 5.4}]
+    rect mcon [expr {$x - 0.175}] [expr {$yrbf - 3.045}] [expr {$x + 0.175}] [expr {$yrbf - 1.245}]
+    via via1 $x [expr {$yrbf - 2.145}]
 }
 rect metal2 [expr {$xrbf + 2.735}] 4.77 [expr {$xgf + 0.2}] 5.03
 via via2 $xgf 4.9 0.14 x y
 rect metal2 36.78 0 37.12 2.55
 rect metal2 36.78 2.25 [expr {$xrbf - 2.735}] 2.55
-rect metal2 [expr {$xrbf - 3.075}] 2.25 [expr {$xrbf - 2.735}] [expr {$yrbf - 5.27}]
-rect metal1 [expr {$xrbf - 1.855}] 1.9 [expr {$xrbf + 1.145}] [expr {$yrbf - 6.95}]
+rect metal2 [expr {$xrbf - 3.075}] 2.25 [expr {$xrbf - 2.735}] [expr {$yrbf - 2.015}]
+rect metal1 [expr {$xrbf - 1.855}] 1.9 [expr {$xrbf + 1.145}] [expr {$yrbf - 3.695}]
 
 # feedback disable: XMIN/XMIP make fbenb, XMS pulls gf to VSS
 proc small_source {cx cy ring_y} {
@@ -489,13 +489,13 @@ rect metal2 49.85 1.3 [expr {$xmin + 1.65}] 1.6
 rect metal2 [expr {$xmin + 1.35}] 1.3 [expr {$xmin + 1.65}] 7.35
 
 # XMS2: MF's weak pull-down on lgi, gf on the right strip up to the gf wire, ring tied to the unit row's
-rect metal1 [expr {$xms2 - 1.4}] [expr {$yms2 - 0.13}] [expr {$xms2 - 0.53}] [expr {$yms2 + 0.13}]
-rect metal1 [expr {$xms2 - 1.4}] [expr {$yms2 - 0.13}] [expr {$xms2 - 1.15}] [expr {$yms2 + 1.11}]
+rect metal1 [expr {$xms2 - 1.15}] [expr {$yms2 - 0.13}] [expr {$xms2 - 0.28}] [expr {$yms2 + 0.13}]
+rect metal1 [expr {$xms2 - 1.15}] [expr {$yms2 - 0.13}] [expr {$xms2 - 0.9}] [expr {$yms2 + 1.11}]
 rect metal1 [expr {$xms2 - 1.1}] [expr {$yms2 + 0.88}] [expr {$xms2 - 0.7}] [expr {$yunits - 4.01}]
-rect metal1 [expr {$xms2 + 0.53}] [expr {$yms2 - 0.13}] [expr {$xms2 + 1.33}] [expr {$yms2 + 0.13}]
-via via1 [expr {$xms2 + 1.2}] $yms2
-via via2 [expr {$xms2 + 1.2}] $yms2 0.14 y xy
-rect metal3 [expr {$xms2 + 1.0}] [expr {$yms2 - 0.19}] [expr {$xgf + 0.2}] [expr {$yms2 + 0.19}]
+rect metal1 [expr {$xms2 + 0.28}] [expr {$yms2 - 0.13}] [expr {$xms2 + 1.08}] [expr {$yms2 + 0.13}]
+via via1 [expr {$xms2 + 0.95}] $yms2
+via via2 [expr {$xms2 + 0.95}] $yms2 0.14 y xy
+rect metal3 [expr {$xms2 + 0.75}] [expr {$yms2 - 0.19}] [expr {$xgf + 0.2}] [expr {$yms2 + 0.19}]
 via via1 $xms2 [expr {$yms2 + 0.485}] 0.13 x x
 rect metal2 [expr {$xms2 - 0.15}] [expr {$yms2 + 0.355}] [expr {$xms2 + 0.15}] 18.13
 via via2 $xms2 18.0 0.14 y xy

@@ -64,7 +64,7 @@ inside the ring. OUTD's wiring is 0.5 fF lower than in the drawing of d13538d, s
 bar now ends at RS5.
 
 CF's bottom plate is on OUTD and CN's on INN, the driven sides. RBF is an eight-segment snake
-that extracts at 104.1 um. MF's gate node and its cluster (CF, MF, RBF and the FBEN switch) sit
+that extracts at 52.05 um. MF's gate node and its cluster (CF, MF, RBF and the FBEN switch) sit
 away from the INN and OUTD wiring.
 
 Input conductance of the stage's pins on the board, 600 MHz (row cg_gin, mS, feedback on / off;
