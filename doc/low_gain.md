@@ -107,18 +107,27 @@ strips and XMSH's drain on node rs) hangs on OUTD through 192 ohm and costs abou
 
 ## Budgets at every corner
 
-From the benches on the schematic at commit ecee2c9 plus the pull-down and bench changes
-that followed it (nominal board, no mismatch):
+From the CI run of `signoff run signoff/lintu.toml` at commit 3f978ce (.ci/run on a clean clone,
+stage, loop and buffer extracted), the worst value at each corner over the row's cases:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| step at 600 MHz (dB) | at least 10 | 12.77 | 12.25 | 11.97 | 12.35 |
-| S11 in low gain (dB) | at most -8 | -10.03 | -9.98 | -10.00 | -10.18 |
-| NF in low gain (dB) | at most 8 | 6.26 | 6.87 | 5.07 | 5.38 |
-| loop phase margin in low gain (deg) | at least 50 | 80.3 | 80.2 | 81.8 | 77.6 |
-| settling after a mode change (ns) | at most 1000 | 226 | 244 | 278 | 290 |
-| settling from enable in low gain (ns) | at most 1000 | 538 | 590 | 641 | 568 |
-| supply current, high less low (mA) | at least 0 | 2.57 | 3.65 | 1.71 | 1.79 |
+| step at 600 MHz (dB) | at least 10 | 11.94 | 11.92 | 11.30 | 11.39 |
+| S11 in low gain (dB) | at most -8 | -10.00 | -10.00 | -10.00 | -10.07 |
+| NF in low gain (dB) | at most 8 | 6.26 | 7.11 | 5.20 | 5.20 |
+| NF in low gain, board's parts (dB) | at most 8 | 6.33 | 7.18 | 5.27 | 5.25 |
+| lowest Re(Zin) in low gain, mismatch (ohm) | at least 0 | 1.69 | 1.73 | 1.52 | 1.56 |
+| IIP3 in low gain, model (dBm) | at least 0 | 4.5 | 3.5 | 0.8 | 3.5 |
+| model gain error in low gain (dB) | at most 1 | 0.51 | 0.45 | 0.48 | 0.61 |
+| loop phase margin in low gain, mismatch (deg) | at least 50 | 77.0 | 78.2 | 79.6 | 74.8 |
+| settling after a change of LG, mismatch (ns) | at most 1000 | 257 | 284 | 321 | 319 |
+| settling from enable in low gain (ns) | at most 1000 | 546 | 612 | 612 | 544 |
+| supply current, high less low (mA) | at least 0 | 2.57 | 3.61 | 1.68 | 1.83 |
 
-The extracted figures at every corner, with mismatch where the rows ask for it, are in the
-CI run's table (README).
+The tables above these, and the first figures of each section, are from the schematic as the
+design went along, and each names its circuit. The step at the band edges, both modes side by
+side and the pin levels are in the datasheet, from the same run. Over the datasheet's supply
+and temperature range the thinnest margins in low gain are NF (7.8 dB at ff, 85 C, 1.62 V), S11
+(-8.9 dB at ss_hot's process, -40 C, 1.98 V) and the step (10.8 dB at ss with high passives,
+85 C, 1.62 V), from the review of the mode (doc/design_review.rst, row LG-8, on a copy of
+fc43ddf, before the wider shunt switch and RBF's change).
