@@ -40,11 +40,13 @@ The windows below are from `signoff sim signoff/lintu.toml ptest --schematic --s
 | ss_cold | 331 mV | 128 mV | -220.0 mV | 209.6 mV | 125.2 mV | 5'b00110 |
 | ff_cold | 284 mV | 116 mV | -152.9 mV | 142.5 mV | 186.8 mV | 5'b00110 |
 
+With the stage, loop and buffer extracted, the CI run of `signoff run signoff/lintu.toml` at commit 3f978ce (rows function and function_tt, no mismatch) reads 5'b00110 at every corner with LG windows of -163.5, -158.2, -201.8 and -137.6 mV at tt, ss_hot, ss_cold and ff_cold (FB windows 98.8, 53.1, 100.5 and 139.0 mV). The planted fault lg_stuck (tests/faults/lg_stuck.patch, drawn and in the schematic) fails row function_tt in the same run's faults check.
+
 A copy whose first LG inverter has its input tied to VSS, so that the stage never leaves high gain, reads 5'b10110 with an LG window of +132.1 mV at tt and +72.5 mV at ss_hot, against FB windows of +132.2 and +72.8 mV in the same runs. In the tt run of the design, OUT's swing is within 3% of its final value 200 ns after LG rises, and OUTD's mean within 5 mV of its final level, well inside A's 1 us of reset. A is still charging at the LG strobe (VDET rises by 11 mV over the last 200 ns), so it reads a few millivolts under its settled level, which favours a clear bit. B's held level 1 ns before the LG strobe is 0.3 mV under its level before the first FB strobe.
 
 `make seq-test` runs the self-checking testbench (tests/seq/tb_lintu_seq.sv), which compares every output with a cycle model on every clock, runs all 32 result words, toggles EN_REQ and LG_REQ during runs, resets the block in NOFB, FB and LG, and checks that ALOW and LG only move while RSTA is high. The d_cosim smoke deck (tests/seq/cosim_smoke.sp, run by tests/test_seq.py) plays the words 5'b00110 and 5'b11010 through the logic bridges and reads LG in FB, in LG, in mission mode with LG_REQ high, and in the next run's OFF state.
 
 ## Not run
 
-- The LG window with mismatch (make ptest-mc), and on the extracted stage, which has no low-gain mode at ecee2c9.
+- The LG window with mismatch (make ptest-mc). The window's margin is over 127 mV beyond the 10.4 mV of the comparator and detectors at every corner without mismatch, against a spread of the other windows of a few millivolts sigma, but no mismatch run covers it (signoff/pending, row selftest-budget).
 - A die whose gain steps only in part, for example with the RL shunt open.
