@@ -213,10 +213,11 @@ compared with B's held NOFB peak.
 | 5'b01110 | the feedback is too strong |
 | 5'b10110 | the gain does not step down with LG (the planted fault lg_stuck) |
 
-The recorded runs below were made before the LG state was added, and read the four bits
-that the word then had; the LG state's windows are in doc/seq_notes.md. With the core
-extracted every corner read 4'b0110 (make ptest, doc/ptest.md, commit
-04b44db), also in ten mismatch samples a corner, and each comparison window cleared three
+With the core extracted every corner reads 5'b00110 (make ptest at 3f978ce, doc/ptest.md), with
+the LG window 138 to 202 mV below zero, and the copy with CF's via missing reads 5'b00010
+(make ptest-nofb, doc/ptest-nofb.md). The runs with mismatch and the over-fed copies below
+were made before the LG state was added and read the four bits that the word then had. With the core
+extracted every corner read 4'b0110 at commit 04b44db, also in ten mismatch samples a corner, and each comparison window cleared three
 sigma of the comparator and the window's own spread (make ptest-mc at 04b44db,
 doc/ptest-mc.md, doc/selftest_upper_bound.md). The upper bound (bit 3) is partial: on the
 extracted core it catches only a stage with four times the design's feedback, which

@@ -25,7 +25,7 @@ The LG state checks the amplifier's low-gain mode. LG rises on the same edge as 
 | result[3] | FB at A's lower gain, cycle 24 | 0 |
 | result[4] | LG, cycle 14 | 0 |
 
-A good die therefore reads 5'b00110. A die whose feedback transistor gets no signal read 4'b0010 with the four-bit sequencer (doc/ptest-nofb.md), and since the LG state turns MF off anyway it should read 5'b00010, which has not been run. A set result[3] (5'b01110) means that the feedback is too strong, but a clear bit 3 does not prove the opposite: doc/selftest_upper_bound.md gives the over-fed copies that the whole-circuit bench catches and those it passes. A set result[4] (5'b10110) means that the gain does not step down.
+A good die therefore reads 5'b00110. A die whose feedback transistor gets no signal read 4'b0010 with the four-bit sequencer (doc/ptest-nofb.md), and with the LG state, which turns MF off anyway, it reads 5'b00010 (make ptest-nofb at 3f978ce, LG window -252.4 mV). A set result[3] (5'b01110) means that the feedback is too strong, but a clear bit 3 does not prove the opposite: doc/selftest_upper_bound.md gives the over-fed copies that the whole-circuit bench catches and those it passes. A set result[4] (5'b10110) means that the gain does not step down.
 
 ## LG window
 
