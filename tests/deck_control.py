@@ -32,6 +32,25 @@ def printed_figures(deck, names, timeout=60):
     return figures
 
 
+def run_figures(deck, required, timeout=120):
+    """Runs ngspice on a deck file and returns every figure printed as 'name = value', each name once;
+    the required names must be among them."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                            timeout=timeout)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
+        raise MeasurementError(f"ngspice failed: {log[-600:]}")
+    figures = {}
+    for name, value in re.findall(r"^([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        if name in figures:
+            raise MeasurementError(f"{name} printed twice")
+        figures[name] = float(value)
+    for name in required:
+        if name not in figures:
+            raise MeasurementError(f"no {name} printed")
+    return figures
+
+
 def patched_bench(bench, patch, folder):
     """A copy of a bench under folder/copy/benches with a deliberate test bug patched in."""
     if shutil.which("patch") is None:

@@ -2,13 +2,11 @@
 change mode at 100 ns, from high gain to low gain in the first run and back in the second."""
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from deck_control import MeasurementError, control_block
+from deck_control import control_block, run_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 MODE = ROOT / "benches" / "mode.sp"
@@ -61,18 +59,7 @@ def deck(waves=None, dead=False, stack=STACK):
 def run(text, tmp_path):
     path = tmp_path / "mode_case.sp"
     path.write_text(text + "\n" + control_block(MODE) + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise MeasurementError(f"ngspice failed: {log[-600:]}")
-    figures = {}
-    for name, value in re.findall(r"^([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
-        figures[name] = float(value)
-    for name in ("to_low_ns", "to_high_ns", "settle_ns", "low_ratio", "high_ratio"):
-        if name not in figures:
-            raise MeasurementError(f"no {name} printed")
-    return figures
+    return run_figures(path, ("to_low_ns", "to_high_ns", "settle_ns", "low_ratio", "high_ratio"))
 
 
 def exit_time(step, tau, band):

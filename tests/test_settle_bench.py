@@ -2,12 +2,11 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from deck_control import MeasurementError, control_block
+from deck_control import MeasurementError, control_block, run_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 SETTLE = ROOT / "benches" / "settle.sp"
@@ -74,20 +73,7 @@ def deck(waves=None, dead=(0, 0), stack_drop=0.5):
 def run(text, tmp_path, block=None):
     path = tmp_path / "settle_case.sp"
     path.write_text(text + "\n" + (block if block is not None else control_block(SETTLE)) + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise MeasurementError(f"ngspice failed: {log[-600:]}")
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
-        if name in figures:
-            raise MeasurementError(f"{name} printed twice")
-        figures[name] = float(value)
-    for name in ("settle_start_ns", "settle_dip_ns", "settle_ns"):
-        if name not in figures:
-            raise MeasurementError(f"no {name} printed")
-    return figures
+    return run_figures(path, ("settle_start_ns", "settle_dip_ns", "settle_ns"))
 
 
 def exit_time(step, tau, band):
