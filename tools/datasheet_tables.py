@@ -215,14 +215,9 @@ def pin_table(levels):
 
 def tilt_table(run_folder):
     """Gain at the band edges and the tilt at each sign-off corner, from the ac bench's runs."""
-    logs = run_logs(run_folder, "ac")
     lines = ["| | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for figure, column in TILT:
-        cells = []
-        for corner in CORNERS:
-            if corner not in logs:
-                raise ValueError(f"no ac run at {corner} in {run_folder}")
-            cells.append(f"{logged(logs[corner], figure):.1f} dB")
+        cells = [f"{value:.1f} dB" for _, value, _ in bench_values(run_folder, "ac", figure)]
         lines.append(f"| {column} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
