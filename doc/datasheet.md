@@ -218,8 +218,9 @@ the LG window 138 to 202 mV below zero, and the copy with CF's via missing reads
 (make ptest-nofb, doc/ptest-nofb.md). The runs with mismatch and the over-fed copies below
 were made before the LG state was added and read the four bits that the word then had. With the core
 extracted every corner read 4'b0110 at commit 04b44db, also in ten mismatch samples a corner, and each comparison window cleared three
-sigma of the comparator and the window's own spread (make ptest-mc at 04b44db,
-doc/ptest-mc.md, doc/selftest_upper_bound.md). The upper bound (bit 3) is partial: on the
+sigma of the comparator's offset at tt and the window's own spread (make ptest-mc at 04b44db,
+doc/ptest-mc.md, doc/selftest_upper_bound.md). At ff_cold the comparator's offset is larger,
+and the OFF window does not clear three sigma of it. The upper bound (bit 3) is partial: on the
 extracted core it catches only a stage with four times the design's feedback, which
 oscillates in FB, and that at tt, ss_cold and ff_cold. Twice and three times the feedback,
 and MF twice as wide with its degeneration kept, read 4'b0110 at every corner. The test does

@@ -63,11 +63,10 @@ The whole-circuit figures of the present circuit (tone at -23 dBm, dTH = 18 mV, 
 
 In the characterisation deck, OUT is a 40 ohm source into 1 pF that moves from 0.5 V (off) to 0.75 V (on) at the start of NOFB, and the sequencer's schedule is played from PWL sources through 100 ohm. Its tones are those of ptest at ss_hot, and VREF is exactly VDD/2. The differences are read 2 ns before each strobe. B's droop is measured from 20 ns after it starts holding. After the FB strobe, B moved by about 2 mV from the comparator's kickback in this deck. B is now read again at the second FB strobe; in the whole-circuit ptest at tt (commit 7bbe5f3) VREFD differs by only 0.02 mV between the two FB strobes. This deck was not rerun with the fourth strobe.
 
-The mismatch samples were run on a copy of the ptest deck with the kit's mismatch switch on, because no row asks for ptest samples. Most of the spread of the OFF window comes from VREF, whose distance from VDD/2 varies by about 1.15 mV (sigma) with the bias block's mismatch. The detector pair's own share is what remains once that is taken out. With 3.44 mV for the comparator and 0.31 mV for the pair, three sigma is about 10.4 mV, which the OFF window (13.0 mV at ff_cold) and the other two windows clear at every corner.
+The mismatch samples were run on a copy of the ptest deck with the kit's mismatch switch on, because no row asks for ptest samples. Most of the spread of the OFF window comes from VREF, whose distance from VDD/2 varies by about 1.15 mV (sigma) with the bias block's mismatch. The detector pair's own share is what remains once that is taken out. With 3.44 mV for the comparator (its sigma at tt) and 0.31 mV for the pair, three sigma is about 10.4 mV, which the OFF window (13.0 mV at ff_cold) and the other two windows clear at every corner. The comparator's own offset at ff_cold is larger, and with it the OFF window there does not clear three sigma ("Upper bound on the feedback in the self-test", Budget).
 
 ## Not run
 
-- The comparator's offset with mismatch at corners other than tt.
 - Mismatch samples of ptest at corners other than ss_hot.
 - IN's DC level at the ends of its range (0.4 V and 1.1 V), and IBD off in the OFF state.
 - A tone other than 500 MHz.

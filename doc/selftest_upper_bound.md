@@ -105,7 +105,7 @@ design's FB2 window is highest, it must stay below three sigma of the comparator
 VDET - VREFD 1 ns before each strobe, from make ptest-mc at commit 04b44db with the core
 extracted and the bias of the range and board work (doc/ptest-mc.md, ten samples a corner); the schematic's run at 7bbe5f3 gave FB2
 at ff_cold -17.7 mV, 4.2 mV over its three sigma. Three sigma combines the window's spread over the samples with
-the comparator's 3.44 mV, and a window must clear it on its own side.
+the comparator's 3.44 mV (its sigma at tt), and a window must clear it on its own side.
 
 | corner | window | design | ten samples | sigma | three sigma | margin over it |
 |---|---|---|---|---|---|---|
@@ -126,8 +126,9 @@ the comparator's 3.44 mV, and a window must clear it on its own side.
 | ff_cold | FB (above) | 162.8 mV | 147.7 to 167.7 mV | 6.78 mV | 22.8 mV | +140.0 mV |
 | ff_cold | FB2 (below) | -26.9 mV | -31.3 to -23.3 mV | 2.70 mV | 13.1 mV | +13.8 mV |
 
-Every window clears three sigma at every corner. The tightest is the OFF window at ff_cold
-(0.8 mV over); FB2 at ff_cold clears by 13.8 mV, which is the room that the extracted
+Every window clears three sigma at every corner with the comparator's offset at tt. At ff_cold
+the comparator's own offset is larger, and the OFF window there does not clear three sigma of
+it. With the offset at tt the tightest is that OFF window (0.8 mV over); FB2 at ff_cold clears by 13.8 mV, which is the room that the extracted
 stage leaves between the good die and the second gain. The FB window's
 largest spread is at ss_cold, where the stage is slowest and its operating point moves
 most with the bias core's mismatch. Every sample of every corner read 4'b0110.
@@ -185,7 +186,6 @@ extracted core, whose windows at ff_cold differ from the schematic's by 9 mV.
 
 ## Not run
 
-- The comparator's offset at the detectors' FB common mode (about 0.55 to 0.65 V) and
-  at corners other than tt.
+- The comparator's offset at the detectors' FB common mode (about 0.55 to 0.65 V).
 - Thirty or more mismatch samples where a window's margin is under four sigma.
 - The detector's step against gate amplitude at the ptest amplitudes (UB-5).
