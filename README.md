@@ -133,7 +133,10 @@ nominal parts, so signoff/lintu.toml adds project rows that do: the stack's marg
 -40 to 85 C, 1.62 to 1.98 V and the chokes' 0.2 to 4.8 ohm at every corner, the short
 benches' rows (gain, S11, NF, Re(Zin), loop phase margin, supply current) with the chokes
 at 0.2 and 4.8 ohm and the pads at 0.4 and 0.6 pF (in both gain modes), and the power-down
-current over the supply and temperature range. make crossings takes the long benches to the
+current over the supply and temperature range. It also adds the corner ss_cold_typ (slow
+transistors, 1.62 V, -40 C, typical resistors and capacitors), which no locked corner reaches.
+Every row without its own corner list runs there too, and row settle_ss_typ takes settling from
+enable there with 40 mismatch samples. make crossings takes the long benches to the
 same cases. The low-gain mode has its own rows at every corner (names starting lg_): the step
 at 600 MHz, S11, Re(Zin) with mismatch, the model's IIP3 and its gain against the transistors,
 NF, the supply current against high gain, settling after a change of LG either way, and the
