@@ -65,18 +65,30 @@ XCCN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=
 * XMQF's Vgs. That leaves MP1 about 0.1 V plus an lvt Vgs, and MP2 all the rest of the room above
 * OUTD, which grows with VDD and temperature. Where the chain asks for less than 0 V (slow, low
 * supply) XMQF turns off and XMQT holds VCP at VSS.
-XRQ VDD q VSS sky130_fd_pr__res_high_po w=1 l=6
+* The chain is fed through XMQE on vpc, so only once the core runs, and VCP rests at VSS while
+* disabled. Parked near VDD instead, VCP took 0.3 to 0.5 us to fall back through XMQT after enable,
+* and MP2 starved MP1 meanwhile. XRQ is 0.6 um shorter for XMQE's drop.
+XMQE vq vpc VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XRQ vq q VSS sky130_fd_pr__res_high_po w=1 l=5.4
 XMQR m m q VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMQS m vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMQF VDD m VCP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQF vq m VCP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQT VCP vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQM m enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQP VCP enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MP2's RF ground, 4.2 pF to VDD: p1 rides on INP, which the choke holds to VDD
 XCCP VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=4 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
-* VGPP: MP1 replica at 20 uA/um (MP1 runs at 9 to 22 uA/um over the corners); 100 uA so that
-* the preset slews CGP in about 100 ns
-XMNG VGPP vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMPG VGPP VGPP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* VGPP: MP1 replica (XMPG) under an MP2 replica on VCP, at MP1's density, so that its drain sits
+* where MP1's does. A bare diode, at two to three times MP1's drain-source voltage, put VGPP 45 to
+* 73 mV above VGP's final level at the slow corners, and the loop then slewed that off at 0.22 V/us.
+* The sink mirrors the core. XMNG, cascoded on VCN, sets the level; XMNGP is bare, and its current
+* at a high VGPP brings CGP down from VDD within the preset.
+XMNG ngr vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=0.87 as=1.16 pd=6.87 ps=9.16
+XMNGC VGPP VCN ngr VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.87 ps=7.74
+XMNGP VGPP vgc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMPGC VGPP VCP pgr VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.74 ps=27.48
+XMPG pgr VGPP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.74 ps=27.48
 
 * IREF mirrors
 XMIR IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -652,3 +652,65 @@ settles in 930 ns (scratch settle runs on c50bea7's circuit). Low gain, whose lo
 less DC gain, still leaves 10.1 mV there and stays in signoff/pending. Settling from enable moved by less than 10 ns at ss_cold,
 ss_hot and ff_cold. The sense low-pass now sees 0.8 pF of gate, so its corner falls to about
 19 MHz, four times the loop's unity-gain frequency at tt.
+
+Preset left VGP high at slow, cold corners
+------------------------------------------
+
+Row settle_ss_typ (settling from enable at ss, 1.62 V, -40 C with typical passives, 40 mismatch
+samples) read 1017 ns at sample 11, with a mean of 728 ns and a sigma of 100 ns (``signoff run``
+at a87b3c3, core extracted). The settle row's four corners do not reach that tail: its worst was
+930 ns at ss_cold. A probe deck that reads VGP at the end of the preset found it 92 mV above its
+final level on average over the same 40 samples (42 to 148 mV), and 86, 75, 9 and 59 mV at
+ss_cold_typ, ss_cold, tt and ss_hot without mismatch (-27 mV at ff_cold). MP1 then carries too
+little current, OUTD falls to about 0.1 V, and the loop slews VGP back at 1.9 uA into 8.4 pF.
+
+Two faults of the bias block made that error. VGPP came from a bare diode, XMPG, at 1.0 to 1.1 V
+of drain-source voltage, while MP1 sits at 0.39 to 0.63 V under MP2, and its sink XMNG had VGPP
+itself on its drain, so its current against the core's moved from 0.56 to 1.07 times over the
+corners with DIBL. Together they put VGPP 73 mV above VGP's final level at ss_cold_typ and 29 mV
+below it at ff_cold. And VCP, which the chain parked at 1.0 to 1.5 V while disabled, fell back
+through XMQT's 18 uA onto 4.2 pF and reached its level only 0.3 to 0.5 us after enable. While
+VCP is high, MP2 starves MP1.
+
+The attempts, each a scratch copy with ``settle`` at ss_cold_typ over the same 40 samples:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - change
+     - mean, worst (ns)
+     - what went wrong
+   * - VGPP replica cascoded (an MP2 replica on VCP, the sink cascoded on VCN), VCP as before
+     - 1564, 2524
+     - The MP2 replica followed VCP's slow fall.
+   * - and VCP resting at VSS, its feed switched by EN
+     - 620, 1148
+     - The cascoded sink alone was too slow where the core started late (sample 11: 55 ns after
+       enable, VGP 121 mV above VGPP at the preset's end).
+   * - and a bare sink beside the cascoded one
+     - 538, 752
+     - m rose before the core turned XMQS on, so VCP overshot and was still 0.19 to 0.24 V high
+       at the preset's end at tt, ss_hot and ff_cold, where the preset then missed by -52 to
+       -79 mV (no mismatch).
+   * - and the feed switched by vpc, XRQ 5.4 um, the replica 18 um wide
+     - 593, 766
+     - The replica drew 0.21 mA more than the bare diode at tt.
+   * - the cascoded sink halved, the replica 12 um wide
+     - 613, 786
+     - Kept.
+
+In the kept circuit the chain is fed only once the core runs, so VCP rises to its level from
+VSS with no overshoot, and XRQ's 0.6 um less length makes up for the feed switch's drop (VCP
+within 2 mV of its former level at the four corners). Without mismatch the preset now ends
+within -30 to +37 mV of VGP's final level at tt, ss_hot, ss_cold, ff_cold and ss_cold_typ
+(86 mV high at ss_cold_typ before). The replica draws 0.10 mA more than the bare diode at tt, and
+the feed switch's leakage raises power-down at ff_cold, 85 C, 1.98 V from 2.34 to 2.84 uA.
+
+The listed misses move little (scratch runs of the settle and mode decks, and of a deck with a
+tone, at a87b3c3 and on the kept circuit, core extracted, no mismatch). At ff, 85 C, 1.98 V (ff-hot-high-supply) OUTD sits 8.68 mV above VREF
+in high gain and 10.13 mV in low gain, against 8.67 and 10.12 mV before, and high gain settles
+in 594 ns against 616 ns; at fs there, 7.64 and 9.84 mV against 7.62 and 9.81 mV, and low gain
+settles in 910 ns against 902 ns. With a 500 MHz tone at tt (lg-blocker-settle), VGP winds up by 169
+and 312 mV at -5 and 0 dBm before LG rises, against 168 and 311 mV, and the loop slews it back
+on the same tail current.

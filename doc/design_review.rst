@@ -729,6 +729,11 @@ in at fc43ddf. Rows LG are its findings.
        parts); the step is 11.5 to 12.3 dB; gf sits at 0.19 V at ss_hot.
      - doc/low_gain.md takes its tables from the CI run, with the stage extracted.
      - The README's results and the datasheet's tables (CI run).
+   * - ST-1
+     - low
+     - Settling at ss, 1.62 V, -40 C with typical passives took 1017 ns in one of 40 samples.
+     - VGPP from cascoded replicas; VCP rests at VSS while disabled.
+     - Row settle_ss_typ.
 
 The reviewer found sound: the stack in low gain at 0.406 to 0.412 of its high-gain current
 (0.38 to 0.43 over ten mismatch samples), VGP moving 6 to 16 mV between the modes and every other

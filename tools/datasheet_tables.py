@@ -35,6 +35,7 @@ ROWS = (
     ("loop_pm", "operating-point loop phase margin", "ten mismatch samples", 1),
     ("loop_pm_board", "operating-point loop phase margin", "both gain modes, chokes 0.2 and 4.8 ohm, pads 0.4 and 0.6 pF", 1),
     ("settle", "settling", "from enable and after a 150 ns disable, ten mismatch samples", 0),
+    ("settle_ss_typ", "settling", "as above, ss with typical resistors and capacitors, 1.62 V, -40 C, 40 mismatch samples", 0),
     ("stack_headroom", "stack margin, least vds - vdsat of MN1, MN2, MP1, MP2",
      "-40 to 85 C, 1.62 to 1.98 V, choke 0.2 and 4.8 ohm, both gain modes", 0),
     ("buf_swing", "buffer compression", "0.35 V peak on OUTD against 20 mV, 600 MHz", 2),

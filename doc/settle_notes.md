@@ -54,6 +54,20 @@ pMOS branch and OUTD swung further. XRGN is now 2.8 kohm (7 MHz), which brings V
 140 to 175 ns and OUTD's start at ss_cold from 590 to 490 ns. XRGN's share of the output noise
 at 200 MHz rose from 1.3% to 2.0%.
 
+## Preset level
+
+During the preset VGP is tied to VGPP, which lintu_bias makes from a copy of MP1 under a copy
+of MP2 on VCP, at MP1's density, so that the copy's drain sits at MP1's drain-source voltage.
+Its sink mirrors the core's current. One part is cascoded on VCN and sets the level; the other
+is bare, and its current grows with VGPP, which brings CGP down from VDD within the preset.
+VCP rests at VSS while the amplifier is disabled, and its chain is fed only once the core runs,
+so VCP rises to its level from below and is within 50 mV of it when the preset ends. Without
+mismatch the preset ends within +30 to -15 mV of VGP's final level at tt, ss_hot, ss_cold,
+ff_cold and ss_cold_typ (a probe deck of VGP at the preset's end, circuit of FIXC, core
+extracted). Row settle_ss_typ takes settling at ss_cold_typ, slow transistors at 1.62 V and
+-40 C with typical passives, over 40 mismatch samples, where the preset's error was largest
+before (LINTU design notes, "Preset left VGP high at slow, cold corners").
+
 ## Results
 
 Runs of `signoff sim signoff/lintu.toml settle --corner tt,ss_hot,ss_cold,ff_cold -j 2`. The
