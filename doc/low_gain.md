@@ -107,22 +107,23 @@ strips and XMSH's drain on node rs) hangs on OUTD through 192 ohm and costs abou
 
 ## Budgets at every corner
 
-From the CI run of `signoff run signoff/lintu.toml` at commit 3f978ce (.ci/run on a clean clone,
-stage, loop and buffer extracted), the worst value at each corner over the row's cases:
+From `signoff run signoff/lintu.toml` at commit d4f66bd (stage, loop and buffer extracted), the
+worst value at each corner over the row's cases; rows with their own corner list do not run at
+ss_cold_typ:
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| step at 600 MHz (dB) | at least 10 | 11.94 | 11.92 | 11.30 | 11.39 |
-| S11 in low gain (dB) | at most -8 | -10.00 | -10.00 | -10.00 | -10.07 |
-| NF in low gain (dB) | at most 8 | 6.26 | 7.11 | 5.20 | 5.20 |
-| NF in low gain, board's parts (dB) | at most 8 | 6.33 | 7.18 | 5.27 | 5.25 |
-| lowest Re(Zin) in low gain, mismatch (ohm) | at least 0 | 1.69 | 1.73 | 1.52 | 1.56 |
-| IIP3 in low gain, model (dBm) | at least 0 | 4.5 | 3.5 | 0.8 | 3.5 |
-| model gain error in low gain (dB) | at most 1 | 0.51 | 0.45 | 0.48 | 0.61 |
-| loop phase margin in low gain, mismatch (deg) | at least 50 | 77.0 | 78.2 | 79.6 | 74.8 |
-| settling after a change of LG, mismatch (ns) | at most 1000 | 257 | 284 | 321 | 319 |
-| settling from enable in low gain (ns) | at most 1000 | 546 | 612 | 612 | 544 |
-| supply current, high less low (mA) | at least 0 | 2.57 | 3.61 | 1.68 | 1.83 |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_typ |
+|---|---|---|---|---|---|---|
+| step at 600 MHz (dB) | at least 10 | 11.94 | 11.92 | 11.30 | 11.39 | 12.03 |
+| S11 in low gain (dB) | at most -8 | -10.00 | -10.00 | -10.00 | -10.07 | -9.95 |
+| NF in low gain (dB) | at most 8 | 6.26 | 7.11 | 5.20 | 5.20 | 5.20 |
+| NF in low gain, board's parts (dB) | at most 8 | 6.33 | 7.18 | 5.27 | 5.25 | 5.26 |
+| lowest Re(Zin) in low gain, mismatch (ohm) | at least 0 | 1.69 | 1.73 | 1.52 | 1.57 | not run |
+| IIP3 in low gain, model (dBm) | at least 0 | 4.5 | 3.5 | 0.8 | 3.5 | 1.4 |
+| model gain error in low gain (dB) | at most 1 | 0.51 | 0.45 | 0.48 | 0.61 | 0.50 |
+| loop phase margin in low gain, mismatch (deg) | at least 50 | 76.6 | 78.2 | 78.9 | 73.9 | not run |
+| settling after a change of LG, mismatch (ns) | at most 1000 | 258 | 324 | 321 | 318 | not run |
+| settling from enable in low gain (ns) | at most 1000 | 490 | 494 | 640 | 534 | 647 |
+| supply current, high less low (mA) | at least 0 | 2.57 | 3.61 | 1.68 | 1.83 | 1.95 |
 
 The tables above these, and the first figures of each section, are from the schematic as the
 design went along, and each names its circuit. The step at the band edges, both modes side by

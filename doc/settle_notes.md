@@ -62,8 +62,8 @@ Its sink mirrors the core's current. One part is cascoded on VCN and sets the le
 is bare, and its current grows with VGPP, which brings CGP down from VDD within the preset.
 VCP rests at VSS while the amplifier is disabled, and its chain is fed only once the core runs,
 so VCP rises to its level from below and is within 50 mV of it when the preset ends. Without
-mismatch the preset ends within +30 to -15 mV of VGP's final level at tt, ss_hot, ss_cold,
-ff_cold and ss_cold_typ (a probe deck of VGP at the preset's end, circuit of FIXC, core
+mismatch the preset ends within -30 to +37 mV of VGP's final level at tt, ss_hot, ss_cold,
+ff_cold and ss_cold_typ (a probe deck of VGP at the preset's end, circuit of d4f66bd, core
 extracted). Row settle_ss_typ takes settling at ss_cold_typ, slow transistors at 1.62 V and
 -40 C with typical passives, over 40 mismatch samples, where the preset's error was largest
 before (LINTU design notes, "Preset left VGP high at slow, cold corners").
