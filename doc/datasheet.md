@@ -218,7 +218,7 @@ compared with B's held NOFB peak.
 | 5'b01110 | the feedback is too strong |
 | 5'b10110 | the gain does not step down with LG (the planted fault lg_stuck) |
 
-With the core extracted every corner reads 5'b00110 (make ptest at 3f978ce, doc/ptest.md), with
+With the core extracted every corner reads 5'b00110 (make ptest at 8245ec1, doc/ptest.md), with
 the LG window 138 to 202 mV below zero, and the copy with CF's via missing reads 5'b00010
 (make ptest-nofb, doc/ptest-nofb.md). The runs with mismatch and the over-fed copies below
 were made before the LG state was added and read the four bits that the word then had. With the core
