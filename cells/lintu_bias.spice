@@ -67,7 +67,7 @@ XCCN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=17.4 as=20.3 pd=
 * supply) XMQF turns off and XMQT holds VCP at VSS.
 * The chain is fed through XMQE on vpc, so only once the core runs, and VCP rests at VSS while
 * disabled. Parked near VDD instead, VCP took 0.3 to 0.5 us to fall back through XMQT after enable,
-* and MP2 starved MP1 meanwhile. XRQ is 0.6 um shorter for XMQE's drop.
+* and MP2 starved MP1 meanwhile. XRQ's length allows for XMQE's drop.
 XMQE vq vpc VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XRQ vq q VSS sky130_fd_pr__res_high_po w=1 l=5.4
 XMQR m m q VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

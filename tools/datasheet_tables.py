@@ -269,10 +269,12 @@ def main(run_folder, datasheet_path="doc/datasheet.md"):
     drawn, schematic = views("signoff/lintu.toml")
     values = read_values(run_folder / "spec" / "values.csv")
     words = limits(["signoff/lintu.limits.toml", "signoff/lintu.toml"])
+    own_corners = [corner["name"] for corner in tomllib.loads(pathlib.Path("signoff/lintu.toml").read_text()).get("corner", [])]
+    also = f" and, for the rows that run there, {', '.join(own_corners)}" if own_corners else ""
     text = (f"{BEGIN}\nFrom `signoff run signoff/lintu.toml` at commit {commit}, {datetime.date.today()}: "
             f"{', '.join(drawn)} extracted, {', '.join(schematic)} schematic. The extremes name their corner.\n\n"
             f"{performance_table(values, words)}\n\n"
-            f"The two gain modes (LG low and high) from the same run, at the four sign-off corners and, for the rows that run there, ss_cold_typ:\n\n"
+            f"The two gain modes (LG low and high) from the same run, at the four sign-off corners{also}:\n\n"
             f"{modes_table(values, run_folder, words, {'gain_high_db': 'dB', 'gain_low_db': 'dB', 'step_170_db': 'dB', 'step_900_db': 'dB', 'idd_high_ma': 'mA', 'idd_low_ma': 'mA'})}\n\n"
             f"Gain from the input pad to OUT at the band edges, from the ac bench in the same run:\n\n"
             f"{tilt_table(run_folder)}\n\n"
